@@ -1,0 +1,31 @@
+towgain input noise of the amplifier as a follower
+* ----------------------------------------------------------------------------
+* noise.sp    .noise of towgain_amp, bench resistors noiseless
+* ----------------------------------------------------------------------------
+.include ../build/xschem/towgain_amp.spice
+.include ../build/xschem/towgain_fbnet.spice
+
+* defaults for a run by hand; signoff sets vdd after these
+.param vdd=1.8
+
+* supply, bias and common mode
+vdd   vdd 0 {vdd}
+ibias vdd bias 10u
+rbias vdd bias 10meg noisy=0
+vcm   cm 0 dc 1.0 ac 1
+rcm   cm inp 100 noisy=0
+
+* follower loaded by 10 pF and the network on its own 1.0 V return
+xdut  vdd 0 bias inp out out towgain_amp
+cload out 0 10p
+xnet  ret sum out 0 towgain_fbnet
+vret  ret 0 1.0
+
+.control
+op
+write op.raw v(vdd) v(out)
+noise v(out) vcm dec 20 1k 10meg
+setplot noise1
+write noise.raw inoise_spectrum onoise_spectrum
+.endc
+.end

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# traces.py    transient traces with known settling and start-up
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+
+def exponential_step(tau, start=1e-6, stop=3e-6, step=1e-9, initial=1.25, final=0.75):
+    time = np.arange(0, stop + step / 2, step)
+    out = np.where(time < start, initial, final + (initial - final) * np.exp(-(time - start) / tau))
+    return time, out
+
+
+def ringing_step(tau, period, start=1e-6, stop=4e-6, step=1e-9, initial=1.25, final=0.75):
+    time = np.arange(0, stop + step / 2, step)
+    late = np.clip(time - start, 0, None)
+    out = np.where(time < start, initial, final + (initial - final) * np.exp(-late / tau) * np.cos(2 * np.pi * late / period))
+    return time, out
+
+
+def start_up(kind, vdd=1.8, stop=26e-6, step=10e-9):
+    """out, gp and gn for a start that settles, or that fails in the way named."""
+    time = np.arange(0, stop + step / 2, step)
+    ramp = np.clip(time / 1e-6, 0, 1)
+    after = np.clip(time - 1e-6, 0, None)
+    gp = 0.9 * ramp
+    gn = 1.0 * ramp
+    if kind == "settles":
+        out = 1.0 - 0.8 * np.exp(-after / 0.5e-6)
+    elif kind == "flat_zero":
+        out = np.zeros_like(time)
+    elif kind == "flat_vdd":
+        out = vdd * ramp
+    elif kind == "drifting":
+        out = 1.0 + 0.01 * (time / stop - 0.5)
+    elif kind == "latched_gp":
+        out = 1.0 - 0.8 * np.exp(-after / 0.5e-6)
+        gp = vdd * ramp
+    else:
+        raise ValueError(kind)
+    return time, out, gp, gn

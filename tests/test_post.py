@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------------
+# test_post.py    bench figures from whole run folders
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from cases.loops import auxiliary_runs, frequencies, one_pole, probe_runs, two_pole, two_pole_answer
+from cases.runs import make_run
+from cases.traces import exponential_step
+from towgain import post
+
+
+@pytest.fixture
+def corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+def figures(capsys, arguments):
+    status = post.main(arguments)
+    printed = capsys.readouterr()
+    values = {}
+    for line in printed.out.split("\n"):
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = float(value)
+    return status, values, printed.out + printed.err
+
+
+def loop_raws(stem, node, probe, response):
+    frequency = frequencies()
+    voltage, current = probe_runs(response(frequency))
+    return [(f"{stem}_v.raw", "AC Analysis", {"frequency": frequency + 0j, node: voltage, probe: np.zeros_like(voltage)}),
+            (f"{stem}_i.raw", "AC Analysis", {"frequency": frequency + 0j, node: np.zeros_like(current), probe: current})]
+
+
+def test_openloop(tmp_path, capsys, corner):
+    make_run(tmp_path, raws=loop_raws("loop", "v(out)", "i(vprobe)", lambda f: two_pole(f, 1e7, 1.0, 10e6)))
+    status, values, _ = figures(capsys, ["openloop", "--folder", str(tmp_path)])
+    unity, margin = two_pole_answer(1e7, 1.0, 10e6)
+    assert status == 0
+    assert values["gain_db"] == pytest.approx(140, abs=1e-3)
+    assert values["ugbw_mhz"] == pytest.approx(unity / 1e6, rel=5e-3)
+    assert values["pm_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_openloop_positive_loop_prints_no_figure(tmp_path, capsys, corner):
+    make_run(tmp_path, raws=loop_raws("loop", "v(out)", "i(vprobe)", lambda f: -two_pole(f, 1e3, 1.0, 10e6)))
+    status, values, text = figures(capsys, ["openloop", "--folder", str(tmp_path)])
+    assert status == 0 and "gain_db" not in values and "not negative" in text
+
+
+def test_boost_reads_the_amplifier_not_the_loop(tmp_path, capsys, corner):
+    frequency = frequencies(1e-3, 1e10, 40)
+    amplifier = one_pole(frequency, 1000.0, 100e3)
+    voltage, current, ref, reg = auxiliary_runs(amplifier, follower=0.8)
+    raws = loop_raws("loop", "v(out)", "i(vprobe)", lambda f: two_pole(f, 1e7, 1.0, 200e6))
+    raws += [("aux_v.raw", "AC Analysis", {"frequency": frequency + 0j, "v(aux)": voltage, "i(vaux)": 0 * voltage,
+                                            "v(xdut.sp_l)": ref, "v(xdut.sp_r)": reg}),
+             ("aux_i.raw", "AC Analysis", {"frequency": frequency + 0j, "v(aux)": 0 * current, "i(vaux)": current})]
+    make_run(tmp_path, raws=raws)
+    status, values, _ = figures(capsys, ["boost", "--folder", str(tmp_path), "--ref", "xdut.sp_l", "--reg", "xdut.sp_r"])
+    own = np.sqrt(1000.0 ** 2 - 1) * 100e3
+    assert status == 0
+    assert values["ugf_mhz"] == pytest.approx(own / 1e6, rel=5e-3)
+    assert values["loop_ugf_mhz"] == pytest.approx(0.8 * own / 1e6, rel=5e-3)
+    assert values["ugf_ratio"] == pytest.approx(own / (values["gbw_mhz"] * 1e6), rel=1e-5)
+    assert values["pm_deg"] == pytest.approx(90, abs=0.5)
+
+
+@pytest.mark.parametrize("lower", ["v(xdut.xamp.sp_l)", "v(xdut.xamp.sp_r)"])
+def test_step_takes_the_lower_fold_node_in_either_order(tmp_path, capsys, corner, lower):
+    time, out = exponential_step(50e-9)
+    pin = 0.9375 + 0.125 * np.clip((time - 1.001e-6) / 5e-9, 0, 1) - 0.0005 * (out - 1.0)
+    folds = {"v(xdut.xamp.sp_l)": np.full_like(time, 1.5), "v(xdut.xamp.sp_r)": np.full_like(time, 1.5)}
+    folds[lower] = 1.5 - 0.2 * np.exp(-((time - 1.1e-6) / 20e-9) ** 2)
+    make_run(tmp_path, raws=[("step.raw", "Transient Analysis", {"time": time, "v(out)": out, "v(in)": pin, **folds})])
+    status, values, _ = figures(capsys, ["step", "--folder", str(tmp_path), "--at", "1e-6"])
+    swing, moved = out[-1] - out[0], pin[-1] - pin[0]
+    assert status == 0
+    assert values["sp_min_v"] == pytest.approx(1.3, abs=1e-3)
+    assert values["gain"] == pytest.approx(swing / moved, rel=1e-5)
+    assert values["gain_error_pct"] == pytest.approx(abs(swing / moved / -4 - 1) * 100, rel=1e-4)
+    assert values["settle_ns"] == pytest.approx(50 * np.log(1e4), rel=5e-3)
+
+
+def test_supply_with_swapped_sign_cannot_be_read(tmp_path, capsys, corner):
+    time = np.linspace(0, 3e-6, 301)
+    make_run(tmp_path, raws=[("supply.raw", "Transient Analysis",
+                              {"time": time, "i(vdd)": np.full_like(time, 3e-4), "v(vdd)": np.full_like(time, 1.8)})])
+    status, values, text = figures(capsys, ["supply", "--folder", str(tmp_path)])
+    assert status == 2 and "idd_ua" not in values and "swapped" in text
+
+
+def test_ideal_element_in_a_leaf_is_refused(tmp_path, capsys, corner):
+    make_run(tmp_path, ideal_in="towgain_boost_p",
+             raws=loop_raws("loop", "v(out)", "i(vprobe)", lambda f: two_pole(f, 1e7, 1.0, 10e6)))
+    status, values, text = figures(capsys, ["openloop", "--folder", str(tmp_path)])
+    assert status == 2 and not values and "towgain_boost_p holds 'E1'" in text
+
+
+def test_wrong_temperature_is_refused(tmp_path, capsys, corner):
+    make_run(tmp_path, temp=85.0, raws=loop_raws("loop", "v(out)", "i(vprobe)", lambda f: two_pole(f, 1e7, 1.0, 10e6)))
+    status, values, text = figures(capsys, ["openloop", "--folder", str(tmp_path)])
+    assert status == 2 and "not 27 C" in text
+
+
+def test_truncated_raw_in_a_run_is_refused(tmp_path, capsys, corner):
+    make_run(tmp_path, raws=loop_raws("loop", "v(out)", "i(vprobe)", lambda f: two_pole(f, 1e7, 1.0, 10e6)))
+    path = tmp_path / "loop_i.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    status, values, text = figures(capsys, ["openloop", "--folder", str(tmp_path)])
+    assert status == 2 and not values and "truncated" in text

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# test_split.py    towgain_amp netlist broken at the cascode gates
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from towgain.split import split
+
+NETLIST = """* test netlist
+.subckt towgain_amp vdd vss ibias inp inn out
+xfc vdd vss inp inn out1 vbn vbp vcp vcn gp gn sp_l sp_r sn_l sn_r towgain_fc
+xbp vdd vss sp_l sp_r gp vbn vbp vcn vcp towgain_boost_p
+C2 gp vss 8f m=1
+.ends
+.subckt towgain_fc vdd vss inp inn out1 vbn vbp vcp vcn gp gn sp_l sp_r sn_l
++ sn_r
+XM1 a b c d sky130_fd_pr__nfet_01v8 L=1 W=1
+.ends
+"""
+
+
+def test_gates_move_to_their_own_ports():
+    text = split(NETLIST)
+    assert ".subckt towgain_amp_split vdd vss ibias inp inn out gp gp_cascode gn gn_cascode" in text
+    assert "xfc vdd vss inp inn out1 vbn vbp vcp vcn gp_cascode gn_cascode sp_l sp_r sn_l sn_r towgain_fc" in text
+    assert "xbp vdd vss sp_l sp_r gp vbn vbp vcn vcp towgain_boost_p" in text
+
+
+def test_missing_or_doubled_first_stage_fails():
+    with pytest.raises(ValueError, match="no .subckt towgain_fc"):
+        split(NETLIST.split(".subckt towgain_fc")[0])
+    doubled = NETLIST.replace("xbp vdd", "xfc2 vdd vss inp inn out1 vbn vbp vcp vcn gp gn sp_l sp_r sn_l sn_r towgain_fc\nxbp vdd")
+    with pytest.raises(ValueError, match="2 towgain_fc instances"):
+        split(doubled)

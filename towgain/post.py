@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------------
+# post.py    figures of each bench from its raw files
+# ----------------------------------------------------------------------------
+"""python3 -m towgain.post BENCH, run by signoff after each deck in $SIGNOFF_DIR.
+
+Figures are printed as 'name = value'. A circuit that did not do what the bench
+measures prints a 'no figure' line and no value, so its row fails. A run that
+can't be read exits with status 2.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import loop, transient
+from .raw import RawFileError
+from .run import Run, RunError
+
+VCM = 1.0
+RANGE_FROM_RAILS = 0.4
+
+
+class NoFigure(Exception):
+    """The circuit did not do what the bench measures."""
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def probe_loop(run, stem, node, probe):
+    voltage = run.plot(f"{stem}_v.raw", "ac")
+    current = run.plot(f"{stem}_i.raw", "ac")
+    frequency = voltage["frequency"].real
+    if not np.array_equal(frequency, current["frequency"].real):
+        raise RunError(f"{stem}: the two probe runs have different frequencies")
+    return frequency, loop.tian(voltage[node], current[probe]), voltage
+
+
+def read_margins(frequency, response, what):
+    try:
+        found = loop.margins(frequency, response)
+    except loop.LoopError as error:
+        raise NoFigure(f"{what}: {error}") from None
+    if abs(found["dc_phase_deg"]) > 45:
+        raise NoFigure(f"{what}: the loop gain is {found['gain_db']:.1f} dB at {found['dc_phase_deg']:.1f} deg "
+                       f"at {frequency[0]:.3g} Hz, so the loop is not negative there")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def openloop(run, arguments):
+    frequency, response, _ = probe_loop(run, "loop", "v(out)", "i(vprobe)")
+    found = read_margins(frequency, response, "main loop")
+    say("dc_phase_deg", found["dc_phase_deg"])
+    say("gain_db", found["gain_db"])
+    say("ugbw_mhz", found["unity_hz"] / 1e6)
+    say("pm_deg", found["pm_deg"])
+
+
+def boost(run, arguments):
+    frequency, main, _ = probe_loop(run, "loop", "v(out)", "i(vprobe)")
+    gbw = read_margins(frequency, main, "main loop")["unity_hz"]
+    frequency, aux_loop, voltage = probe_loop(run, "aux", "v(aux)", "i(vaux)")
+    found = read_margins(frequency, aux_loop, "boosting loop")
+    try:
+        own = loop.own_transfer(voltage["v(aux)"], voltage[f"v({arguments.ref})"], voltage[f"v({arguments.reg})"])
+        unity, _ = loop.crossing(frequency, own)
+    except loop.LoopError as error:
+        raise NoFigure(f"auxiliary amplifier: {error}") from None
+    say("gbw_mhz", gbw / 1e6)
+    say("loop_dc_phase_deg", found["dc_phase_deg"])
+    say("loop_ugf_mhz", found["unity_hz"] / 1e6)
+    say("pm_deg", found["pm_deg"])
+    say("aux_gain_db", 20 * np.log10(abs(own[0])))
+    say("ugf_mhz", unity / 1e6)
+    say("ugf_ratio", unity / gbw)
+
+
+def psrr(run, arguments):
+    signal = run.plot("psrr_in.raw", "ac")
+    supply = run.plot("psrr_vdd.raw", "ac")
+    at = arguments.at
+    gain = loop.value_at(signal["frequency"].real, signal["v(out)"] / signal["v(in)"], at)
+    ripple = loop.value_at(supply["frequency"].real, supply["v(out)"] / supply["v(vdd)"], at)
+    say("signal_gain", abs(gain))
+    say("supply_gain_db", 20 * np.log10(abs(ripple)))
+    say("psrr_db", 20 * np.log10(abs(gain) / abs(ripple)))
+
+
+def step(run, arguments):
+    trace = run.plot("step.raw", "tran")
+    time, out, pin = trace["time"].real, trace["v(out)"].real, trace["v(in)"].real
+    at, end = arguments.at, time[-1]
+    settled = arguments.hold
+    before = (at - settled, at)
+    after = (end - settled, end)
+    initial, final = (transient.window_mean(time, out, *window) for window in (before, after))
+    swing = final - initial
+    moved = transient.window_mean(time, pin, *after) - transient.window_mean(time, pin, *before)
+    fold = np.minimum(trace[f"v({arguments.fold_l})"].real, trace[f"v({arguments.fold_r})"].real)
+    say("sp_min_v", float(np.min(fold[time >= at - settled])))
+    if abs(swing) < 0.1:
+        raise NoFigure(f"out moved {swing * 1e3:.1f} mV for an input step of {moved * 1e3:.1f} mV")
+    say("step_v", swing)
+    say("gain", swing / moved)
+    say("gain_error_pct", abs(swing / moved / -4 - 1) * 100)
+    try:
+        settle = transient.settling_time(time, out, at, final, 1e-4 * abs(swing))
+    except transient.TransientError as error:
+        raise NoFigure(f"settling: {error}") from None
+    say("settle_ns", settle * 1e9)
+
+
+def supply(run, arguments):
+    trace = run.plot("supply.raw", "tran")
+    time = trace["time"].real
+    try:
+        current = transient.supply_current(time, trace["i(vdd)"].real, trace["v(vdd)"].real, time[-1] - arguments.window, time[-1])
+    except transient.TransientError as error:
+        raise RunError(str(error)) from None
+    say("idd_ua", current * 1e6)
+
+
+def startup(run, arguments):
+    trace = run.plot("startup.raw", "tran")
+    time = trace["time"].real
+    rails = (RANGE_FROM_RAILS, run.vdd - RANGE_FROM_RAILS)
+    try:
+        settle = transient.startup_time(time, trace["v(out)"].real, trace[f"v({arguments.gp})"].real,
+                                        trace[f"v({arguments.gn})"].real, ramp_end=arguments.ramp, vcm=VCM,
+                                        gp_range=rails, gn_range=rails)
+    except transient.TransientError as error:
+        raise NoFigure(f"start-up: {error}") from None
+    say("out_final_v", trace["v(out)"].real[-1])
+    say("settle_us", settle * 1e6)
+
+
+def noise(run, arguments):
+    spectrum = run.plot("noise.raw", "noise")
+    density = loop.value_at(spectrum["frequency"].real, spectrum["inoise_spectrum"].real, arguments.at)
+    say("vn_nv", abs(density) * 1e9)
+
+
+def offset(run, arguments):
+    trace = run.plot("offset.raw", "tran")
+    time = trace["time"].real
+    difference = trace["v(out)"].real - trace["v(inp)"].real
+    say("offset_mv", transient.window_mean(time, difference, time[-1] - arguments.window, time[-1]) * 1e3)
+
+
+BENCHES = {"openloop": openloop, "boost": boost, "psrr": psrr, "step": step, "supply": supply,
+           "startup": startup, "noise": noise, "offset": offset}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m towgain.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--ref", default="xdut.sp_l")
+    parser.add_argument("--reg", default="xdut.sp_r")
+    parser.add_argument("--at", type=float, default=1e5, help="frequency in Hz, or step time in s")
+    parser.add_argument("--hold", type=float, default=200e-9, help="settled window before the step and at the end, s")
+    parser.add_argument("--fold-l", default="xdut.xamp.sp_l")
+    parser.add_argument("--fold-r", default="xdut.xamp.sp_r")
+    parser.add_argument("--window", type=float, default=1e-6, help="averaging window at the end of a run, s")
+    parser.add_argument("--gp", default="xdut.xamp.gp")
+    parser.add_argument("--gn", default="xdut.xamp.gn")
+    parser.add_argument("--ramp", type=float, default=1e-6, help="end of the supply ramp, s")
+    arguments = parser.parse_args(argv)
+    try:
+        run = Run(arguments.folder)
+        run.check()
+        BENCHES[arguments.bench](run, arguments)
+    except NoFigure as reason:
+        print(f"{arguments.bench}: no figure: {reason}")
+        return 0
+    except (RunError, RawFileError, loop.LoopError, transient.TransientError) as error:
+        print(f"{arguments.bench}: cannot read the run: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 -100 60 100 60 {}
+L 4 -100 -60 -100 60 {}
+L 4 100 -60 100 60 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=vdd dir=inout}
+L 4 -120 -40 -100 -40 {}
+T {vdd} -95 -46 0 0 0.15 0.15 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=vss dir=inout}
+L 4 -120 -20 -100 -20 {}
+T {vss} -95 -26 0 0 0.15 0.15 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=ibias dir=inout}
+L 4 -120 0 -100 0 {}
+T {ibias} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=inp dir=inout}
+L 4 -120 20 -100 20 {}
+T {inp} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=inn dir=inout}
+L 4 -120 40 -100 40 {}
+T {inn} -95 34 0 0 0.15 0.15 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=out dir=inout}
+L 4 120 -40 100 -40 {}
+T {out} 95 -46 0 1 0.15 0.15 {}
+T {@symname} -60 65 0 0 0.2 0.2 {}
+T {@name} -60 -85 0 0 0.2 0.2 {}
