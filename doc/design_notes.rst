@@ -22,7 +22,7 @@ In the first auxiliary amplifiers the mirrors had L = 2 um. boost_n crossed at 6
 4. Cascode source difference above 1 mV at the slow corners
 ===========================================================
 
-The design review asks for sn_r less sn_l under 1 mV. boost_n gives 1.31 mV at slow_cold and 1.27 mV at slow_hot, and under 0.7 mV at the other corners. The cause is the systematic offset of boost_n. Its output must sit at gn (1.08 V) while its own diode node dl sits at VDD less the VSG of its PMOS mirror (0.40 V at slow_cold), and its gain there is 54.6 dB. Two changes were tried and dropped.
+The design review asks for sn_r less sn_l under 1 mV. boost_n gives 1.31 mV at slow_cold and 1.27 mV at slow_hot, and under 0.7 mV at the other corners. The cause is the systematic offset of boost_n. Its output must sit at gn (1.08 V) while its own diode node dl sits at VDD less the VSG of its PMOS mirror (0.40 V at slow_cold, in an ngspice run of towgain_boost_n alone with its inputs at 0.27 V and its output held at 1.08 V), and its gain there is 54.6 dB. Two changes were tried and dropped.
 
 - A low-Vt PMOS mirror (2/1) raised dl to within 0.42 V of gn, but its low output resistance took the gain to 35.5 dB to 47.4 dB, and the difference rose to 2.6 mV.
 - Longer PMOS cascodes and mirrors (14/1 and 8/1) raised the gain to 59.6 dB and gave 1.08 mV, but the loop margin fell to 57.0 deg at fast_hot.
@@ -32,7 +32,7 @@ The first cut keeps the original sizes. The difference moves the current of the 
 5. Input noise above the stretch goal
 =====================================
 
-The noise bench gives 42.9 nV/rtHz (slow_cold) to 51.9 nV/rtHz (fast_hot) at 100 kHz, against a stretch goal of 20 nV/rtHz. A .noise run at tt lists the flicker noise of the input pair M1 and M2 (20.7 nV/rtHz each at the output) and of the mirror M9 and M10 (20.9 nV/rtHz each) as the largest terms. Their thermal parts are near 9.4 nV/rtHz each. Flicker noise falls with the square root of gate area, so these devices would need about 16 times their area to reach the goal, with the same rise in the gate capacitance on the fold and mirror nodes. The first cut keeps the areas of the offset budget. The row is a stretch row and gates nothing.
+The noise bench gives 42.9 nV/rtHz (slow_cold) to 51.9 nV/rtHz (fast_hot) at 100 kHz, against a stretch goal of 20 nV/rtHz. A run of the noise deck at tt with .noise at 100 kHz alone lists the flicker noise of the input pair M1 and M2 (20.7 nV/rtHz each at the output) and of the mirror M9 and M10 (20.9 nV/rtHz each) as the largest terms. Their thermal parts are near 9.4 nV/rtHz each. Flicker noise falls with the square root of gate area, so these devices would need about 16 times their area to reach the goal, with the same rise in the gate capacitance on the fold and mirror nodes. The first cut keeps the areas of the offset budget. The row is a stretch row and gates nothing.
 
 6. Boost bench read the main loop above its dominant pole
 =========================================================

@@ -30,7 +30,7 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - If an auxiliary amplifier takes the regulated node on its non-inverting input, the boosting loop is positive and latches with the cascode off.
      - serious
      - Auxiliary ports are named by role (reg, ref), and out falls when reg rises. The planted fault swaps reg and ref of towgain_boost_p in towgain_amp.
-     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.06 mV to 0.57 mV, sn_r less sn_l 0.14 mV to 1.31 mV (see note 4 of the design notes). The planted fault fails dc_gain at every corner.
+     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.06 mV to 0.57 mV, sn_r less sn_l 0.14 mV to 1.31 mV (see note 4 of the design notes). The planted fault, aimed at psrr as the shortest bench that it fails, gives -71.9 dB to -74.1 dB there at every corner, and openloop, boost_p, step and startup print no figure under it at tt.
    * - DR4
      - A probe at the cascode gate measures the auxiliary gain times the 0.7 to 0.8 gate-to-source gain of the cascode, so an amplifier of exactly 4 GBW reads 2.8 to 3.3.
      - serious

@@ -19,6 +19,7 @@ vprobe b a dc 0 ac {probe_v}
 iprobe 0 a dc 0 ac {probe_i}
 
 .control
+set num_threads=1
 ac dec 20 1 10g
 write loop_v.raw v(a) i(vprobe)
 set filetype=ascii
