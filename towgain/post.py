@@ -96,14 +96,14 @@ def step(run, arguments):
     trace = run.plot("step.raw", "tran")
     time, out, pin = trace["time"].real, trace["v(out)"].real, trace["v(in)"].real
     at, end = arguments.at, time[-1]
-    settled = arguments.hold
-    before = (at - settled, at)
-    after = (end - settled, end)
+    hold = arguments.hold
+    before = (at - hold, at)
+    after = (end - hold, end)
     initial, final = (transient.window_mean(time, out, *window) for window in (before, after))
     swing = final - initial
     moved = transient.window_mean(time, pin, *after) - transient.window_mean(time, pin, *before)
     fold = np.minimum(trace[f"v({arguments.fold_l})"].real, trace[f"v({arguments.fold_r})"].real)
-    say("sp_min_v", float(np.min(fold[time >= at - settled])))
+    say("sp_min_v", float(np.min(fold[time >= at - hold])))
     if abs(swing) < 0.1:
         raise NoFigure(f"out moved {swing * 1e3:.1f} mV for an input step of {moved * 1e3:.1f} mV")
     say("step_v", swing)
