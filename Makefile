@@ -4,13 +4,34 @@
 
 CELLS    := towgain_bias towgain_fc towgain_boost_p towgain_boost_n towgain_out towgain_fbnet towgain_amp towgain_g4
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: all netlists schematics test signoff records clean
+.PHONY: all netlists layouts test signoff records clean
 .DELETE_ON_ERROR:
 
-all: netlists build/bench/towgain_amp_split.spice
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: venv netlists layouts build/bench/towgain_amp_split.spice
+
+# ----------------------------------------------------------------------------
+# Python
+# ----------------------------------------------------------------------------
+# A system Python may refuse pip as externally managed, so every post script
+# and test runs in a virtual environment made from pyproject.toml.
+
+.PHONY: venv
+venv: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check \
+	    $$(python3 -c "import tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+	        print(' '.join(project['dependencies'] + sum(project['optional-dependencies'].values(), [])))")
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -23,13 +44,25 @@ build/xschem/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 build/xschem/towgain_amp.spice: $(CELLS:%=xschem/%.sch)
 build/xschem/towgain_g4.spice: $(CELLS:%=xschem/%.sch)
 
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# Each cell is drawn in a folder of its own. Magic goes on to its prompt
+# after a failed command, so a run counts only when it has written the GDS.
+
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@rm -rf $@ build/layout/$*.run
+	@mkdir -p build/layout/$*.run
+	cd build/layout/$*.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null > magic.log 2>&1
+	@test -s build/layout/$*.run/$*.gds || { tail -20 build/layout/$*.run/magic.log; exit 1; }
+	mv build/layout/$*.run/$*.gds $@
+
 # the boost benches break gp and gn between the auxiliary outputs and the cascode gates
-build/bench/towgain_amp_split.spice: build/xschem/towgain_amp.spice towgain/split.py
+build/bench/towgain_amp_split.spice: build/xschem/towgain_amp.spice towgain/split.py $(VENV)/ready
 	@mkdir -p $(@D)
 	$(PYTHON) -m towgain.split $< $@
-
-schematics:
-	$(PYTHON) xschem/draw.py
 
 test: all
 	$(PYTHON) -m pytest -q tests

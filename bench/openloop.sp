@@ -32,19 +32,19 @@ rjoin ret inp {shared > 0.5 ? 1e-3 : 1e12}
 op
 write op.raw v(vdd) v(out) v(inp)
 
-* headroom of the fold, the cascodes and the second stage
+* headroom of the fold, the cascodes and the second stage, from node voltages
+* alone because a drawn cell's devices are renumbered; vds less vdsat of each
+* device comes from the headroom bench on the schematic
 let cascode_p_v = v(xdut.sp_r) - v(xdut.out1)
 let cascode_n_v = v(xdut.out1) - v(xdut.sn_r)
-let source_l_v = abs(@m.xdut.xfc.xm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfc.xm3.msky130_fd_pr__pfet_01v8[vdsat])
-let source_r_v = abs(@m.xdut.xfc.xm4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xfc.xm4.msky130_fd_pr__pfet_01v8[vdsat])
-let mirror_l_v = abs(@m.xdut.xfc.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfc.xm9.msky130_fd_pr__nfet_01v8[vdsat])
-let mirror_r_v = abs(@m.xdut.xfc.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfc.xm10.msky130_fd_pr__nfet_01v8[vdsat])
-let tail_v = abs(@m.xdut.xfc.xm0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xfc.xm0.msky130_fd_pr__nfet_01v8[vdsat])
+let source_l_v = v(vdd) - v(xdut.sp_l)
+let source_r_v = v(vdd) - v(xdut.sp_r)
+let mirror_l_v = v(xdut.sn_l)
+let mirror_r_v = v(xdut.sn_r)
 let out1_v = v(xdut.out1)
-let gm1_us = @m.xdut.xfc.xm2.msky130_fd_pr__nfet_01v8[gm] * 1e6
-let cc_pf = @c.xdut.xout.xc1.c1[capacitance] * 1e12
-let gbw_estimate_mhz = gm1_us / (2 * pi * cc_pf)
-print cascode_p_v cascode_n_v source_l_v source_r_v mirror_l_v mirror_r_v tail_v out1_v gm1_us cc_pf gbw_estimate_mhz
+let gp_v = v(xdut.gp)
+let gn_v = v(xdut.gn)
+print cascode_p_v cascode_n_v source_l_v source_r_v mirror_l_v mirror_r_v out1_v gp_v gn_v
 
 * voltage run, then current run
 ac dec 20 1m 1g

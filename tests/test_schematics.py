@@ -2,7 +2,6 @@
 # test_schematics.py    committed sheets and built netlists
 # ----------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -11,22 +10,6 @@ from towgain.run import LEAVES, RunError, transistor_cells
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "xschem"
-
-
-def draw():
-    spec = importlib.util.spec_from_file_location("draw", ROOT / "xschem" / "draw.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def test_committed_sheets_are_the_generator_output(tmp_path):
-    module = draw()
-    module.main([str(tmp_path)])
-    for block in module.BLOCKS:
-        for suffix in (".sch", ".sym"):
-            name = block.name + suffix
-            assert (tmp_path / name).read_text() == (ROOT / "xschem" / name).read_text(), f"{name}: run make schematics"
 
 
 def test_built_leaves_hold_kit_devices_alone():

@@ -4,110 +4,107 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -340 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -340 30 0 0 {name=p2 lab=vss}
-C {iopin.sym} -340 60 0 0 {name=p3 lab=ibias}
-C {iopin.sym} -340 90 0 0 {name=p4 lab=inp}
-C {iopin.sym} -340 120 0 0 {name=p5 lab=inn}
-C {iopin.sym} -340 150 0 0 {name=p6 lab=out}
-C {towgain_bias.sym} 140 0 0 0 {name=xbias}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -10 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 10 0 0 {name=l3 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 260 -30 0 1 {name=l4 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 260 -10 0 1 {name=l5 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 260 10 0 1 {name=l6 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 260 30 0 1 {name=l7 sig_type=std_logic lab=vcp}
-C {towgain_fc.sym} 660 0 0 0 {name=xfc}
-C {lab_pin.sym} 540 -90 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 -70 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 -50 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 540 -30 0 0 {name=l11 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 780 -90 0 1 {name=l12 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 540 -10 0 0 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 540 10 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 540 30 0 0 {name=l15 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 540 50 0 0 {name=l16 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 540 70 0 0 {name=l17 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 540 90 0 0 {name=l18 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 780 -70 0 1 {name=l19 sig_type=std_logic lab=sp_l}
-C {lab_pin.sym} 780 -50 0 1 {name=l20 sig_type=std_logic lab=sp_r}
-C {lab_pin.sym} 780 -30 0 1 {name=l21 sig_type=std_logic lab=sn_l}
-C {lab_pin.sym} 780 -10 0 1 {name=l22 sig_type=std_logic lab=sn_r}
-C {towgain_boost_p.sym} 1180 0 0 0 {name=xbp}
-C {lab_pin.sym} 1060 -70 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -50 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 -30 0 0 {name=l25 sig_type=std_logic lab=sp_l}
-C {lab_pin.sym} 1060 -10 0 0 {name=l26 sig_type=std_logic lab=sp_r}
-C {lab_pin.sym} 1300 -70 0 1 {name=l27 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1060 10 0 0 {name=l28 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 30 0 0 {name=l29 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1060 50 0 0 {name=l30 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1060 70 0 0 {name=l31 sig_type=std_logic lab=vcp}
-C {towgain_boost_n.sym} 1700 0 0 0 {name=xbn}
-C {lab_pin.sym} 1580 -70 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 -50 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1580 -30 0 0 {name=l34 sig_type=std_logic lab=sn_l}
-C {lab_pin.sym} 1580 -10 0 0 {name=l35 sig_type=std_logic lab=sn_r}
-C {lab_pin.sym} 1820 -70 0 1 {name=l36 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1580 10 0 0 {name=l37 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1580 30 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1580 50 0 0 {name=l39 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1580 70 0 0 {name=l40 sig_type=std_logic lab=vcp}
-C {towgain_out.sym} 140 360 0 0 {name=xout}
-C {lab_pin.sym} 20 330 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 350 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 370 0 0 {name=l43 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 260 330 0 1 {name=l44 sig_type=std_logic lab=out}
-C {lab_pin.sym} 20 390 0 0 {name=l45 sig_type=std_logic lab=vbn}
-C {capa.sym} 520 360 0 0 {name=C1 m=1 value=30f}
-C {lab_pin.sym} 520 330 0 1 {name=l46 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 520 390 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {out1 to M6 and Cc, 150 um of metal 2} 500 410 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 1040 360 0 0 {name=C2 m=1 value=8f}
-C {lab_pin.sym} 1040 330 0 1 {name=l48 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1040 390 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {gp, 40 um from boost_p to the cascode gates} 1020 410 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 1560 360 0 0 {name=C3 m=1 value=8f}
-C {lab_pin.sym} 1560 330 0 1 {name=l50 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1560 390 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {gn, 40 um from boost_n to the cascode gates} 1540 410 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 0 720 0 0 {name=C4 m=1 value=6f}
-C {lab_pin.sym} 0 690 0 1 {name=l52 sig_type=std_logic lab=sp_l}
-C {lab_pin.sym} 0 750 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {sp_l to the boost_p ref gate} -20 770 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 520 720 0 0 {name=C5 m=1 value=6f}
-C {lab_pin.sym} 520 690 0 1 {name=l54 sig_type=std_logic lab=sp_r}
-C {lab_pin.sym} 520 750 0 1 {name=l55 sig_type=std_logic lab=vss}
-T {sp_r to the boost_p reg gate} 500 770 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 1040 720 0 0 {name=C6 m=1 value=6f}
-C {lab_pin.sym} 1040 690 0 1 {name=l56 sig_type=std_logic lab=sn_l}
-C {lab_pin.sym} 1040 750 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {sn_l to the boost_n ref gate} 1020 770 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 1560 720 0 0 {name=C7 m=1 value=6f}
-C {lab_pin.sym} 1560 690 0 1 {name=l58 sig_type=std_logic lab=sn_r}
-C {lab_pin.sym} 1560 750 0 1 {name=l59 sig_type=std_logic lab=vss}
-T {sn_r to the boost_n reg gate} 1540 770 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 0 1080 0 0 {name=C8 m=1 value=40f}
-C {lab_pin.sym} 0 1050 0 1 {name=l60 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 0 1110 0 1 {name=l61 sig_type=std_logic lab=vss}
-T {vbn to every block, 200 um} -20 1130 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 520 1080 0 0 {name=C9 m=1 value=30f}
-C {lab_pin.sym} 520 1050 0 1 {name=l62 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 520 1110 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {vbp to fc, boost_p and boost_n} 500 1130 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 1040 1080 0 0 {name=C10 m=1 value=30f}
-C {lab_pin.sym} 1040 1050 0 1 {name=l64 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1040 1110 0 1 {name=l65 sig_type=std_logic lab=vss}
-T {vcn to fc, boost_p and boost_n} 1020 1130 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 1560 1080 0 0 {name=C11 m=1 value=30f}
-C {lab_pin.sym} 1560 1050 0 1 {name=l66 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1560 1110 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {vcp to fc, boost_p and boost_n} 1540 1130 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 0 1440 0 0 {name=C12 m=1 value=50f}
-C {lab_pin.sym} 0 1410 0 1 {name=l68 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 1470 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {out to the pin, wide metal for 200 uA} -20 1490 0 0 0.15 0.15 {layer=13}
-T {towgain_amp} -380 -220 0 0 0.5 0.5 {}
-T {gain-boosted two-stage amplifier} -380 -180 0 0 0.3 0.3 {}
-T {Generated by xschem/draw.py from its device table. Edit the table, not this sheet.} -380 -150 0 0 0.2 0.2 {layer=8}
+T {towgain_amp} -760 -520 0 0 0.5 0.5 {}
+T {gain-boosted two-stage amplifier: bias, first stage with its two auxiliary amplifiers, second stage} -760 -480 0 0 0.25 0.25 {}
+T {Capacitors C1 to C12 are the estimated loads of the wires between blocks.} -760 -450 0 0 0.2 0.2 {}
+N -760 0 -600 0 {lab=ibias}
+N -300 -60 -140 -60 {lab=inp}
+N -300 -20 -140 -20 {lab=inn}
+N -20 -220 -20 -120 {lab=sp_l}
+N 20 -220 20 -120 {lab=sp_r}
+N 60 -220 60 -120 {lab=gp}
+N -20 120 -20 220 {lab=sn_l}
+N 20 120 20 220 {lab=sn_r}
+N 60 120 60 220 {lab=gn}
+N -20 -190 -100 -190 {lab=sp_l}
+N 20 -200 160 -200 {lab=sp_r}
+N 60 -170 120 -170 {lab=gp}
+N -20 190 -100 190 {lab=sn_l}
+N 20 200 160 200 {lab=sn_r}
+N 60 170 120 170 {lab=gn}
+N 140 0 220 0 {lab=out1}
+N 220 0 220 -20 {lab=out1}
+N 220 -20 300 -20 {lab=out1}
+N 220 0 220 30 {lab=out1}
+N 500 0 580 0 {lab=out}
+N 580 0 640 0 {lab=out}
+N 580 0 580 30 {lab=out}
+C {iopin.sym} -760 -400 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -760 -360 0 1 {name=p2 lab=vss}
+C {iopin.sym} -760 0 0 1 {name=p3 lab=ibias}
+C {iopin.sym} -300 -60 0 1 {name=p4 lab=inp}
+C {iopin.sym} -300 -20 0 1 {name=p5 lab=inn}
+C {iopin.sym} 640 0 0 0 {name=p6 lab=out}
+C {towgain_bias.sym} -500 0 0 0 {name=xbias}
+C {lab_pin.sym} -500 -100 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -500 100 0 0 {name=l2 lab=vss}
+C {lab_pin.sym} -400 -40 0 1 {name=l3 lab=vbn}
+C {lab_pin.sym} -400 -20 0 1 {name=l4 lab=vbp}
+C {lab_pin.sym} -400 20 0 1 {name=l5 lab=vcn}
+C {lab_pin.sym} -400 40 0 1 {name=l6 lab=vcp}
+C {towgain_fc.sym} 0 0 0 0 {name=xfc}
+C {lab_pin.sym} -80 -120 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -80 120 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} -140 20 0 0 {name=l9 lab=vbn}
+C {lab_pin.sym} -140 40 0 0 {name=l10 lab=vbp}
+C {lab_pin.sym} -140 60 0 0 {name=l11 lab=vcp}
+C {lab_pin.sym} -140 80 0 0 {name=l12 lab=vcn}
+C {towgain_boost_p.sym} 0 -300 0 0 {name=xbp}
+C {lab_pin.sym} -60 -380 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} -60 -220 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} -120 -330 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} -120 -310 0 0 {name=l16 lab=vbp}
+C {lab_pin.sym} -120 -290 0 0 {name=l17 lab=vcn}
+C {lab_pin.sym} -120 -270 0 0 {name=l18 lab=vcp}
+C {towgain_boost_n.sym} 0 300 0 0 {name=xbn}
+C {lab_pin.sym} -60 220 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} -60 380 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -120 270 0 0 {name=l21 lab=vbn}
+C {lab_pin.sym} -120 290 0 0 {name=l22 lab=vbp}
+C {lab_pin.sym} -120 310 0 0 {name=l23 lab=vcn}
+C {lab_pin.sym} -120 330 0 0 {name=l24 lab=vcp}
+C {towgain_out.sym} 400 0 0 0 {name=xout}
+C {lab_pin.sym} 400 -80 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 400 80 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 300 40 0 0 {name=l27 lab=vbn}
+C {capa.sym} 220 60 0 0 {name=C1 m=1 value=30f}
+C {lab_pin.sym} 220 90 0 0 {name=l28 lab=vss}
+T {C1: out1 to M6 and Cc, 150 um of metal 2} 240 50 0 0 0.15 0.15 {layer=13}
+C {capa.sym} 120 -140 0 0 {name=C2 m=1 value=8f}
+C {lab_pin.sym} 120 -110 0 0 {name=l29 lab=vss}
+C {capa.sym} 120 140 2 0 {name=C3 m=1 value=8f}
+C {lab_pin.sym} 120 110 0 0 {name=l30 lab=vss}
+T {C2, C3: gp and gn, 40 um from each auxiliary amplifier to the cascode gates} 200 -260 0 0 0.15 0.15 {layer=13}
+C {capa.sym} -100 -160 0 0 {name=C4 m=1 value=6f}
+C {lab_pin.sym} -100 -130 0 0 {name=l31 lab=vss}
+C {capa.sym} 160 -170 0 0 {name=C5 m=1 value=6f}
+C {lab_pin.sym} 160 -140 0 0 {name=l32 lab=vss}
+C {capa.sym} -100 160 2 0 {name=C6 m=1 value=6f}
+C {lab_pin.sym} -100 130 0 0 {name=l33 lab=vss}
+C {capa.sym} 160 170 2 0 {name=C7 m=1 value=6f}
+C {lab_pin.sym} 160 140 0 0 {name=l34 lab=vss}
+T {C4 to C7: cascode sources to the auxiliary input gates} 200 -240 0 0 0.15 0.15 {layer=13}
+C {capa.sym} -640 240 0 0 {name=C8 m=1 value=40f}
+C {lab_pin.sym} -640 210 0 0 {name=l35 lab=vbn}
+C {lab_pin.sym} -640 270 0 0 {name=l36 lab=vss}
+C {capa.sym} -560 240 0 0 {name=C9 m=1 value=30f}
+C {lab_pin.sym} -560 210 0 0 {name=l37 lab=vbp}
+C {lab_pin.sym} -560 270 0 0 {name=l38 lab=vss}
+C {capa.sym} -480 240 0 0 {name=C10 m=1 value=30f}
+C {lab_pin.sym} -480 210 0 0 {name=l39 lab=vcn}
+C {lab_pin.sym} -480 270 0 0 {name=l40 lab=vss}
+C {capa.sym} -400 240 0 0 {name=C11 m=1 value=30f}
+C {lab_pin.sym} -400 210 0 0 {name=l41 lab=vcp}
+C {lab_pin.sym} -400 270 0 0 {name=l42 lab=vss}
+T {C8 to C11: bias rails to every block,
+vbn 200 um, the others 150 um} -660 300 0 0 0.15 0.15 {layer=13}
+C {capa.sym} 580 60 0 0 {name=C12 m=1 value=50f}
+C {lab_pin.sym} 580 90 0 0 {name=l43 lab=vss}
+T {C12: out to the pin, wide metal for 200 uA} 600 50 0 0 0.15 0.15 {layer=13}
+C {lab_wire.sym} -20 -150 0 0 {name=l44 lab=sp_l}
+C {lab_wire.sym} 20 -150 0 0 {name=l45 lab=sp_r}
+C {lab_wire.sym} 60 -140 0 0 {name=l46 lab=gp}
+C {lab_wire.sym} -20 150 0 0 {name=l47 lab=sn_l}
+C {lab_wire.sym} 20 150 0 0 {name=l48 lab=sn_r}
+C {lab_wire.sym} 60 140 0 0 {name=l49 lab=gn}
+C {lab_wire.sym} 180 0 0 0 {name=l50 lab=out1}

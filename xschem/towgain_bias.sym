@@ -7,30 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -50 100 -50 {}
-L 4 -100 50 100 50 {}
-L 4 -100 -50 -100 50 {}
-L 4 100 -50 100 50 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=vdd dir=inout}
-L 4 -120 -30 -100 -30 {}
-T {vdd} -95 -36 0 0 0.15 0.15 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=vss dir=inout}
-L 4 -120 -10 -100 -10 {}
-T {vss} -95 -16 0 0 0.15 0.15 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=ibias dir=inout}
-L 4 -120 10 -100 10 {}
-T {ibias} -95 4 0 0 0.15 0.15 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=vbn dir=inout}
-L 4 120 -30 100 -30 {}
-T {vbn} 95 -36 0 1 0.15 0.15 {}
-B 5 117.5 -12.5 122.5 -7.5 {name=vbp dir=inout}
-L 4 120 -10 100 -10 {}
-T {vbp} 95 -16 0 1 0.15 0.15 {}
-B 5 117.5 7.5 122.5 12.5 {name=vcn dir=inout}
-L 4 120 10 100 10 {}
-T {vcn} 95 4 0 1 0.15 0.15 {}
-B 5 117.5 27.5 122.5 32.5 {name=vcp dir=inout}
-L 4 120 30 100 30 {}
-T {vcp} 95 24 0 1 0.15 0.15 {}
-T {@symname} -60 55 0 0 0.2 0.2 {}
-T {@name} -60 -75 0 0 0.2 0.2 {}
+L 4 -80 -80 80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 80 -80 80 80 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=ibias dir=inout}
+B 5 97.5 -42.5 102.5 -37.5 {name=vbn dir=inout}
+B 5 97.5 -22.5 102.5 -17.5 {name=vbp dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=vcn dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=vcp dir=inout}
+L 4 0 -100 0 -80 {}
+L 4 0 80 0 100 {}
+L 4 -100 0 -80 0 {}
+L 4 80 -40 100 -40 {}
+L 4 80 -20 100 -20 {}
+L 4 80 20 100 20 {}
+L 4 80 40 100 40 {}
+T {vdd} -10 -75 0 0 0.12 0.12 {}
+T {vss} -10 65 0 0 0.12 0.12 {}
+T {ibias} -75 -6 0 0 0.12 0.12 {}
+T {vbn} 75 -46 0 1 0.12 0.12 {}
+T {vbp} 75 -26 0 1 0.12 0.12 {}
+T {vcn} 75 14 0 1 0.12 0.12 {}
+T {vcp} 75 34 0 1 0.12 0.12 {}
+T {@symname} -50 20 0 0 0.2 0.2 {}
+T {@name} 85 -105 0 0 0.2 0.2 {}

@@ -7,21 +7,21 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -40 100 -40 {}
-L 4 -100 40 100 40 {}
-L 4 -100 -40 -100 40 {}
-L 4 100 -40 100 40 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=in dir=inout}
-L 4 -120 -20 -100 -20 {}
-T {in} -95 -26 0 0 0.15 0.15 {}
-B 5 117.5 -22.5 122.5 -17.5 {name=sum dir=inout}
-L 4 120 -20 100 -20 {}
-T {sum} 95 -26 0 1 0.15 0.15 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=out dir=inout}
-L 4 -120 0 -100 0 {}
-T {out} -95 -6 0 0 0.15 0.15 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
-L 4 -120 20 -100 20 {}
-T {vss} -95 14 0 0 0.15 0.15 {}
-T {@symname} -60 45 0 0 0.2 0.2 {}
-T {@name} -60 -65 0 0 0.2 0.2 {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 40 80 40 {}
+L 4 -80 -40 -80 40 {}
+L 4 80 -40 80 40 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=in dir=inout}
+B 5 -42.5 -62.5 -37.5 -57.5 {name=sum dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 -100 0 -80 0 {}
+L 4 -40 -60 -40 -40 {}
+L 4 80 0 100 0 {}
+L 4 0 40 0 60 {}
+T {in} -75 -6 0 0 0.12 0.12 {}
+T {sum} -50 -35 0 0 0.12 0.12 {}
+T {out} 75 -6 0 1 0.12 0.12 {}
+T {vss} -10 25 0 0 0.12 0.12 {}
+T {@symname} -50 10 0 0 0.2 0.2 {}
+T {@name} 85 -65 0 0 0.2 0.2 {}

@@ -4,87 +4,100 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -340 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -340 30 0 0 {name=p2 lab=vss}
-C {iopin.sym} -340 60 0 0 {name=p3 lab=inp}
-C {iopin.sym} -340 90 0 0 {name=p4 lab=inn}
-C {iopin.sym} -340 120 0 0 {name=p5 lab=out1}
-C {iopin.sym} -340 150 0 0 {name=p6 lab=vbn}
-C {iopin.sym} -340 180 0 0 {name=p7 lab=vbp}
-C {iopin.sym} -340 210 0 0 {name=p8 lab=vcp}
-C {iopin.sym} -340 240 0 0 {name=p9 lab=vcn}
-C {iopin.sym} -340 270 0 0 {name=p10 lab=gp}
-C {iopin.sym} -340 300 0 0 {name=p11 lab=gn}
-C {iopin.sym} -340 330 0 0 {name=p12 lab=sp_l}
-C {iopin.sym} -340 360 0 0 {name=p13 lab=sp_r}
-C {iopin.sym} -340 390 0 0 {name=p14 lab=sn_l}
-C {iopin.sym} -340 420 0 0 {name=p15 lab=sn_r}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=2 W=15.2 nf=4 mult=1 ad=2.204 as=3.306 pd=16.36 ps=24.54 nrd=0.0190789 nrs=0.0190789 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {tail 32 uA, vdsat 0.14 V to 0.2 V under a tail node of 0.27 V or more} -20 50 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M1 L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=sp_l}
-C {lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {40 um2 a side for offset, gm/ID 20 for GBW} 400 50 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M2 L=1 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=sp_r}
-C {lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {output side, driven by inp, so out1 falls when inp rises} 820 50 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=M3 L=2 W=50 nf=5 mult=1 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 1 {name=l13 sig_type=std_logic lab=sp_l}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1280 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {40 uA over the 32 uA tail, 100 um2 for offset, gm/ID 8} 1240 50 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M4 L=2 W=50 nf=5 mult=1 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l17 sig_type=std_logic lab=sp_r}
-C {lab_pin.sym} -20 240 0 0 {name=l18 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 210 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 240 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {matched to M3, VSD 0.3 V} -20 290 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 240 0 0 {name=M5 L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 270 0 1 {name=l21 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 400 240 0 0 {name=l22 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 440 210 0 1 {name=l23 sig_type=std_logic lab=sp_l}
-C {lab_pin.sym} 440 240 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {low Vt for headroom, 0.8 uA/um as the bias replica} 400 290 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 240 0 0 {name=M6 L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 860 270 0 1 {name=l25 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 820 240 0 0 {name=l26 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 860 210 0 1 {name=l27 sig_type=std_logic lab=sp_r}
-C {lab_pin.sym} 860 240 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {boosted by towgain_boost_p through gp} 820 290 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 240 0 0 {name=M7 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 210 0 1 {name=l29 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 1240 240 0 0 {name=l30 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 1280 270 0 1 {name=l31 sig_type=std_logic lab=sn_l}
-C {lab_pin.sym} 1280 240 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {cascode gm/ID 14, vdsat 0.11 V above sn} 1240 290 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=M8 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l33 sig_type=std_logic lab=out1}
-C {lab_pin.sym} -20 480 0 0 {name=l34 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 20 510 0 1 {name=l35 sig_type=std_logic lab=sn_r}
-C {lab_pin.sym} 20 480 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {boosted by towgain_boost_n through gn} -20 530 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 420 480 0 0 {name=M9 L=2 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 450 0 1 {name=l37 sig_type=std_logic lab=sn_l}
-C {lab_pin.sym} 400 480 0 0 {name=l38 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 440 510 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 480 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {24 um2 for offset, gm/ID 11 at VDS 0.27 V} 400 530 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 840 480 0 0 {name=M10 L=2 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 450 0 1 {name=l41 sig_type=std_logic lab=sn_r}
-C {lab_pin.sym} 820 480 0 0 {name=l42 sig_type=std_logic lab=dl}
-C {lab_pin.sym} 860 510 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 480 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {matched to M9} 820 530 0 0 0.15 0.15 {layer=13}
-T {towgain_fc} -380 -220 0 0 0.5 0.5 {}
-T {gain-boosted folded-cascode first stage} -380 -180 0 0 0.3 0.3 {}
-T {Generated by xschem/draw.py from its device table. Edit the table, not this sheet.} -380 -150 0 0 0.2 0.2 {layer=8}
+T {towgain_fc} -640 -600 0 0 0.5 0.5 {}
+T {gain-boosted folded-cascode first stage: M6 and M8 are regulated through gp and gn} -640 -560 0 0 0.25 0.25 {}
+N -640 -440 400 -440 {lab=vdd}
+N -640 120 400 120 {lab=vss}
+N -400 -440 -400 -400 {lab=vdd}
+N 400 -440 400 -400 {lab=vdd}
+N -400 -340 -400 -260 {lab=sp_l}
+N 400 -340 400 -260 {lab=sp_r}
+N -400 -200 -400 -140 {lab=dl}
+N 400 -200 400 -140 {lab=out1}
+N -400 -80 -400 0 {lab=sn_l}
+N 400 -80 400 0 {lab=sn_r}
+N -400 60 -400 120 {lab=vss}
+N 400 60 400 120 {lab=vss}
+N -160 -180 -160 -300 {lab=sp_l}
+N -160 -300 -400 -300 {lab=sp_l}
+N 160 -180 160 -300 {lab=sp_r}
+N 160 -300 400 -300 {lab=sp_r}
+N -400 -300 -520 -300 {lab=sp_l}
+N 400 -300 520 -300 {lab=sp_r}
+N -400 -40 -520 -40 {lab=sn_l}
+N 400 -40 520 -40 {lab=sn_r}
+N 400 -170 520 -170 {lab=out1}
+N -160 -120 -160 -90 {lab=tail}
+N 160 -120 160 -90 {lab=tail}
+N -160 -90 160 -90 {lab=tail}
+N 0 -90 0 -60 {lab=tail}
+N 0 0 0 120 {lab=vss}
+N -260 -150 -200 -150 {lab=inn}
+N 260 -150 200 -150 {lab=inp}
+N 300 -230 360 -230 {lab=gp}
+N 300 -110 360 -110 {lab=gn}
+N -360 30 360 30 {lab=dl}
+N -400 -170 -320 -170 {lab=dl}
+N -320 -170 -320 30 {lab=dl}
+C {iopin.sym} -640 -440 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -640 120 0 1 {name=p2 lab=vss}
+C {iopin.sym} 260 -150 0 0 {name=p3 lab=inp}
+C {iopin.sym} -260 -150 0 1 {name=p4 lab=inn}
+C {iopin.sym} 520 -170 0 0 {name=p5 lab=out1}
+C {iopin.sym} -640 -520 0 1 {name=p6 lab=vbn}
+C {iopin.sym} -560 -520 0 1 {name=p7 lab=vbp}
+C {iopin.sym} -480 -520 0 1 {name=p8 lab=vcp}
+C {iopin.sym} -400 -520 0 1 {name=p9 lab=vcn}
+C {iopin.sym} 300 -230 0 1 {name=p10 lab=gp}
+C {iopin.sym} 300 -110 0 1 {name=p11 lab=gn}
+C {iopin.sym} -520 -300 0 1 {name=p12 lab=sp_l}
+C {iopin.sym} 520 -300 0 0 {name=p13 lab=sp_r}
+C {iopin.sym} -520 -40 0 1 {name=p14 lab=sn_l}
+C {iopin.sym} 520 -40 0 0 {name=p15 lab=sn_r}
+C {sky130_fd_pr/pfet_01v8.sym} -380 -370 0 1 {name=M3 L=2 W=50 nf=5 mult=1 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -360 -370 0 1 {name=l1 lab=vbp}
+C {lab_pin.sym} -400 -370 0 0 {name=l2 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -370 0 0 {name=M4 L=2 W=50 nf=5 mult=1 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 -370 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} 400 -370 0 1 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -230 0 1 {name=M5 L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -360 -230 0 1 {name=l5 lab=vcp}
+C {lab_pin.sym} -400 -230 0 0 {name=l6 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -230 0 0 {name=M6 L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 1 {name=l7 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -110 0 1 {name=M7 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -360 -110 0 1 {name=l8 lab=vcn}
+C {lab_pin.sym} -400 -110 0 0 {name=l9 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -110 0 0 {name=M8 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 -110 0 1 {name=l10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -380 30 0 1 {name=M9 L=4 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -400 30 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 380 30 0 0 {name=M10 L=4 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 400 30 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -180 -150 0 0 {name=M1 L=2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -160 -150 0 1 {name=l13 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -150 0 1 {name=M2 L=2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 -150 0 0 {name=l14 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -30 0 0 {name=M0 L=2 W=15.2 nf=4 mult=1 ad=2.204 as=3.306 pd=16.36 ps=24.54 nrd=0.0190789 nrs=0.0190789 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 -30 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} 0 -30 0 1 {name=l16 lab=vss}
+C {lab_wire.sym} -360 -170 0 0 {name=l17 lab=dl}
+C {lab_wire.sym} 80 -90 0 0 {name=l18 lab=tail}
+T {M3 50/2, five fingers: 40 uA over the 32 uA tail,
+100 um2 for offset, gm/ID 8} -420 -400 0 1 0.15 0.15 {layer=13}
+T {M4: matched to M3, VSD 0.3 V} 420 -400 0 0 0.15 0.15 {layer=13}
+T {M5 30/0.5 low Vt: headroom,
+0.8 uA/um as the bias replica} -420 -260 0 1 0.15 0.15 {layer=13}
+T {M6: boosted by towgain_boost_p through gp} 420 -260 0 0 0.15 0.15 {layer=13}
+T {M7 6/0.5: cascode gm/ID 14,
+vdsat 0.11 V above sn} -420 -140 0 1 0.15 0.15 {layer=13}
+T {M8: boosted by towgain_boost_n through gn} 420 -140 0 0 0.15 0.15 {layer=13}
+T {M9 24/4, four fingers: 96 um2 for flicker noise
+and offset, gm/ID 11 at VDS 0.27 V} -420 40 0 1 0.15 0.15 {layer=13}
+T {M10: matched to M9} 420 40 0 0 0.15 0.15 {layer=13}
+T {M1 120/2, twelve fingers: 240 um2 a side
+for flicker noise, gm/ID 22 for GBW} -250 -230 0 0 0.15 0.15 {layer=13}
+T {M2: output side, driven by inp,
+so out1 falls when inp rises} 40 -230 0 0 0.15 0.15 {layer=13}
+T {M0 15.2/2: tail 32 uA, vdsat 0.14 V to 0.2 V
+under a tail node of 0.27 V or more} 40 -40 0 0 0.15 0.15 {layer=13}

@@ -7,27 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -60 100 -60 {}
-L 4 -100 60 100 60 {}
-L 4 -100 -60 -100 60 {}
-L 4 100 -60 100 60 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=vdd dir=inout}
-L 4 -120 -40 -100 -40 {}
-T {vdd} -95 -46 0 0 0.15 0.15 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=vss dir=inout}
-L 4 -120 -20 -100 -20 {}
-T {vss} -95 -26 0 0 0.15 0.15 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=ibias dir=inout}
-L 4 -120 0 -100 0 {}
-T {ibias} -95 -6 0 0 0.15 0.15 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=vcm dir=inout}
-L 4 -120 20 -100 20 {}
-T {vcm} -95 14 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=in dir=inout}
-L 4 -120 40 -100 40 {}
-T {in} -95 34 0 0 0.15 0.15 {}
-B 5 117.5 -42.5 122.5 -37.5 {name=out dir=inout}
-L 4 120 -40 100 -40 {}
-T {out} 95 -46 0 1 0.15 0.15 {}
-T {@symname} -60 65 0 0 0.2 0.2 {}
-T {@name} -60 -85 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=ibias dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=vcm dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=inout}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 40 -80 40 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 0 100 0 {}
+T {vdd} -10 -55 0 0 0.12 0.12 {}
+T {vss} -10 45 0 0 0.12 0.12 {}
+T {ibias} -75 34 0 0 0.12 0.12 {}
+T {vcm} -75 14 0 0 0.12 0.12 {}
+T {in} -75 -26 0 0 0.12 0.12 {}
+T {out} 75 -6 0 1 0.12 0.12 {}
+T {@symname} -50 -5 0 0 0.2 0.2 {}
+T {@name} 85 -85 0 0 0.2 0.2 {}

@@ -7,24 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -50 100 -50 {}
-L 4 -100 50 100 50 {}
-L 4 -100 -50 -100 50 {}
-L 4 100 -50 100 50 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=vdd dir=inout}
-L 4 -120 -30 -100 -30 {}
-T {vdd} -95 -36 0 0 0.15 0.15 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=vss dir=inout}
-L 4 -120 -10 -100 -10 {}
-T {vss} -95 -16 0 0 0.15 0.15 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=in dir=inout}
-L 4 -120 10 -100 10 {}
-T {in} -95 4 0 0 0.15 0.15 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=out dir=inout}
-L 4 120 -30 100 -30 {}
-T {out} 95 -36 0 1 0.15 0.15 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=vbn dir=inout}
-L 4 -120 30 -100 30 {}
-T {vbn} -95 24 0 0 0.15 0.15 {}
-T {@symname} -60 55 0 0 0.2 0.2 {}
-T {@name} -60 -75 0 0 0.2 0.2 {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=out dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=inout}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+L 4 -100 -20 -80 -20 {}
+L 4 80 0 100 0 {}
+L 4 -100 40 -80 40 {}
+T {vdd} -10 -55 0 0 0.12 0.12 {}
+T {vss} -10 45 0 0 0.12 0.12 {}
+T {in} -75 -26 0 0 0.12 0.12 {}
+T {out} 75 -6 0 1 0.12 0.12 {}
+T {vbn} -75 34 0 0 0.12 0.12 {}
+T {@symname} -50 0 0 0 0.2 0.2 {}
+T {@name} 85 -85 0 0 0.2 0.2 {}
