@@ -59,6 +59,18 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*.run/$*.gds || { tail -20 build/layout/$*.run/magic.log; exit 1; }
 	mv build/layout/$*.run/$*.gds $@
 
+# one small picture of each drawn cell for the documents (make pictures), with
+# KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(wildcard layout/*.tcl))
+
+.PHONY: pictures
+pictures: $(PICTURES)
+
+doc/layout/%.png: build/layout/%.gds layout/picture.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/picture.py $< $@
+
 # the boost benches break gp and gn between the auxiliary outputs and the cascode gates
 build/bench/towgain_amp_split.spice: build/xschem/towgain_amp.spice towgain/split.py $(VENV)/ready
 	@mkdir -p $(@D)
@@ -79,10 +91,17 @@ signoff: all
 # ----------------------------------------------------------------------------
 # Each record holds the command, everything it printed and its exit status.
 
-RECORDS := records/openloop_return.txt records/offset_300.txt records/overload_step.txt
-SIM     := signoff sim signoff/towgain.toml
+RECORDS   := records/openloop_return.txt records/offset_300.txt records/overload_step.txt records/headroom.txt \
+             records/pair_dummies.txt records/aux_ratio.txt
+SIM       := signoff sim signoff/towgain.toml
+CORNERS   := tt slow_cold slow_hot fast_cold fast_hot
+CROSSINGS := ss_cold_low ff_hot_low ss_cold_high ss_passives_low ff_passives_high
+SHORTEST  := openloop boost_p boost_n psrr step startup supply
 
-records: $(RECORDS)
+.PHONY: headroom crossings
+records: $(RECORDS) records/crossings.txt
+headroom: records/headroom.txt
+crossings: records/crossings.txt
 
 define record
 	@mkdir -p $(@D)
@@ -91,6 +110,9 @@ define record
 	@cat $(2) >> $@.new 2>/dev/null || echo "no post log" >> $@.new
 	@echo >> $@.new
 endef
+
+# the same inside a shell loop
+each = echo "$$ $(1)" >> $@.new; $(1) >> $@.new 2>&1; echo "exit status $$?" >> $@.new; echo >> $@.new
 
 # DR2: the network returned to its own source, then to inp
 records/openloop_return.txt: all
@@ -110,6 +132,42 @@ records/overload_step.txt: all
 	@rm -f $@.new
 	$(call record,$(SIM) step --corner slow_cold --at step=0.3,build/signoff/towgain.sim.step/spec/step/*/post.log)
 	$(call record,$(SIM) step --corner tt --at step=0.3,build/signoff/towgain.sim.step/spec/step/*/post.log)
+	@mv $@.new $@
+
+# vds less vdsat of every first-stage device; devices keep their names only
+# in the schematic
+records/headroom.txt: all
+	@rm -f $@.new
+	@for corner in $(CORNERS); do $(call each,$(SIM) headroom --schematic --corner $$corner); done
+	@mv $@.new $@
+
+# each block's shortest bench once at the crossings of bench/crossings.toml,
+# with the drawn cells extracted
+records/crossings.txt: all bench/crossings.toml
+	@rm -f $@.new
+	@for corner in $(CROSSINGS); do for bench in $(SHORTEST); do \
+	    $(call each,signoff sim bench/crossings.toml $$bench --corner $$corner); done; done
+	@mv $@.new $@
+
+# LVS of the input pair's end dummies: as drawn, behind a diffusion break,
+# then sharing the outer drain strips (tests/cases/pair_dummies_sharing_drains.patch)
+records/pair_dummies.txt: all tests/cases/pair_dummies_sharing_drains.patch
+	@rm -rf $@.new build/dummies
+	@mkdir -p build/dummies/towgain_fc.run
+	@patch -s -o build/dummies/towgain_fc.tcl layout/towgain_fc.tcl tests/cases/pair_dummies_sharing_drains.patch
+	@cd build/dummies/towgain_fc.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../towgain_fc.tcl </dev/null > magic.log 2>&1
+	@printf '%s\n' 'include = "signoff/include/corners.toml"' 'kind = "analog"' 'kit = "sky130"' '[library]' \
+	    'cells = ["towgain_fc"]' 'layout = "build/dummies/towgain_fc.run/{cell}.gds"' \
+	    'schematic = ["build/xschem/{cell}.spice"]' > build/dummies/dummies.toml
+	$(call record,signoff extract signoff/towgain_fc.toml towgain_fc,/dev/null)
+	$(call record,signoff extract build/dummies/dummies.toml towgain_fc,/dev/null)
+	@mv $@.new $@
+
+# DR11: the auxiliary ratios at slow_cold with the three cells extracted
+records/aux_ratio.txt: all
+	@rm -f $@.new
+	$(call record,$(SIM) boost_p --corner slow_cold,/dev/null)
+	$(call record,$(SIM) boost_n --corner slow_cold,/dev/null)
 	@mv $@.new $@
 
 clean:

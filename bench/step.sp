@@ -1,6 +1,6 @@
-towgain 0.5 V output step of the gain-of-4 stage
+towgain 0.5 V output steps of the gain-of-4 stage, falling then rising
 * ----------------------------------------------------------------------------
-* step.sp    125 mV input step with 5 ns edges through 100 ohm
+* step.sp    125 mV input steps with 5 ns edges through 100 ohm
 * ----------------------------------------------------------------------------
 .include ../build/xschem/towgain_g4.spice
 
@@ -17,8 +17,10 @@ rbias vdd bias 10meg
 vcm   cm 0 1.0
 rcm   cm vcm 100
 
-* input step about vcm at 1 us; 125 mV takes out from 1.25 V to 0.75 V
-vsig  src 0 pwl(0 {1 - step / 2} 1u {1 - step / 2} 1.005u {1 + step / 2})
+* input steps about vcm at 1 us and 2.5 us; 125 mV takes out from 1.25 V
+* down to 0.75 V and back
+vsig  src 0 pwl(0 {1 - step / 2} 1u {1 - step / 2} 1.005u {1 + step / 2}
++               2.5u {1 + step / 2} 2.505u {1 - step / 2})
 rsig  src in 100
 
 xdut  vdd 0 bias vcm in out towgain_g4
@@ -27,7 +29,7 @@ cload out 0 10p
 .control
 op
 write op.raw v(vdd) v(out) v(in)
-tran 0.5n 3u 0 1n
+tran 0.5n 4u 0 1n
 write step.raw v(out) v(in) v(xdut.xamp.sp_l) v(xdut.xamp.sp_r)
 .endc
 .end

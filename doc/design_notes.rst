@@ -2,7 +2,7 @@
 towgain design notes
 =====================================
 
-Each note records a failure met while the first cut was designed: what failed, its cause and the fix. Figures before a fix come from ngspice runs of the first flat netlists at tt with the kit's combined models. Figures after it come from ``signoff sim signoff/towgain.toml BENCH`` at the corners named.
+Each note records a failure met while towgain was designed and drawn: what failed, its cause and the fix. Notes 1 to 7 come from the first cut, whose figures before a fix come from ngspice runs of the first flat netlists at tt with the kit's combined models. Every other figure comes from ``signoff sim signoff/towgain.toml BENCH --corner CORNER``, one bench and one corner a run, on the schematic unless the note says that the three drawn cells were extracted.
 
 1. Fold and mirror nodes off their targets
 ==========================================
@@ -27,12 +27,36 @@ The design review asks for sn_r less sn_l under 1 mV. boost_n gives 1.31 mV at s
 - A low-Vt PMOS mirror (2/1) raised dl to within 0.42 V of gn, but its low output resistance took the gain to 35.5 dB to 47.4 dB, and the difference rose to 2.6 mV.
 - Longer PMOS cascodes and mirrors (14/1 and 8/1) raised the gain to 59.6 dB and gave 1.08 mV, but the loop margin fell to 57.0 deg at fast_hot.
 
-The first cut keeps the original sizes. The difference moves the current of the main mirror by its gds times 1.3 mV, which is under 20 uV at the input, so it is not a row of the specification. It stays recorded here and in the design review table.
+The first cut keeps the original sizes. The difference moves the current of the main mirror by its gds times 1.3 mV, which is under 20 uV at the input, so it is not a row of the specification. With the three cells extracted, after the changes of notes 5 and 14, it is 1.12 mV at slow_cold and 1.19 mV at slow_hot. It stays recorded here, in the design review table and in signoff/pending.
 
 5. Input noise above the stretch goal
 =====================================
 
-The noise bench gives 42.9 nV/rtHz (slow_cold) to 51.9 nV/rtHz (fast_hot) at 100 kHz, against a stretch goal of 20 nV/rtHz. A run of the noise deck at tt with .noise at 100 kHz alone lists the flicker noise of the input pair M1 and M2 (20.7 nV/rtHz each at the output) and of the mirror M9 and M10 (20.9 nV/rtHz each) as the largest terms. Their thermal parts are near 9.4 nV/rtHz each. Flicker noise falls with the square root of gate area, so these devices would need about 16 times their area to reach the goal, with the same rise in the gate capacitance on the fold and mirror nodes. The first cut keeps the areas of the offset budget. The row is a stretch row and gates nothing.
+The first cut gave 42.9 nV/rtHz (slow_cold) to 51.9 nV/rtHz (fast_hot) at 100 kHz against the stretch goal of 20 nV/rtHz. A .noise run of the noise deck at tt at 100 kHz alone listed the flicker noise of the input pair M1 and M2 (20.6 nV/rtHz each at the output) and of the mirror M9 and M10 (19.0 nV/rtHz each) as the largest terms. Their thermal parts alone add up to about 19.8 nV/rtHz with those of the PMOS sources, so the goal can't be reached at the planned currents even with no flicker noise. Three attempts were made on the first stage before it was drawn. Each was run with openloop, boost_p, boost_n, psrr, step, noise, startup and supply at all five corners. The table gives the noise and the thinnest binding margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - noise at tt, worst (nV/rtHz)
+     - thinnest binding figures
+   * - 1
+     - input pair 80/2 (four times the area, same W/L)
+     - 39.2, 44.3 at fast_hot
+     - pm_deg 65.9 at fast_hot, boost_p ugf_ratio 4.47 at slow_cold
+   * - 2
+     - attempt 1 and mirror 24/4 (four times the area, same W/L)
+     - 30.3, 34.8 at fast_hot
+     - pm_deg 57.9 at fast_hot, because the long mirror puts a pole-zero pair on dl near 40 MHz
+   * - 3
+     - more gm1 at the same current: input pair 120/2 (W/L 60, gm/ID from 20 to 22), mirror 24/4, and Cc from 2.7 pF to 3.3 pF so that the GBW, the phase margin and the auxiliary ratios stay where they were
+     - 28.0, 32.5 at fast_hot
+     - pm_deg 61.5 at fast_hot, ugbw_mhz 12.7 at slow_hot, settle_ns 393 at slow_hot
+
+Every attempt kept every binding row at every corner. Attempt 3 gives the lowest noise and stands. An earlier form of it without the larger Cc (input pair 160/2) took the boost_p ugf_ratio to 3.97 at slow_cold and was dropped. The larger pair also lowers the offset sigma from 1.36 mV to 0.93 mV (30 seeds). With the three cells extracted the noise bench gives 28.0 nV/rtHz at tt and 32.3 nV/rtHz at fast_hot, so the stretch row stays missed and listed in signoff/pending with its best figure.
+
+The kit's res_high_po models set isnoisy=0, so .noise leaves out the thermal noise of every poly resistor. The noise row excludes the feedback network, so its units do not enter the figure (each 25 kOhm unit would give 20 nV/rtHz at 27 C). The amplifier's own resistors were checked in a copy of the tt noise run with ideal resistors of the same value in place of R1 of towgain_bias and Rz of towgain_out: they add 0.8 pV/rtHz and 30 pV/rtHz at the output, so the figure stands without them.
 
 6. Boost bench read the main loop above its dominant pole
 =========================================================
@@ -42,4 +66,54 @@ The first boost decks ran AC from 1 kHz. The main loop already has -90 deg there
 7. xschem exit status 10
 ========================
 
-xschem 3.4.7 exits with status 10 when a schematic has an opin port, even though it writes the netlist. The Makefile treats that as a failure, so every port of the generated schematics is an iopin.
+xschem 3.4.7 exits with status 10 when a schematic has an opin port, even though it writes the netlist. The Makefile treats that as a failure, so every port is an iopin. It also exits with status 10 when a net has one connection only, which catches a wire that ends short of a pin on the drawn sheets.
+
+8. Schematics with no topology
+==============================
+
+The first sheets were grids of unconnected devices with a net label on every pin, typed out by a script, so the circuit could not be read from them. Each sheet is now drawn as a schematic: current branches from the vdd rail down to the vss rail, matched pairs mirrored about the centre line, signals from left to right, and labels only on ports, the supply rails and the four bias rails. The generator and its test are gone. The netlists of the drawn sheets were checked against those of the generated sheets they replace by comparing their sorted device lines after joining continuation lines (``xschem -n`` on each sheet, then ``sort`` and ``diff``). All eight matched with no difference, the boost sheets after the finger change of note 9, before any other size changed.
+
+9. Single-finger devices that cannot be drawn as ABBA
+=====================================================
+
+The boost_p pair (5/0.5) and mirror (1/0.5) and the boost_n mirror (4/0.5) were single fingers, so no common-centroid pattern could be drawn. Each is now two fingers of the same total width. On the schematic the boost_p ugf_ratio at slow_cold went from 4.87 to 4.85 and its smallest loop margin from 67.2 deg to 67.3 deg, and boost_n did not move.
+
+10. Resistors and capacitors the kit does not draw
+==================================================
+
+Every res_high_po was 1 um wide, which no layout generator of the kit draws, and Cc was one MIM of 36.6 um square, over the 30 um that the kit draws. The network units and Rz are now 1.41 um wide and R1 of towgain_bias 0.69 um wide, with the lengths set in an ngspice run of the kit's models at tt so that each value stays within 0.05% (107.63 um for 25.07 kOhm, 6.085 um for 1.68 kOhm, 41.07 um for 19.87 kOhm). Cc is two MIM units of 28.5 um square, 3.28 pF at tt, the value that attempt 3 of note 5 asks.
+
+11. Device reads that fail on an extracted cell
+===============================================
+
+The openloop deck printed vds less vdsat and gm through @m device names. A drawn cell is extracted with renumbered devices, so those reads fail. The deck now logs node voltages only (the source VSD, the mirror VDS, out1, gp, gn and both cascode margins), and the device reads moved to the headroom bench, which ``make headroom`` runs on the schematic into records/headroom.txt.
+
+12. Post scripts that refused extracted cells
+=============================================
+
+The check that every leaf holds kit devices alone read only the netlist that signoff writes. For a configuration of one drawn cell that file holds that cell alone, and the other leaves stay in the deck, so every run was refused. An extracted cell also carries wiring capacitors, which the check called ideal elements. The check now reads both files, and it accepts capacitors only in a subcircuit that Magic extracted. tests/test_schematics.py holds both cases.
+
+13. MIM spacing in the auxiliary cells
+======================================
+
+The first layouts of the auxiliary amplifiers failed capm.2b and capm.11 of the kit's rules, because the via stacks that take out to metal4 put metal3 within 1.2 um of the MIM's bottom plate. The stacks now stand 1.2 um off the bottom plate, which set the height of towgain_boost_n.
+
+14. Auxiliary MIM smaller by its extracted wiring
+=================================================
+
+After the first extraction out carried 7.8 fF in towgain_boost_p and 6.5 fF in towgain_boost_n (the sum of the extracted capacitors on the net, including about 5 fF of fringe between the MIM's own plates and to the substrate). Each MIM was made smaller by that much so that the total on gp and gn stays as designed: 6.72 um square (94 fF) in towgain_boost_p and 5.73 um square (69 fF) in towgain_boost_n. The first smaller MIM in towgain_boost_p lost both its vdd tie and an out stub, because the generator places a MIM from its lower left corner. It now keeps its upper right corner and the lower stub follows its edge. ``make records/aux_ratio.txt`` gives ugf_ratio 5.14 (boost_p) and 5.60 (boost_n) at slow_cold with the three cells extracted.
+
+15. End dummies beside a drain are not dropped
+==============================================
+
+The rows of the input pair end on drains. A dummy that shares such a strip, with its gate and outer strip on vss, is a device from sp_l or sp_r to vss, and LVS keeps it: ``make records/pair_dummies.txt`` builds that variant (tests/cases/pair_dummies_sharing_drains.patch) and ``signoff extract`` reports 9 nfet_01v8 in the layout against 7 in the schematic, with one extra source or drain on each of sp_l and sp_r. Every end dummy of towgain_fc therefore stands behind a diffusion break with all its terminals on its rail, and LVS drops all eight.
+
+16. Fold node wiring and the boost_p margin
+===========================================
+
+In the first drawn towgain_fc each fold node carried 48.6 fF of extracted wiring, most of it metal1 along the pair's finger strips next to the inn and inp gate straps, and the boost_p loop margin fell to 56.9 deg at fast_cold in a run with only towgain_fc extracted. Metal1 now covers only the part of each strip that reaches its bus, which leaves 37 fF on each side and gave 58.0 deg in the same run. With all three cells extracted the smallest boost_p margin is 56.3 deg at fast_cold.
+
+17. Split devices change the simulated current
+==============================================
+
+LVS merges a device drawn as several parallel parts, but each narrower part falls in another bin of the kit's models. Drawing the 4/2 tail of towgain_boost_p as two 2 um fingers lowered its current and cost 9% of the auxiliary unity-gain frequency in a run of the schematic netlist with the split, so the tail stays one finger. The splits kept in towgain_boost_p (M3 and M4 as two 6.25 um fingers, M5 and M6 as two 3.5 um fingers) moved the unity-gain frequency by 1% or less.

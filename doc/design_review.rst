@@ -5,7 +5,7 @@ towgain design review
 1. Findings
 ===========
 
-The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run (from ``signoff run signoff/towgain.toml`` on the schematic, unless it names another run).
+The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml`` with towgain_fc, towgain_boost_p and towgain_boost_n extracted and the other blocks on their schematics, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -19,28 +19,28 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
    * - DR1
      - A low-Vt second-stage device (100/0.35) has only 0.30 V of VSG at fast_hot, so out1 rises to the fold node, the boosted PMOS cascode enters triode and the gain falls to about 60 dB.
      - serious
-     - M6 is a regular pfet_01v8 of 200/0.25, which keeps out1 between 0.51 V (slow_cold) and 1.20 V (fast_hot).
-     - openloop at every corner logs cascode_p_v (sp_r less out1, at least 0.43 V), cascode_n_v (out1 less sn_r, at least 0.26 V) and vds less vdsat of the sources (at least 75 mV) and of the mirror (at least 100 mV).
+     - M6 is a regular pfet_01v8 of 200/0.25, which keeps out1 between 0.52 V (slow_cold) and 1.20 V (fast_hot).
+     - openloop at every corner logs cascode_p_v (sp_r less out1, at least 0.43 V) and cascode_n_v (out1 less sn_r, at least 0.27 V) from node voltages. ``make headroom``: records/headroom.txt gives vds less vdsat on the schematic of at least 76 mV on the sources, 100 mV on the mirror and 172 mV on the boosted NMOS cascode.
    * - DR2
      - With the network returned to the vcm source that also feeds inp, a share Rv/(Rv + Rf) of the output reaches inp and the probe reads a positive loop of about 60 dB.
      - serious
      - The network returns to a 1.0 V source of its own in openloop, both boost benches and noise.
-     - ``make records``: records/openloop_return.txt gives 147.3 dB at -0.07 deg with the own return, and 62.0 dB at -180 deg (no figure printed) with the shared return, at tt.
+     - ``make records``: records/openloop_return.txt gives 148.8 dB at -0.10 deg with the own return, and 62.0 dB at -180 deg (no figure printed) with the shared return, at tt.
    * - DR3
      - If an auxiliary amplifier takes the regulated node on its non-inverting input, the boosting loop is positive and latches with the cascode off.
      - serious
      - Auxiliary ports are named by role (reg, ref), and out falls when reg rises. The planted fault swaps reg and ref of towgain_boost_p in towgain_amp.
-     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.06 mV to 0.57 mV, sn_r less sn_l 0.14 mV to 1.31 mV (see note 4 of the design notes). The planted fault, aimed at psrr as the shortest bench that it fails, gives -71.9 dB to -74.1 dB there at every corner, and openloop, boost_p, step and startup print no figure under it at tt.
+     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.53 mV, sn_r less sn_l 0.10 mV to 1.19 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch), aimed at psrr as the shortest bench that it fails, is caught by the faults check of ``signoff run``.
    * - DR4
      - A probe at the cascode gate measures the auxiliary gain times the 0.7 to 0.8 gate-to-source gain of the cascode, so an amplifier of exactly 4 GBW reads 2.8 to 3.3.
      - serious
-     - ugf_mhz is read from the amplifier's own transfer v(out) / (v(ref) - v(reg)) in the same runs. Each amplifier is designed near 5.5 GBW at tt with MIM compensation.
-     - tests/test_loop.py and tests/test_post.py with a one-pole amplifier behind a gain of 0.8. boost_p and boost_n at every corner give ratios of 4.87 to 6.66.
+     - ugf_mhz is read from the amplifier's own transfer v(out) / (v(ref) - v(reg)) in the same runs. Each amplifier is designed near 6 GBW at tt with MIM compensation.
+     - tests/test_loop.py and tests/test_post.py with a one-pole amplifier behind a gain of 0.8. boost_p and boost_n at every corner give ratios of 5.14 to 7.59.
    * - DR5
      - A gain reference of -Rf/(Rin + Rs) with a fixed 100 ohm source moves by 0.04% to 0.08% with the resistor corner.
      - serious
      - The gain is taken from the in pin of towgain_g4, behind the source resistance, against exactly -4. Rin and Rf are units of one geometry.
-     - step at every corner gives 2.0e-5 % to 3.5e-5 %, which is 1/(0.2 A) for the gains of openloop at the same corners.
+     - step at every corner gives 1.6e-5 % to 3.2e-5 % as the worse of its falling and rising edge, which is 1/(0.2 A) for the gains of openloop at the same corners.
    * - DR6
      - A settling time taken against the run's own final value reads about zero when a boosting loop latches and out sits at a rail.
      - serious
@@ -50,19 +50,61 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - A tail above the current of the PMOS sources collapses a fold node when the whole tail is steered to one side.
      - serious
      - Tail 32 uA under sources of 40 uA, so each cascode branch keeps 8 uA at full steering.
-     - step logs sp_min_v, at least 1.25 V at every corner. ``make records``: records/overload_step.txt gives 1.28 V at slow_cold and 1.41 V at tt for a 300 mV input step.
+     - step logs sp_min_v, at least 1.26 V at every corner. ``make records``: records/overload_step.txt gives 1.28 V at slow_cold and 1.41 V at tt for a 300 mV input step. Its rising 1.2 V edge at slow_cold runs out into the 1.62 V rail, so the settling and gain figures of that record are not those of the 0.5 V row.
    * - DR8
      - The planned device areas gave 1.9 mV to 2.1 mV of offset sigma with the kit's matching constants.
      - serious
-     - An nfet_01v8 pair of 40 um2 a side, pfet_01v8 sources of 100 um2 a side and an nfet_01v8 mirror of 24 um2 a side, each matched device one instance with nf fingers.
-     - offset with 30 seeds in CI gives 1.36 mV. ``make records``: records/offset_300.txt gives 1.37 mV from 300 seeds.
+     - An nfet_01v8 pair of 240 um2 a side (grown for noise from the 40 um2 of the first cut), pfet_01v8 sources of 100 um2 a side and an nfet_01v8 mirror of 96 um2 a side, each matched device one instance with nf fingers in the schematic.
+     - offset with 30 seeds in CI gives 1.01 mV. ``make records``: records/offset_300.txt gives 0.98 mV from 300 seeds.
    * - DR9
      - With the high-cap MIM corner and the second-pole term, the worst GBW was 10.4 MHz against the 10 MHz row.
      - serious
-     - Cc is 2.7 pF and Rz puts the zero on the second pole.
-     - openloop logs gm1 / (2 pi Cc) beside ugbw_mhz. The worst GBW is 14.73 MHz at slow_hot and the least phase margin 71.1 deg at fast_hot.
+     - Cc is 3.3 pF (raised from 2.7 pF with gm1, see note 5 of the design notes) and Rz puts the zero near the second pole.
+     - openloop at slow_hot and fast_cold. The worst GBW is 12.56 MHz at slow_hot and the least phase margin 60.9 deg at fast_hot. ``make headroom`` logs gm1 beside them on the schematic.
    * - DR10
      - At gm/ID of 6 the vdsat of the sources and of the mirror exceeds their 0.30 V and 0.25 V, so both sat in triode.
      - serious
      - Sources near gm/ID 8 and the mirror near gm/ID 11, with sn near 0.27 V.
-     - openloop logs the vds less vdsat margins of DR1 at every corner. noise gives 47.4 nV/rtHz at tt and 50.8 nV/rtHz at slow_hot, above the 20 nV/rtHz stretch goal (see note 5 of the design notes).
+     - ``make headroom`` logs the vds less vdsat margins of DR1 at every corner. noise gives 28.0 nV/rtHz at tt and 32.1 nV/rtHz at slow_hot, above the 20 nV/rtHz stretch goal after three attempts (see note 5 of the design notes).
+   * - DR11
+     - Wiring on gp and gn inside the drawn cells takes the auxiliary ratio below 4: on the schematic at slow_cold 10 fF more on the auxiliary output lowers it from 4.98 to 4.57 (boost_n), and 30 fF to 3.92.
+     - serious
+     - Each auxiliary MIM sits between its two output drains and out stays short (7.4 fF extracted in towgain_boost_p, 6.2 fF in towgain_boost_n, including the MIM's own fringe). Each MIM was then made smaller by the capacitance extracted on out (note 14 of the design notes).
+     - boost_p and boost_n at every corner with the cells extracted. ``make records``: records/aux_ratio.txt gives 5.14 (boost_p) and 5.60 (boost_n) at slow_cold, against the 4.5 that the drawn cells must keep.
+   * - DR12
+     - The matching patterns did not fit the fingers: M3 and M4 as ABABABABAB cannot share diffusion, a shorted end dummy beside a drain of the pair would short sp_l or sp_r to vss, and the single-finger auxiliary pair and mirrors cannot form ABBA.
+     - serious
+     - M3 and M4 are one row ABBAABBAAB with dummies, the pair is ABBAABBAABBA over BAABBAABBAAB, the mirrors are ABBA, and the auxiliary pair and mirrors have two fingers each. Every end dummy stands behind a diffusion break with all its terminals on its rail.
+     - lvs of signoff/towgain_fc.toml, signoff/towgain_boost_p.toml and signoff/towgain_boost_n.toml. ``make records``: records/pair_dummies.txt shows LVS keeping dummies that share a drain strip. The planted layout fault (tests/faults/pair_drain_strap_crossed.patch) is caught by lvs.
+
+2. Repairs after the first cut
+==============================
+
+The first cut met every binding row on the schematic. A review of it against the drawn core, before the core was drawn, found the faults below in its sources and set-up. Each has a fix and a covering test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - fault
+     - fix
+     - covered by
+   * - The sheets were typed out by a script as grids of devices with labels, so no topology could be read from them.
+     - Every sheet is drawn by hand with wires, rails at the top and bottom and matched pairs mirrored. The script is gone.
+     - xschem's exit status in make, which fails on a net of one connection, and the comparison of sorted device lines in note 8 of the design notes.
+   * - Every res_high_po was 1 um wide and Cc one 36.6 um MIM, sizes that the kit does not draw.
+     - Resistors at 1.41 um and 0.69 um with lengths that keep each value, and Cc as two 28.5 um units.
+     - tests/test_schematics.py checks every resistor width and MIM side of the built netlists.
+   * - ``python3 -m pip install`` fails on a system Python that is externally managed.
+     - make builds a virtual environment under build/ from pyproject.toml, and every post command and test runs in it. .ci/run installs python3-venv where it is missing.
+     - .ci/run in a fresh clone with an empty HOME.
+   * - The step bench moved out down only.
+     - A falling and a rising 0.5 V step in one run, settle_ns the slower and gain_error_pct the worse of the two.
+     - tests/test_post.py with unequal settling times and unequal gains in both orders, and step at every corner.
+   * - The openloop deck read devices by name, which an extracted cell renumbers.
+     - Node voltages only in openloop, and the device reads in a headroom bench run on the schematic.
+     - openloop on the extracted cells at every corner, and ``make headroom``.
+   * - Poly resistors are noiseless in ngspice (isnoisy=0 in the kit's models).
+     - The noise row excludes the network, and the amplifier's own R1 and Rz were checked with ideal resistors of the same value.
+     - Note 5 of the design notes.
+

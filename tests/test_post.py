@@ -7,7 +7,7 @@ import pytest
 
 from cases.loops import auxiliary_runs, frequencies, one_pole, probe_runs, two_pole, two_pole_answer
 from cases.runs import make_run
-from cases.traces import exponential_step
+from cases.traces import exponential_step, two_steps
 from towgain import post
 
 
@@ -69,20 +69,66 @@ def test_boost_reads_the_amplifier_not_the_loop(tmp_path, capsys, corner):
     assert values["pm_deg"] == pytest.approx(90, abs=0.5)
 
 
-@pytest.mark.parametrize("lower", ["v(xdut.xamp.sp_l)", "v(xdut.xamp.sp_r)"])
-def test_step_takes_the_lower_fold_node_in_either_order(tmp_path, capsys, corner, lower):
-    time, out = exponential_step(50e-9)
-    pin = 0.9375 + 0.125 * np.clip((time - 1.001e-6) / 5e-9, 0, 1) - 0.0005 * (out - 1.0)
+def step_raws(out, time, lower="v(xdut.xamp.sp_l)", behind=0.0005):
+    """Raw file of a two-edge step; the in pin sits behind the source resistance, so it moves with out by `behind`."""
+    edge = np.clip((time - 1.001e-6) / 5e-9, 0, 1) - np.clip((time - 2.501e-6) / 5e-9, 0, 1)
+    pin = 0.9375 + 0.125 * edge - behind * (out - 1.0)
     folds = {"v(xdut.xamp.sp_l)": np.full_like(time, 1.5), "v(xdut.xamp.sp_r)": np.full_like(time, 1.5)}
     folds[lower] = 1.5 - 0.2 * np.exp(-((time - 1.1e-6) / 20e-9) ** 2)
-    make_run(tmp_path, raws=[("step.raw", "Transient Analysis", {"time": time, "v(out)": out, "v(in)": pin, **folds})])
-    status, values, _ = figures(capsys, ["step", "--folder", str(tmp_path), "--at", "1e-6"])
-    swing, moved = out[-1] - out[0], pin[-1] - pin[0]
+    return [("step.raw", "Transient Analysis", {"time": time, "v(out)": out, "v(in)": pin, **folds})], pin
+
+
+@pytest.mark.parametrize("lower", ["v(xdut.xamp.sp_l)", "v(xdut.xamp.sp_r)"])
+def test_step_takes_the_lower_fold_node_in_either_order(tmp_path, capsys, corner, lower):
+    time, out = two_steps(50e-9, 50e-9)
+    raws, pin = step_raws(out, time, lower)
+    make_run(tmp_path, raws=raws)
+    status, values, _ = figures(capsys, ["step", "--folder", str(tmp_path), "--edges", "1e-6,2.5e-6"])
     assert status == 0
     assert values["sp_min_v"] == pytest.approx(1.3, abs=1e-3)
-    assert values["gain"] == pytest.approx(swing / moved, rel=1e-5)
-    assert values["gain_error_pct"] == pytest.approx(abs(swing / moved / -4 - 1) * 100, rel=1e-4)
+    fall = (out[time < 2.5e-6][-1] - out[0]) / (pin[time < 2.5e-6][-1] - pin[0])
+    assert values["gain_fall"] == pytest.approx(fall, rel=1e-4)
     assert values["settle_ns"] == pytest.approx(50 * np.log(1e4), rel=5e-3)
+
+
+@pytest.mark.parametrize("fall, rise", [(40e-9, 80e-9), (80e-9, 40e-9)])
+def test_step_prints_the_slower_edge_in_either_order(tmp_path, capsys, corner, fall, rise):
+    time, out = two_steps(fall, rise)
+    raws, _ = step_raws(out, time)
+    make_run(tmp_path, raws=raws)
+    status, values, _ = figures(capsys, ["step", "--folder", str(tmp_path), "--edges", "1e-6,2.5e-6"])
+    assert status == 0
+    assert values["settle_fall_ns"] == pytest.approx(fall * 1e9 * np.log(1e4), rel=5e-3)
+    assert values["settle_rise_ns"] == pytest.approx(rise * 1e9 * np.log(1e4), rel=5e-3)
+    assert values["settle_ns"] == pytest.approx(max(fall, rise) * 1e9 * np.log(1e4), rel=5e-3)
+
+
+@pytest.mark.parametrize("wrong", ["fall", "rise"])
+def test_step_gain_error_is_the_worse_edge_in_either_order(tmp_path, capsys, corner, wrong):
+    time, out = two_steps(30e-9, 30e-9)
+    # one edge moves 0.1% more or less than the other
+    if wrong == "fall":
+        out = np.where(time < 1e-6, out + 0.0005, out)
+    else:
+        out = np.where(time >= 2.5e-6, out - 0.0005, out)
+    raws, pin = step_raws(out, time, behind=0)
+    make_run(tmp_path, raws=raws)
+    status, values, _ = figures(capsys, ["step", "--folder", str(tmp_path), "--edges", "1e-6,2.5e-6"])
+    before, low, high = time < 1e-6, (time >= 2.2e-6) & (time < 2.5e-6), time >= 3.7e-6
+    gains = [(out[low].mean() - out[before].mean()) / (pin[low].mean() - pin[before].mean()),
+             (out[high].mean() - out[low].mean()) / (pin[high].mean() - pin[low].mean())]
+    errors = [abs(gain / -4 - 1) * 100 for gain in gains]
+    assert status == 0
+    assert max(errors) > 0.09 and min(errors) < 0.03
+    assert values["gain_error_pct"] == pytest.approx(max(errors), rel=5e-3)
+
+
+def test_step_that_never_rises_prints_no_figure(tmp_path, capsys, corner):
+    time, out = exponential_step(50e-9, stop=4e-6)
+    raws, _ = step_raws(out, time)
+    make_run(tmp_path, raws=raws)
+    status, values, text = figures(capsys, ["step", "--folder", str(tmp_path), "--edges", "1e-6,2.5e-6"])
+    assert status == 0 and "settle_ns" not in values and "no figure" in text
 
 
 def test_supply_with_swapped_sign_cannot_be_read(tmp_path, capsys, corner):

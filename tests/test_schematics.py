@@ -44,3 +44,57 @@ def test_an_ideal_source_in_a_leaf_is_found(tmp_path):
                                 "G1 a b a b 1m\n.ends\n.subckt towgain_out"))
     with pytest.raises(RunError, match="towgain_boost_n holds 'G1'"):
         transistor_cells(netlist, LEAVES)
+
+
+def leaf_text(leaf, extracted=False, body="XM1 a b a b sky130_fd_pr__nfet_01v8 L=1 W=1"):
+    head = f"* {leaf}, extracted by Magic\n" if extracted else ""
+    return f"{head}.subckt {leaf} a b\n{body}\n.ends\n"
+
+
+def test_wiring_capacitance_is_allowed_in_an_extracted_leaf_only(tmp_path):
+    wired = "XM1 a b a b sky130_fd_pr__nfet_01v8 L=1 W=1\nCw0 a b 1.2e-16"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(leaf_text(leaf, leaf == "towgain_fc", wired if leaf == "towgain_fc" else
+                                         "XM1 a b a b sky130_fd_pr__nfet_01v8 L=1 W=1") for leaf in LEAVES))
+    transistor_cells(netlist, LEAVES)
+    netlist.write_text("".join(leaf_text(leaf, False, wired) for leaf in LEAVES))
+    with pytest.raises(RunError, match="towgain_bias holds 'Cw0'"):
+        transistor_cells(netlist, LEAVES)
+
+
+def test_leaves_left_in_the_deck_are_read_too(tmp_path):
+    netlist, deck = tmp_path / "cells.spice", tmp_path / "run.sp"
+    netlist.write_text(leaf_text("towgain_fc", True))
+    deck.write_text("* deck\n" + "".join(leaf_text(leaf) for leaf in LEAVES if leaf != "towgain_fc"))
+    transistor_cells(netlist, LEAVES, also=deck)
+    deck.write_text("* deck\n" + "".join(leaf_text(leaf) for leaf in LEAVES if leaf not in ("towgain_fc", "towgain_out")))
+    with pytest.raises(RunError, match="no subcircuit towgain_out"):
+        transistor_cells(netlist, LEAVES, also=deck)
+
+
+KIT_RESISTOR_WIDTHS = {0.35, 0.69, 1.41, 2.85, 5.73}
+KIT_MIM_SIDE = 30.0
+
+
+def passives(leaf):
+    text = (BUILT / f"{leaf}.spice").read_text().replace("\n+", " ")
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX" and "sky130_fd_pr__" in line:
+            sizes = {key.lower(): float(value) for key, value in (word.split("=") for word in words if word.count("=") == 1)
+                     if key.lower() in ("w", "l")}
+            yield words[0], next(word for word in words if word.startswith("sky130_fd_pr__")), sizes
+
+
+def test_passives_have_sizes_that_the_kit_draws():
+    assert BUILT.is_dir(), "build/xschem is missing: run make first"
+    found = 0
+    for leaf in LEAVES:
+        for name, model, sizes in passives(leaf):
+            if model == "sky130_fd_pr__res_high_po":
+                assert sizes["w"] in KIT_RESISTOR_WIDTHS, f"{leaf} {name}: W={sizes['w']} is no width that the kit draws"
+                found += 1
+            elif model == "sky130_fd_pr__cap_mim_m3_1":
+                assert max(sizes["w"], sizes["l"]) <= KIT_MIM_SIDE, f"{leaf} {name}: a MIM over {KIT_MIM_SIDE} um"
+                found += 1
+    assert found == 11, f"{found} resistors and MIMs, not the 11 of the design"

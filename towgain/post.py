@@ -92,28 +92,40 @@ def psrr(run, arguments):
     say("psrr_db", 20 * np.log10(abs(gain) / abs(ripple)))
 
 
+def step_edge(time, out, pin, at, until, hold):
+    """(swing, gain, settling time) of the edge at `at`, settled in the hold before `until`."""
+    initial = transient.window_mean(time, out, at - hold, at)
+    final = transient.window_mean(time, out, until - hold, until)
+    moved = transient.window_mean(time, pin, until - hold, until) - transient.window_mean(time, pin, at - hold, at)
+    swing = final - initial
+    if abs(swing) < 0.1:
+        raise NoFigure(f"out moved {swing * 1e3:.1f} mV for an input step of {moved * 1e3:.1f} mV at {at * 1e6:g} us")
+    inside = time < until if until < time[-1] else time <= until
+    try:
+        settle = transient.settling_time(time[inside], out[inside], at, final, 1e-4 * abs(swing))
+    except transient.TransientError as error:
+        raise NoFigure(f"settling after {at * 1e6:g} us: {error}") from None
+    return swing, swing / moved, settle
+
+
 def step(run, arguments):
     trace = run.plot("step.raw", "tran")
     time, out, pin = trace["time"].real, trace["v(out)"].real, trace["v(in)"].real
-    at, end = arguments.at, time[-1]
-    hold = arguments.hold
-    before = (at - hold, at)
-    after = (end - hold, end)
-    initial, final = (transient.window_mean(time, out, *window) for window in (before, after))
-    swing = final - initial
-    moved = transient.window_mean(time, pin, *after) - transient.window_mean(time, pin, *before)
+    edges = arguments.edges
+    if len(edges) < 2 or any(later <= earlier + 2 * arguments.hold for earlier, later in zip(edges, edges[1:])):
+        raise RunError(f"the edges {edges} need two or more, each {2 * arguments.hold:g} s after the one before")
     fold = np.minimum(trace[f"v({arguments.fold_l})"].real, trace[f"v({arguments.fold_r})"].real)
-    say("sp_min_v", float(np.min(fold[time >= at - hold])))
-    if abs(swing) < 0.1:
-        raise NoFigure(f"out moved {swing * 1e3:.1f} mV for an input step of {moved * 1e3:.1f} mV")
-    say("step_v", swing)
-    say("gain", swing / moved)
-    say("gain_error_pct", abs(swing / moved / -4 - 1) * 100)
-    try:
-        settle = transient.settling_time(time, out, at, final, 1e-4 * abs(swing))
-    except transient.TransientError as error:
-        raise NoFigure(f"settling: {error}") from None
-    say("settle_ns", settle * 1e9)
+    say("sp_min_v", float(np.min(fold[time >= edges[0] - arguments.hold])))
+    ends = [*edges[1:], time[-1]]
+    results = [step_edge(time, out, pin, at, until, arguments.hold) for at, until in zip(edges, ends)]
+    if not (results[0][0] < 0 < results[1][0]):
+        raise NoFigure("the first two edges do not take out down and then up")
+    for name, (swing, gain, settle) in zip(("fall", "rise"), results):
+        say(f"step_{name}_v", swing)
+        say(f"gain_{name}", gain)
+        say(f"settle_{name}_ns", settle * 1e9)
+    say("gain_error_pct", max(abs(gain / -4 - 1) for _, gain, _ in results) * 100)
+    say("settle_ns", max(settle for _, _, settle in results) * 1e9)
 
 
 def supply(run, arguments):
@@ -164,7 +176,9 @@ def main(argv=None):
     parser.add_argument("--ref", default="xdut.sp_l")
     parser.add_argument("--reg", default="xdut.sp_r")
     parser.add_argument("--at", type=float, default=1e5, help="frequency in Hz, or step time in s")
-    parser.add_argument("--hold", type=float, default=200e-9, help="settled window before the step and at the end, s")
+    parser.add_argument("--edges", type=lambda text: [float(word) for word in text.split(",")], default=[1e-6, 2.5e-6],
+                        help="times of the falling and the rising input step, s")
+    parser.add_argument("--hold", type=float, default=200e-9, help="settled window before each step and at its end, s")
     parser.add_argument("--fold-l", default="xdut.xamp.sp_l")
     parser.add_argument("--fold-r", default="xdut.xamp.sp_r")
     parser.add_argument("--window", type=float, default=1e-6, help="averaging window at the end of a run, s")

@@ -61,23 +61,39 @@ class Run:
         supply = float(self.plot("op.raw")["v(vdd)"][-1].real)
         if abs(supply - self.vdd) > 1e-3:
             raise RunError(f"vdd sat at {supply:.4f} V, not {self.vdd:g} V")
-        transistor_cells(self.netlist, leaves)
+        transistor_cells(self.netlist, leaves, also=self.folder / "run.sp")
         upper_levels(self.folder / "run.sp")
 
 
-def transistor_cells(netlist, leaves):
-    """Each leaf is a subcircuit of kit devices alone, with no ideal element in it."""
-    if not Path(netlist).is_file():
-        raise RunError(f"{netlist}: no netlist")
-    text = Path(netlist).read_text(errors="replace").replace("\n+", " ")
-    bodies = {match[1].lower(): match[2] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text)}
+def transistor_cells(netlist, leaves, also=None):
+    """Each leaf is a subcircuit of kit devices alone, with no ideal element in it.
+
+    signoff writes the cells that it lists to the netlist and leaves the deck's
+    own copies of the others in the deck, so both are read. A cell extracted by
+    Magic may hold its wiring capacitors besides the kit devices.
+    """
+    texts = []
+    for path in (netlist, also):
+        if path is None:
+            continue
+        if not Path(path).is_file():
+            raise RunError(f"{path}: no netlist")
+        texts.append(Path(path).read_text(errors="replace").replace("\n+", " "))
+    bodies = {}
+    for text in texts:
+        for match in re.finditer(r"(?ims)^(\*[^\n]*\n)?\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
+            extracted = bool(match[1]) and "extracted by magic" in match[1].lower()
+            bodies.setdefault(match[2].lower(), (match[3], extracted))
     for leaf in leaves:
         if leaf not in bodies:
             raise RunError(f"the netlist has no subcircuit {leaf}")
+        body, extracted = bodies[leaf]
         devices = 0
-        for line in bodies[leaf].split("\n"):
+        for line in body.split("\n"):
             words = line.split()
             if not words or words[0][0] in "*.":
+                continue
+            if extracted and words[0][0] in "cC" and len(words) == 4:
                 continue
             model = next((word for word in reversed(words) if "=" not in word), "")
             if words[0][0] not in "xX" or not KIT_DEVICE.match(model):

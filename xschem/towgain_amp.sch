@@ -6,7 +6,8 @@ S {}
 E {}
 T {towgain_amp} -760 -520 0 0 0.5 0.5 {}
 T {gain-boosted two-stage amplifier: bias, first stage with its two auxiliary amplifiers, second stage} -760 -480 0 0 0.25 0.25 {}
-T {Capacitors C1 to C12 are the estimated loads of the wires between blocks.} -760 -450 0 0 0.2 0.2 {}
+T {C1 to C12 are the estimated loads of the wires between blocks. The wiring inside
+the drawn cells (towgain_fc, towgain_boost_p, towgain_boost_n) comes from their extraction.} -760 -450 0 0 0.2 0.2 {}
 N -760 0 -600 0 {lab=ibias}
 N -300 -60 -140 -60 {lab=inp}
 N -300 -20 -140 -20 {lab=inn}

@@ -11,6 +11,18 @@ def exponential_step(tau, start=1e-6, stop=3e-6, step=1e-9, initial=1.25, final=
     return time, out
 
 
+def two_steps(tau_fall, tau_rise, fall=1e-6, rise=2.5e-6, stop=4e-6, step=1e-9, high=1.25, low=0.75):
+    """out falling at `fall` and rising back at `rise`, each edge settling with its own time constant."""
+    time = np.arange(0, stop + step / 2, step)
+    out = np.full_like(time, high)
+    down = (time >= fall) & (time < rise)
+    out[down] = low + (high - low) * np.exp(-(time[down] - fall) / tau_fall)
+    settled = low + (high - low) * np.exp(-(rise - fall) / tau_fall)
+    up = time >= rise
+    out[up] = high - (high - settled) * np.exp(-(time[up] - rise) / tau_rise)
+    return time, out
+
+
 def ringing_step(tau, period, start=1e-6, stop=4e-6, step=1e-9, initial=1.25, final=0.75):
     time = np.arange(0, stop + step / 2, step)
     late = np.clip(time - start, 0, None)
