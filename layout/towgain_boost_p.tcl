@@ -36,6 +36,15 @@ proc device {name type x y args} {
         guard 0 viasrc 100 viadrn 100 viagate 0
 }
 
+# source and drain strips of a one-finger dummy at x down to the vss rail,
+# and a bar across them through its gate contact
+proc dummy_on_vss {x rail top bar_low bar_high gate} {
+    rect metal1 [expr {$x - 0.51}] $rail    [expr {$x - 0.28}] $top
+    rect metal1 [expr {$x + 0.28}] $rail    [expr {$x + 0.51}] $top
+    rect metal1 [expr {$x - 0.51}] $bar_low [expr {$x + 0.51}] $bar_high
+    mcon $x $gate
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -109,12 +118,7 @@ mcon            0.600   0.980
 rect metal1     0.300   0.830   0.900   1.130
 
 # pair dummies on vss
-foreach x {2.735 7.805} {
-    rect metal1 [expr {$x - 0.51}] 5.600 [expr {$x - 0.28}] 7.100
-    rect metal1 [expr {$x + 0.28}] 5.600 [expr {$x + 0.51}] 7.100
-    rect metal1 [expr {$x - 0.51}] 6.600 [expr {$x + 0.51}] 6.860
-    mcon $x 6.730
-}
+foreach x {2.735 7.805} {dummy_on_vss $x 5.600 7.100 6.600 6.860 6.730}
 
 # tail
 via1            4.480   7.350
@@ -236,12 +240,7 @@ mcon           15.790   1.770
 rect metal1    15.675   1.655  15.905   2.400
 
 # mirror dummies on vss
-foreach x {12.465 17.535} {
-    rect metal1 [expr {$x - 0.51}] 0.600 [expr {$x - 0.28}] 1.700
-    rect metal1 [expr {$x + 0.28}] 0.600 [expr {$x + 0.51}] 1.700
-    rect metal1 [expr {$x - 0.51}] 1.655 [expr {$x + 0.51}] 1.885
-    mcon $x 1.770
-}
+foreach x {12.465 17.535} {dummy_on_vss $x 0.600 1.700 1.655 1.885 1.770}
 
 # ----------------------------------------------------------------------------
 # Ports
