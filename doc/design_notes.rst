@@ -117,3 +117,9 @@ In the first drawn towgain_fc each fold node carried 48.6 fF of extracted wiring
 ==============================================
 
 LVS merges a device drawn as several parallel parts, but each narrower part falls in another bin of the kit's models. Drawing the 4/2 tail of towgain_boost_p as two 2 um fingers lowered its current and cost 9% of the auxiliary unity-gain frequency in a run of the schematic netlist with the split, so the tail stays one finger. The splits kept in towgain_boost_p (M3 and M4 as two 6.25 um fingers, M5 and M6 as two 3.5 um fingers) moved the unity-gain frequency by 1% or less.
+
+18. Planted boost_p fault missed by psrr at four corners
+========================================================
+
+With the larger first stage and Cc the planted fault (ref and reg of towgain_boost_p swapped in towgain_amp) failed psrr at fast_cold only: its psrr figures were 40.5 dB to 42.7 dB at the other corners (``signoff sim`` of openloop and psrr on a patched copy, with the three cells extracted). The positive PMOS boosting loop latches with the cascode fully on there, and the amplifier goes on working without that boost, at 69.7 dB to 73.2 dB of DC gain or with no gain figure at all. The rejection at 100 kHz depends on the GBW, which hardly moves, so psrr no longer sees the slip. The fault is now aimed at dc_gain of openloop, which it fails at every corner.
+

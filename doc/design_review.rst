@@ -30,7 +30,7 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - If an auxiliary amplifier takes the regulated node on its non-inverting input, the boosting loop is positive and latches with the cascode off.
      - serious
      - Auxiliary ports are named by role (reg, ref), and out falls when reg rises. The planted fault swaps reg and ref of towgain_boost_p in towgain_amp.
-     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.53 mV, sn_r less sn_l 0.10 mV to 1.19 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch), aimed at psrr as the shortest bench that it fails, is caught by the faults check of ``signoff run``.
+     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.53 mV, sn_r less sn_l 0.10 mV to 1.19 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch) is aimed at dc_gain, which it fails at every corner (69.7 dB to 73.2 dB, or no figure), and is caught by the faults check of ``signoff run`` (note 18 of the design notes).
    * - DR4
      - A probe at the cascode gate measures the auxiliary gain times the 0.7 to 0.8 gate-to-source gain of the cascode, so an amplifier of exactly 4 GBW reads 2.8 to 3.3.
      - serious
