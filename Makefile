@@ -14,7 +14,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: venv netlists layouts build/bench/towgain_amp_split.spice
+all: venv netlists layouts model build/bench/towgain_amp_split.spice
 
 # ----------------------------------------------------------------------------
 # Python
@@ -43,6 +43,17 @@ build/xschem/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 
 build/xschem/towgain_amp.spice: $(CELLS:%=xschem/%.sch)
 build/xschem/towgain_g4.spice: $(CELLS:%=xschem/%.sch)
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+.PHONY: model
+model: build/model/towgain_amp.osdi
+
+build/model/towgain_amp.osdi: model/towgain_amp.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -84,7 +95,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	@cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config --release || status=1; done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Records outside CI, failures kept
@@ -169,6 +180,55 @@ records/aux_ratio.txt: all
 	$(call record,$(SIM) boost_p --corner slow_cold,/dev/null)
 	$(call record,$(SIM) boost_n --corner slow_cold,/dev/null)
 	@mv $@.new $@
+
+# ----------------------------------------------------------------------------
+# Channel filter on the model
+# ----------------------------------------------------------------------------
+# The model bench runs at every corner, each in a folder of its own, and the
+# filter is recorded on the model fitted at tt and at the corner of the lowest
+# fitted GBW. Failures are recorded too.
+
+FIT_RUNS := $(CORNERS:%=build/filter/fit/%)
+
+.PHONY: filter
+filter: records/filter_ac_tt.csv
+
+records/filter_ac_tt.csv: all filter/channel_filter.spice filter/filter_ac.sp filter/filter_two_tone.sp towgain/filter.py
+	@rm -rf build/filter/fit
+	@mkdir -p build/filter/fit
+	printf '%s\n' $(CORNERS) | xargs -P 2 -I CORNER sh -c \
+	    '$(SIM) model --corner CORNER -j 1 --out build/filter/fit/CORNER > build/filter/fit/CORNER.log 2>&1 || { cat build/filter/fit/CORNER.log; exit 1; }'
+	@slowest=$$($(PYTHON) -m towgain.fittable slowest $(FIT_RUNS)) || exit 1; status=0; \
+	for corner in tt $$slowest; do \
+	    echo "make filter: the model bench at $$corner (signoff sim signoff/towgain.toml model --corner $$corner)"; \
+	    $(PYTHON) -m towgain.filter --fit build/filter/fit/$$corner/spec/model/$$corner --corner $$corner --out records \
+	        || status=1; done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+# The tables come from the runs that `make signoff` leaves in build/signoff,
+# and the curves from fresh tt runs of four benches, two at a time whatever
+# make -j is, each in a folder of its own.
+
+CURVES := openloop step psrr noise
+
+.PHONY: tables curves datasheet
+datasheet: tables curves
+
+tables: $(VENV)/ready
+	$(PYTHON) -m towgain.datasheet --runs build/signoff --rst doc/electrical.rst --markdown doc/results.md --splice README.md
+	$(PYTHON) -m towgain.fittable table build/signoff/towgain doc/model_fit.rst
+
+curves: all doc/curves/filter.png
+	@mkdir -p build/curves
+	printf '%s\n' $(CURVES) | xargs -P 2 -I BENCH sh -c \
+	    '$(SIM) BENCH --corner tt -j 1 --out build/curves/BENCH > build/curves/BENCH.log 2>&1 || { cat build/curves/BENCH.log; exit 1; }'
+	$(PYTHON) -m towgain.curves --no-filter --corner tt --runs build/curves --out doc/curves
+
+doc/curves/filter.png: records/filter_ac_tt.csv towgain/curves.py $(VENV)/ready
+	@mkdir -p $(@D)
+	$(PYTHON) -m towgain.curves filter --corner tt --records records --out doc/curves
 
 clean:
 	rm -rf build

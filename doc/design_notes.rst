@@ -56,7 +56,7 @@ The first cut gave 42.9 nV/rtHz (slow_cold) to 51.9 nV/rtHz (fast_hot) at 100 kH
 
 Every attempt kept every binding row at every corner. Attempt 3 gives the lowest noise and stands. An earlier form of it without the larger Cc (input pair 160/2) took the boost_p ugf_ratio to 3.97 at slow_cold and was dropped. The larger pair also lowers the offset sigma from 1.36 mV to 0.93 mV (30 seeds). With the three cells extracted the noise bench gives 28.0 nV/rtHz at tt and 32.3 nV/rtHz at fast_hot, so the stretch row stays missed and listed in signoff/pending with its best figure.
 
-The kit's res_high_po models set isnoisy=0, so .noise leaves out the thermal noise of every poly resistor. The noise row excludes the feedback network, so its units do not enter the figure (each 25 kOhm unit would give 20 nV/rtHz at 27 C). The amplifier's own resistors were checked in a copy of the tt noise run with ideal resistors of the same value in place of R1 of towgain_bias and Rz of towgain_out: they add 0.8 pV/rtHz and 30 pV/rtHz at the output, so the figure stands without them.
+The kit's res_high_po is noisy in .noise. The noise row excludes the feedback network, so its units do not enter the figure (each 25 kOhm unit gives 20.4 nV/rtHz at 27 C). The amplifier's own resistors, R1 of towgain_bias and Rz of towgain_out, are inside the figure as simulated (note 19).
 
 6. Boost bench read the main loop above its dominant pole
 =========================================================
@@ -122,4 +122,34 @@ LVS merges a device drawn as several parallel parts, but each narrower part fall
 ========================================================
 
 With the larger first stage and Cc the planted fault (ref and reg of towgain_boost_p swapped in towgain_amp) failed psrr at fast_cold only: its psrr figures were 40.5 dB to 42.7 dB at the other corners (``signoff sim`` of openloop and psrr on a patched copy, with the three cells extracted). The positive PMOS boosting loop latches with the cascode fully on there, and the amplifier goes on working without that boost, at 69.7 dB to 73.2 dB of DC gain or with no gain figure at all. The rejection at 100 kHz depends on the GBW, which hardly moves, so psrr no longer sees the slip. The fault is now aimed at dc_gain of openloop, which it fails at every corner.
+
+19. Poly resistor noise read as missing
+=======================================
+
+The noise notes first said that the kit's res_high_po models set isnoisy=0, so that .noise would leave out every poly resistor. In the combined models that ngspice reads, the isnoisy lines are commented out, and one W=1.41 um, L=107.63 um unit (25.07 kOhm at tt) gives 20.4 nV/rtHz in .noise, which is 4kTR. The earlier check, which put ideal resistors in place of R1 and Rz and saw the figure move by 30 pV/rtHz at most, therefore compared two noisy resistors of the same value. The noise figures are unchanged, because the bench already simulated the kit's noisy resistors. Only the text was corrected.
+
+20. Model fit that moved the second pole into C1
+================================================
+
+The first fit of gm2 and C1 to the transistors' crossing and phase margin at tt ended at C1 = 5.48 pF and gm2 = 3.85 mS. The model has no boosting doublets, so with the physical gm2 and a C1 near 0.3 pF its nulling zero leaves a phase margin above 90 deg. The fit made up the missing phase with a second pole built from C1. That model slewed at 8.24 V/us against 8.98 V/us, and in the gain-of-4 step it settled in 413 ns against 370 ns. C1 is now held under Cc / 4, which is near the gate capacitance of M6 with its wire, and itail is corrected once from the model's own overload step, as gm1 is from its crossing. The model bench gives C1 = 0.82 pF, gm2 = 1.66 mS, rising slews of 8.98 V/us on both and a GBW error of 1.7% at tt (``signoff sim signoff/towgain.toml model --corner tt``).
+
+21. Tian probe on a model with ideal inputs
+===========================================
+
+The model's openloop run failed with "the probe runs hold a zero that no loop gives". The model's inputs draw no current, so the current run of the Tian probe gives zero current everywhere and the current gain is infinite. The model bench now takes the loop gain from the voltage run alone when the probe current is zero throughout, which is the limit of the Tian formula for an infinite current gain.
+
+22. Model ignored as an unknown type
+====================================
+
+With the compiled model loaded by an ``osdi`` line in the run folder's .spiceinit, ngspice read the .model card of the fit as an unknown type and stopped on the instance. Each model deck now loads it with ``pre_osdi`` in a .control block ahead of the circuit.
+
+23. Two-tone filter run started latched
+=======================================
+
+With abstol = 1e-14, as the step bench uses, the operating point of the filter failed in both gmin stepping and source stepping. ngspice still reported the transient operating point as found, with the band-pass node of the first section at 0.064 V, and the transient started from that state. The exact cause was not isolated. The two-tone deck now keeps the default abstol with reltol = 1e-6 and vntol = 1e-9, and the AC record refuses a figure when out rests more than 50 mV from vcm.
+
+24. Filter predistortion to first order fell short
+==================================================
+
+The first filter values corrected f0 and Q to first order in 1 / (2 pi GBW R C), which is about 0.4 at 17.5 MHz and not small. That left 0.26 dB of passband error in a linear analysis. The values now come from the exact fourth-order section equation of filter/design.rst, solved numerically, and the model alone gives 0.026 dB at tt.
 

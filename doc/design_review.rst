@@ -5,7 +5,7 @@ towgain design review
 1. Findings
 ===========
 
-The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml`` with towgain_fc, towgain_boost_p and towgain_boost_n extracted and the other blocks on their schematics, unless a run is named.
+The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml`` with towgain_fc, towgain_boost_p and towgain_boost_n extracted and the other blocks on their schematics, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +76,21 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - serious
      - M3 and M4 are one row ABBAABBAAB with dummies, the pair is ABBAABBAABBA over BAABBAABBAAB, the mirrors are ABBA, and the auxiliary pair and mirrors have two fingers each. Every end dummy stands behind a diffusion break with all its terminals on its rail.
      - lvs of signoff/towgain_fc.toml, signoff/towgain_boost_p.toml and signoff/towgain_boost_n.toml. ``make records``: records/pair_dummies.txt shows LVS keeping dummies that share a drain strip. The planted layout fault (tests/faults/pair_drain_strap_crossed.patch) is caught by lvs.
+   * - DR13
+     - A model bench that includes a bench deck before the netlist that signoff supplies fits its model to the schematic, because ngspice keeps the first subcircuit and only warns of a redefinition, and a probe of an inner node that the model lacks prints an error while ngspice exits 0.
+     - serious
+     - towgain/model.py writes its own decks (the corner's header, then the netlist that signoff supplies, then the towgain_amp and towgain_g4 levels alone), its model openloop deck probes no inner node, and it exits with an error on any log line that holds "Error" or "redefinition".
+     - tests/test_fit.py (a log with each line, a truncated raw file), and the model bench at every corner with the three cells extracted.
+   * - DR14
+     - With both stages of the planned model non-inverting, Cc closes a positive loop and a follower diverges, while the open-loop magnitude still falls at 20 dB per decade.
+     - serious
+     - Both stages of model/towgain_amp.va invert, and the model bench runs the model as a follower that must settle.
+     - The model follower settles a 0.2 V step to 0.01% in 82 ns to 133 ns over the five corners (doc/model_fit.rst).
+   * - DR15
+     - Reading gm1 from the unity crossing counts the second pole twice and puts the model's GBW 10% or more low.
+     - serious
+     - gm1 is read at 1 MHz, gm2 and C1 are fitted to the phase margin and the crossing, and gm1 is corrected once against the model's own crossing.
+     - tests/test_fit.py (a known two-pole response with a zero, gm1 within 1%), and model_gbw at every corner, 2.97% at worst (fast_hot).
 
 2. Repairs after the first cut
 ==============================
@@ -104,7 +119,7 @@ The first cut met every binding row on the schematic. A review of it against the
    * - The openloop deck read devices by name, which an extracted cell renumbers.
      - Node voltages only in openloop, and the device reads in a headroom bench run on the schematic.
      - openloop on the extracted cells at every corner, and ``make headroom``.
-   * - Poly resistors are noiseless in ngspice (isnoisy=0 in the kit's models).
-     - The noise row excludes the network, and the amplifier's own R1 and Rz were checked with ideal resistors of the same value.
-     - Note 5 of the design notes.
+   * - Poly resistors were taken to be noiseless in ngspice (isnoisy=0 in the kit's models).
+     - The kit's models are noisy (one 25 kOhm unit gives 4kTR in .noise). The noise row excludes the network, and R1 and Rz are inside the figure.
+     - Notes 5 and 19 of the design notes.
 

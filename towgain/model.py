@@ -1,0 +1,499 @@
+# ----------------------------------------------------------------------------
+# model.py    model bench: fit the macromodel, compare its GBW
+# ----------------------------------------------------------------------------
+"""python3 -m towgain.model, the command of the model bench.
+
+Runs in $SIGNOFF_DIR at one corner. The transistor decks are written here as
+$SIGNOFF_HEADER, then $SIGNOFF_NETLIST, then the two upper levels alone, so
+every leaf is the one that signoff supplies. Exits 1 when a simulation fails,
+a log holds an error or a redefinition, or no model can be fitted.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit, loop, transient
+from .raw import RawFileError, read_plot
+from .run import LEAVES, RunError, transistor_cells, upper_levels
+
+UPPER = ("towgain_amp", "towgain_g4")
+LOAD_CAPACITANCE = 10e-12
+GAIN = 4.0
+BIAS_CURRENT = 10e-6
+BIAS_RESISTANCE = 10e6
+PSRR_AT = 1e5
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+# ----------------------------------------------------------------------------
+# Circuits
+# ----------------------------------------------------------------------------
+
+SUPPLY = """\
+vdd   vdd 0 dc {{vdd}} ac {{ripple}}
+ibias vdd bias 10u
+rbias vdd bias 10meg
+vcm   cm 0 1.0
+"""
+
+OPENLOOP = """\
+.param probe_v=1 probe_i=0 ripple=0
+{supply}rcm   cm inp 100
+xdut   vdd 0 bias inp inn out towgain_amp
+vprobe inn out dc 0 ac {{probe_v}}
+iprobe 0 out dc 0 ac {{probe_i}}
+cload  out 0 10p
+xnet   ret sum out 0 towgain_fbnet
+vret   ret 0 1.0
+
+.control
+op
+write op.raw v(vdd) v(out) v(inp){inner}
+ac dec 20 1m 1g
+write loop_v.raw v(out) i(vprobe){inner}
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac dec 20 1m 1g
+write loop_i.raw v(out) i(vprobe)
+.endc
+"""
+
+# 300 mV steps from vcm, each way, at a gain of 4: out slews toward a rail
+OVERLOAD = """\
+.param ripple=0
+{supply}rcm   cm vcm 100
+vsig  src 0 pwl(0 1.0 1u 1.0 1.005u 1.3 3u 1.3 3.005u 1.0 5u 1.0 5.005u 0.7 7u 0.7 7.005u 1.0)
+rsig  src in 100
+xdut  vdd 0 bias vcm in out towgain_g4
+cload out 0 10p
+
+.control
+op
+write op.raw v(vdd) v(out)
+tran 1n 9u 0 2n
+write overload.raw v(out) v(in)
+.endc
+"""
+
+PSRR = """\
+.param signal=1 ripple=0
+{supply}rcm   cm vcm 100
+vsig  src 0 dc 1.0 ac {{signal}}
+rsig  src in 100
+xdut  vdd 0 bias vcm in out towgain_g4
+cload out 0 10p
+
+.control
+op
+write op.raw v(vdd) v(out)
+ac dec 20 1k 10meg
+write psrr_in.raw v(out) v(in)
+alterparam signal=0
+alterparam ripple=1
+reset
+ac dec 20 1k 10meg
+write psrr_vdd.raw v(out) v(vdd)
+.endc
+"""
+
+IDLE = """\
+.param ripple=0
+{supply}rcm   cm vcm 100
+vsig  src 0 1.0
+rsig  src in 100
+xdut  vdd 0 bias vcm in out towgain_g4
+cload out 0 10p
+
+.control
+op
+write op.raw v(vdd) v(out) v(bias)
+tran 10n 3u
+write idle.raw i(vdd) v(vdd) v(bias)
+.endc
+"""
+
+# the second stage alone, its gate at each rail and out held at vcm
+OUTPUT_STAGE = """\
+.param ripple=0
+{supply}xbias vdd 0 bias vbn vbp vcn vcp towgain_bias
+xout  vdd 0 gate out vbn towgain_out
+vgate gate 0 {{vdd}}
+vout  out 0 1.0
+
+.control
+op
+write op.raw v(vdd) i(vout)
+alter vgate dc=0
+op
+write drive.raw v(vdd) i(vout)
+.endc
+"""
+
+# Cc and Rz of towgain_out and the feedback network, at this corner's passives
+PASSIVES = """\
+vin   pin 0 dc 0 ac 1
+vout  pout 0 0
+{devices}
+xnet  fin fsum fout 0 towgain_fbnet
+vfin  fin 0 1
+vfout fout 0 0
+
+.control
+op
+write op.raw i(vfin)
+ac lin 1 1meg 1meg
+write passives.raw i(vin)
+.endc
+"""
+
+FOLLOWER = """\
+.param ripple=0
+{supply}vsig  src 0 pwl(0 0.9 1u 0.9 1.005u 1.1)
+rsig  src inp 100
+xdut  vdd 0 bias inp out out towgain_amp
+cload out 0 10p
+xnet  ret sum out 0 towgain_fbnet
+vret  ret 0 1.0
+
+.control
+op
+write op.raw v(vdd) v(out)
+tran 0.5n 4u 0 1n
+write follower.raw v(out) v(inp)
+.endc
+"""
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left something that can't be read."""
+
+
+def subcircuits(text):
+    """{name: whole .subckt text} of a netlist, continuation lines kept."""
+    return {match[1].lower(): match[0] for match in
+            re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends[^\n]*$", text)}
+
+
+def upper_level_text(netlist):
+    """towgain_amp and towgain_g4 alone, from a netlist that also holds the leaves."""
+    found = subcircuits(Path(netlist).read_text())
+    missing = [name for name in UPPER if name not in found]
+    if missing:
+        raise BenchError(f"{netlist} holds no .subckt {', '.join(missing)}")
+    return "\n\n".join(found[name] for name in UPPER) + "\n"
+
+
+def passive_devices(netlist):
+    """The MIM and res_high_po lines of towgain_out, on nets of their own."""
+    found = subcircuits(Path(netlist).read_text())
+    if "towgain_out" not in found:
+        raise BenchError(f"{netlist} holds no .subckt towgain_out")
+    head, *body = found["towgain_out"].replace("\n+", " ").split("\n")
+    ports = head.split()[2:]
+    rename = {"in": "pin", "out": "pout"}
+    lines = []
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = next(word for word in reversed(words) if "=" not in word)
+        if not re.search(r"cap_mim|res_high_po", model, re.I):
+            continue
+        count = 3 if "res_" in model.lower() else 2
+        nets = [rename.get(net, "0" if net in ports else f"p_{net}") for net in words[1:1 + count]]
+        lines.append(" ".join([words[0], *nets, *words[1 + count:]]))
+    if not any("cap_mim" in line.lower() for line in lines) or not any("res_high_po" in line.lower() for line in lines):
+        raise BenchError("towgain_out holds no MIM capacitor and poly resistor for Cc and Rz")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, folder, header, netlist, temp):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.temp = temp
+
+    def deck(self, name, title, body, includes, osdi=None):
+        path = self.folder / f"{name}.sp"
+        lines = [f"towgain model bench, {title}"] + [f".include {include}" for include in includes]
+        if osdi:
+            lines += [".control", f"pre_osdi {osdi}", ".endc"]
+        path.write_text("\n".join(lines) + "\n\n" + body + ".end\n")
+        return path
+
+    def simulate(self, name, title, body, includes, osdi=None):
+        deck = self.deck(name, title, body, includes, osdi)
+        log = self.folder / f"{name}.log"
+        work = self.folder / name
+        work.mkdir(exist_ok=True)
+        (work / ".spiceinit").write_text(SPICEINIT)
+        for stale in work.glob("*.raw"):
+            stale.unlink()
+        with open(log, "w") as output:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
+        text = log.read_text(errors="replace")
+        faults = fit.log_faults(text)
+        if status or faults:
+            raise BenchError(f"{log.name}: " + ("; ".join(faults[:3]) if faults else f"ngspice exited {status}"))
+        temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if not temperatures or any(abs(value - self.temp) > 0.01 for value in temperatures):
+            raise BenchError(f"{log.name}: the run was at {sorted(temperatures)} C, not {self.temp:g} C")
+        return work
+
+    def plot(self, work, name, kind=None):
+        try:
+            return read_plot(work / name, kind)
+        except RawFileError as error:
+            raise BenchError(str(error)) from None
+
+
+def tian_loop(work, bench, node="v(out)"):
+    voltage = bench.plot(work, "loop_v.raw", "ac")
+    current = bench.plot(work, "loop_i.raw", "ac")
+    frequency = voltage["frequency"].real
+    if not np.array_equal(frequency, current["frequency"].real):
+        raise BenchError(f"{work.name}: the two probe runs have different frequencies")
+    # the model's inputs draw no current, so its current gain is infinite and
+    # the voltage run alone is the loop gain
+    if not np.any(current["i(vprobe)"]):
+        driving = np.asarray(voltage[node], dtype=complex)
+        return frequency, -driving / (driving + 1), voltage
+    return frequency, loop.tian(voltage[node], current["i(vprobe)"]), voltage
+
+
+def margins(frequency, response, what):
+    try:
+        found = loop.margins(frequency, response)
+    except loop.LoopError as error:
+        raise fit.FitError(f"{what}: {error}") from None
+    if abs(found["dc_phase_deg"]) > 45:
+        raise fit.FitError(f"{what}: the loop is not negative at {frequency[0]:g} Hz")
+    return found
+
+
+def edge_slews(bench, work):
+    trace = bench.plot(work, "overload.raw", "tran")
+    time, out = trace["time"].real, trace["v(out)"].real
+    try:
+        fall = fit.slew_rate(time, out, 1e-6, 3e-6, 0.7, 0.9)
+        rise = fit.slew_rate(time, out, 5e-6, 7e-6, 1.1, 1.3)
+        low = transient.window_mean(time, out, 2.5e-6, 3e-6)
+        high = transient.window_mean(time, out, 6.5e-6, 7e-6)
+    except transient.TransientError as error:
+        raise fit.FitError(f"overload step: {error}") from None
+    return rise, fall, low, high
+
+
+def psrr_db(bench, work):
+    signal = bench.plot(work, "psrr_in.raw", "ac")
+    supply = bench.plot(work, "psrr_vdd.raw", "ac")
+    gain = loop.value_at(signal["frequency"].real, signal["v(out)"] / signal["v(in)"], PSRR_AT)
+    ripple = loop.value_at(supply["frequency"].real, supply["v(out)"] / supply["v(vdd)"], PSRR_AT)
+    return 20 * math.log10(abs(gain) / abs(ripple))
+
+
+def idle_current(bench, work):
+    trace = bench.plot(work, "idle.raw", "tran")
+    time = trace["time"].real
+    try:
+        current = transient.supply_current(time, trace["i(vdd)"].real, trace["v(vdd)"].real, time[-1] - 1e-6, time[-1])
+    except transient.TransientError as error:
+        raise BenchError(f"idle supply: {error}") from None
+    return current, float(trace["v(bias)"].real[-1])
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m towgain.model")
+    parser.add_argument("--levels", default="build/xschem/towgain_g4.spice",
+                        help="netlist holding towgain_amp and towgain_g4")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"model: the signoff environment is incomplete: {error}", file=sys.stderr)
+        return 1
+    try:
+        fitted = run(Bench(folder, header, netlist, temp), Path(arguments.levels), vdd)
+    except (BenchError, RunError, fit.FitError, loop.LoopError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in fitted.items():
+        say(name, value)
+    return 0
+
+
+def run(bench, levels, vdd):
+    folder = bench.folder
+    (folder / "levels.spice").write_text("* towgain_amp and towgain_g4 levels, taken by towgain/model.py from "
+                                         f"{levels}\n" + upper_level_text(levels))
+    transistor_cells(bench.netlist, LEAVES)
+    upper_levels(folder / "levels.spice")
+    supply = SUPPLY.format()
+    transistors = [bench.header, bench.netlist, folder / "levels.spice"]
+
+    # transistors
+    work = bench.simulate("t_openloop", "openloop of the transistors",
+                          OPENLOOP.format(supply=supply, inner=" v(xdut.out1)"), transistors)
+    frequency, response, voltage = tian_loop(work, bench)
+    found = margins(frequency, response, "transistor loop")
+    second_gain = abs(voltage["v(out)"][0] / voltage["v(xdut.out1)"][0])
+    operating = bench.plot(work, "op.raw")
+    vos = float(operating["v(out)"][0].real - operating["v(inp)"][0].real)
+    vx0 = float(operating["v(xdut.out1)"][0].real)
+    vo0 = float(operating["v(out)"][0].real)
+
+    work = bench.simulate("t_overload", "300 mV overload steps of the transistors",
+                          OVERLOAD.format(supply=supply), transistors)
+    rise, fall, low, high = edge_slews(bench, work)
+    work = bench.simulate("t_psrr", "supply rejection of the transistors", PSRR.format(supply=supply), transistors)
+    psrr = psrr_db(bench, work)
+    work = bench.simulate("t_idle", "idle supply of the transistors", IDLE.format(supply=supply), transistors)
+    idd, bias_v = idle_current(bench, work)
+    work = bench.simulate("t_output", "second stage at full drive", OUTPUT_STAGE.format(supply=supply),
+                          [bench.header, bench.netlist])
+    isink = -float(bench.plot(work, "op.raw")["i(vout)"][0].real)
+    isrc = float(bench.plot(work, "drive.raw")["i(vout)"][0].real)
+    work = bench.simulate("t_passives", "Cc, Rz and the feedback network",
+                          PASSIVES.format(devices=passive_devices(bench.netlist)), [bench.header, bench.netlist])
+    impedance = -1 / complex(bench.plot(work, "passives.raw", "ac")["i(vin)"][0])
+    cc = -1 / (2 * math.pi * 1e6 * impedance.imag)
+    rz = impedance.real
+    network = abs(1 / float(bench.plot(work, "op.raw")["i(vfin)"][0].real))
+    if isink <= 0 or isrc <= 0 or cc <= 0 or rz <= 0:
+        raise fit.FitError(f"the second stage or its passives read wrong: isink {isink:g} A, isrc {isrc:g} A, "
+                           f"Cc {cc:g} F, Rz {rz:g} ohm")
+
+    # fit
+    load = fit.Load(LOAD_CAPACITANCE, 1 / network)
+    gm1 = fit.gm1_from_loop(frequency, response, cc)
+    gain = abs(response[0])
+    gm2, c1, r1, ro = fit.fit_second_stage(found["unity_hz"], found["pm_deg"], gain, second_gain, gm1, cc, rz, load)
+    bias_branch = BIAS_CURRENT + (vdd - bias_v) / BIAS_RESISTANCE
+    parameters = fit.Parameters(gm1=gm1, itail=cc * rise, vos=vos, r1=r1, c1=c1, vx0=vx0, cc=cc, rz=rz, gm2=gm2,
+                                isrc=isrc, isink=isink, ro=ro, vo0=vo0, vol=low, voh=high,
+                                gdd=fit.supply_conductance(gm1, psrr, GAIN), vdd0=vdd, iq=idd - bias_branch)
+
+    modelled = [bench.header, bench.netlist, folder / "model_levels.spice"]
+    (folder / "model_levels.spice").write_text(
+        "* towgain_amp as the fitted model, and towgain_g4 around it, written by towgain/model.py\n"
+        ".subckt towgain_amp vdd vss ibias inp inn out\n"
+        "nmodel vdd vss ibias inp inn out towgain_amp_fit\n.ends\n\n" + subcircuits(upper_level_text(levels))["towgain_g4"]
+        + f"\n\n.include {folder / 'towgain_amp_fit.spice'}\n")
+    # model, with gm1 and Itail each corrected once to the transistors'
+    # crossing and rising slew
+    first = model_openloop(bench, parameters, modelled, supply)
+    work = bench.simulate("m_overload", "300 mV overload steps of the model", OVERLOAD.format(supply=supply),
+                          modelled, osdi_path())
+    first_rise, _, _, _ = edge_slews(bench, work)
+    parameters.gm1 *= found["unity_hz"] / first["unity_hz"]
+    parameters.r1 = gain / (parameters.gm1 * second_gain)
+    parameters.gdd = fit.supply_conductance(parameters.gm1, psrr, GAIN)
+    parameters.itail *= rise / first_rise
+    model = model_openloop(bench, parameters, modelled, supply)
+
+    work = bench.simulate("m_follower", "follower step of the model", FOLLOWER.format(supply=supply), modelled, osdi_path())
+    trace = bench.plot(work, "follower.raw", "tran")
+    time, out = trace["time"].real, trace["v(out)"].real
+    final = transient.window_mean(time, out, time[-1] - 200e-9, time[-1])
+    if abs(final - 1.1 - parameters.vos) > 5e-3:
+        raise fit.FitError(f"the model as a follower ends at {final:.4f} V, not 1.1 V")
+    try:
+        follower_settle = transient.settling_time(time, out, 1e-6, final, 1e-4 * 0.2)
+    except transient.TransientError as error:
+        raise fit.FitError(f"the model as a follower does not settle: {error}") from None
+    work = bench.simulate("m_overload", "300 mV overload steps of the model", OVERLOAD.format(supply=supply), modelled, osdi_path())
+    model_rise, model_fall, _, _ = edge_slews(bench, work)
+    work = bench.simulate("m_psrr", "supply rejection of the model", PSRR.format(supply=supply), modelled, osdi_path())
+    model_psrr = psrr_db(bench, work)
+    work = bench.simulate("m_idle", "idle supply of the model", IDLE.format(supply=supply), modelled, osdi_path())
+    model_idd, _ = idle_current(bench, work)
+
+    return {
+        "gbw_transistor_mhz": found["unity_hz"] / 1e6,
+        "gbw_model_mhz": model["unity_hz"] / 1e6,
+        "gbw_first_mhz": first["unity_hz"] / 1e6,
+        "slew_rise_first_v_per_us": first_rise / 1e6,
+        "gbw_error_pct": 100 * abs(model["unity_hz"] / found["unity_hz"] - 1),
+        "pm_transistor_deg": found["pm_deg"],
+        "pm_model_deg": model["pm_deg"],
+        "gain_transistor_db": found["gain_db"],
+        "gain_model_db": model["gain_db"],
+        "slew_rise_transistor_v_per_us": rise / 1e6,
+        "slew_rise_model_v_per_us": model_rise / 1e6,
+        "slew_fall_transistor_v_per_us": fall / 1e6,
+        "slew_fall_model_v_per_us": model_fall / 1e6,
+        "psrr_transistor_db": psrr,
+        "psrr_model_db": model_psrr,
+        "idd_transistor_ua": idd * 1e6,
+        "idd_model_ua": model_idd * 1e6,
+        "follower_settle_ns": follower_settle * 1e9,
+        "fit_gm1_us": parameters.gm1 * 1e6,
+        "fit_itail_ua": parameters.itail * 1e6,
+        "fit_vos_mv": parameters.vos * 1e3,
+        "fit_r1_mohm": parameters.r1 / 1e6,
+        "fit_c1_ff": parameters.c1 * 1e15,
+        "fit_vx0_v": parameters.vx0,
+        "fit_cc_pf": parameters.cc * 1e12,
+        "fit_rz_kohm": parameters.rz / 1e3,
+        "fit_gm2_ms": parameters.gm2 * 1e3,
+        "fit_isrc_ua": parameters.isrc * 1e6,
+        "fit_isink_ua": parameters.isink * 1e6,
+        "fit_ro_kohm": parameters.ro / 1e3,
+        "fit_vo0_v": parameters.vo0,
+        "fit_vol_v": parameters.vol,
+        "fit_voh_v": parameters.voh,
+        "fit_gdd_us": parameters.gdd * 1e6,
+        "fit_vdd0_v": parameters.vdd0,
+        "fit_iq_ua": parameters.iq * 1e6,
+        "network_kohm": network / 1e3,
+    }
+
+
+def osdi_path():
+    path = Path("build/model/towgain_amp.osdi").resolve()
+    if not path.is_file():
+        raise BenchError(f"{path}: the model is not compiled")
+    return path
+
+
+def model_openloop(bench, parameters, modelled, supply):
+    (bench.folder / "towgain_amp_fit.spice").write_text(
+        f"* towgain_amp fitted at {os.environ.get('SIGNOFF_CORNER', 'this corner')} by towgain/model.py\n"
+        + parameters.card())
+    work = bench.simulate("m_openloop", "openloop of the model", OPENLOOP.format(supply=supply, inner=""), modelled, osdi_path())
+    frequency, response, _ = tian_loop(work, bench)
+    return margins(frequency, response, "model loop")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
