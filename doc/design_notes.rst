@@ -126,12 +126,12 @@ With the larger first stage and Cc the planted fault (ref and reg of towgain_boo
 19. Poly resistor noise read as missing
 =======================================
 
-The noise notes first said that the kit's res_high_po models set isnoisy=0, so that .noise would leave out every poly resistor. In the combined models that ngspice reads, the isnoisy lines are commented out, and one W=1.41 um, L=107.63 um unit (25.07 kOhm at tt) gives 20.4 nV/rtHz in .noise, which is 4kTR. The earlier check, which put ideal resistors in place of R1 and Rz and saw the figure move by 30 pV/rtHz at most, therefore compared two noisy resistors of the same value. The noise figures are unchanged, because the bench already simulated the kit's noisy resistors. Only the text was corrected.
+The noise notes first said that the kit's res_high_po models set isnoisy=0, so that .noise would leave out every poly resistor. In the combined models that ngspice reads, the isnoisy lines are commented out, and one W=1.41 um, L=107.63 um unit (25.07 kOhm at tt) gives 20.4 nV/rtHz in .noise, which is 4kTR (a .noise deck of that unit alone at tt, not committed). The earlier check, which put ideal resistors in place of R1 and Rz and saw the figure move by 30 pV/rtHz at most, therefore compared two noisy resistors of the same value. The noise figures are unchanged, because the bench already simulated the kit's noisy resistors. Only the text was corrected.
 
 20. Model fit that moved the second pole into C1
 ================================================
 
-The first fit of gm2 and C1 to the transistors' crossing and phase margin at tt ended at C1 = 5.48 pF and gm2 = 3.85 mS. The model has no boosting doublets, so with the physical gm2 and a C1 near 0.3 pF its nulling zero leaves a phase margin above 90 deg. The fit made up the missing phase with a second pole built from C1. That model slewed at 8.24 V/us against 8.98 V/us, and in the gain-of-4 step it settled in 413 ns against 370 ns. C1 is now held under Cc / 4, which is near the gate capacitance of M6 with its wire, and itail is corrected once from the model's own overload step, as gm1 is from its crossing. The model bench gives C1 = 0.82 pF, gm2 = 1.66 mS, rising slews of 8.98 V/us on both and a GBW error of 1.7% at tt (``signoff sim signoff/towgain.toml model --corner tt``).
+The first fit required the model to meet the crossing within 2% and the phase margin within 2 deg, and it stopped at tt, because the nearest pair gave 14.9 MHz and 70.9 deg against 15.8 MHz and 70.3 deg. With the bound relaxed to 20% and 5 deg, because the one correction of gm1 closes the crossing afterwards, the fit of gm2 and C1 to the transistors' crossing and phase margin at tt ended at C1 = 5.48 pF and gm2 = 3.85 mS. The model has no boosting doublets, so with the physical gm2 and a C1 near 0.3 pF its nulling zero leaves a phase margin above 90 deg. The fit made up the missing phase with a second pole built from C1. That model slewed at 8.24 V/us against 8.98 V/us (``signoff sim signoff/towgain.toml model --corner tt``), and in a copy of the step deck with the model in place of towgain_amp, not committed, it settled in 413 ns against the transistors' 370 ns. C1 is now held under Cc / 4, which is near the gate capacitance of M6 with its wire, and itail is corrected once from the model's own overload step, as gm1 is from its crossing. The model bench gives C1 = 0.82 pF, gm2 = 1.66 mS, rising slews of 8.98 V/us on both and a GBW error of 1.7% at tt (``signoff sim signoff/towgain.toml model --corner tt``).
 
 21. Tian probe on a model with ideal inputs
 ===========================================
@@ -146,10 +146,15 @@ With the compiled model loaded by an ``osdi`` line in the run folder's .spiceini
 23. Two-tone filter run started latched
 =======================================
 
-With abstol = 1e-14, as the step bench uses, the operating point of the filter failed in both gmin stepping and source stepping. ngspice still reported the transient operating point as found, with the band-pass node of the first section at 0.064 V, and the transient started from that state. The exact cause was not isolated. The two-tone deck now keeps the default abstol with reltol = 1e-6 and vntol = 1e-9, and the AC record refuses a figure when out rests more than 50 mV from vcm.
+With abstol = 1e-14, as the step bench uses, the operating point of the filter failed in both gmin stepping and source stepping. ngspice still reported the transient operating point as found, with the band-pass node of the first section at 0.064 V (filter/filter_two_tone.sp at tt on a provisional parameter set, before the model bench existed), and the transient started from that state. The exact cause was not isolated. The two-tone deck now keeps the default abstol with reltol = 1e-6 and vntol = 1e-9, and the AC record refuses a figure when out rests more than 50 mV from vcm.
 
 24. Filter predistortion to first order fell short
 ==================================================
 
-The first filter values corrected f0 and Q to first order in 1 / (2 pi GBW R C), which is about 0.4 at 17.5 MHz and not small. That left 0.26 dB of passband error in a linear analysis. The values now come from the exact fourth-order section equation of filter/design.rst, solved numerically, and the model alone gives 0.026 dB at tt.
+The first filter values corrected f0 and Q to first order in 1 / (2 pi GBW R C), which is about 0.4 at 17.5 MHz and not small. That left 0.26 dB of passband error in a linear analysis of the sections with the amplifier taken as GBW / f (a calculation that is not committed). The values now come from the exact fourth-order section equation of filter/design.rst, solved numerically, and the model alone gives 0.026 dB at tt (``make filter``, records/filter_ac_tt.csv).
+
+25. Filter record window short by one step
+==========================================
+
+The first two-tone record refused its own run, because ngspice saves from its first step after tstart (20.0015 us), so the 2 ms window lacked 1.5 ns. The deck now saves from 19 us, and the script takes the window back from the end of the run.
 
