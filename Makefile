@@ -190,10 +190,10 @@ records/aux_ratio.txt: all
 
 FIT_RUNS := $(CORNERS:%=build/filter/fit/%)
 
+# doc/curves/filter.png is drawn from the committed record, so `make curves`
+# does not rerun the filter
 .PHONY: filter
-filter: records/filter_ac_tt.csv
-
-records/filter_ac_tt.csv: all filter/channel_filter.spice filter/filter_ac.sp filter/filter_two_tone.sp towgain/filter.py
+filter: all
 	@rm -rf build/filter/fit
 	@mkdir -p build/filter/fit
 	printf '%s\n' $(CORNERS) | xargs -P 2 -I CORNER sh -c \

@@ -141,24 +141,15 @@ def fake_ngspice(tmp_path, monkeypatch):
     return install
 
 
-def test_simulate_fails_on_a_redefinition(tmp_path, fake_ngspice):
-    fake_ngspice("Warning: redefinition of .subckt towgain_fc, ignored\nDoing analysis at TEMP = 27.000000")
+@pytest.mark.parametrize("log, reason", [
+    ("Warning: redefinition of .subckt towgain_fc, ignored\nDoing analysis at TEMP = 27.000000", "redefinition"),
+    ("Error: unknown subckt: xdut.xfc\nDoing analysis at TEMP = 27.000000", "Error"),
+    ("Doing analysis at TEMP = 85.000000", "not 27"),
+])
+def test_simulate_fails_on_a_bad_log(tmp_path, fake_ngspice, log, reason):
+    fake_ngspice(log)
     bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0)
-    with pytest.raises(model.BenchError, match="redefinition"):
-        bench.simulate("t_openloop", "test", "", [])
-
-
-def test_simulate_fails_on_an_error(tmp_path, fake_ngspice):
-    fake_ngspice("Error: unknown subckt: xdut.xfc\nDoing analysis at TEMP = 27.000000")
-    bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0)
-    with pytest.raises(model.BenchError, match="Error"):
-        bench.simulate("t_openloop", "test", "", [])
-
-
-def test_simulate_fails_at_the_wrong_temperature(tmp_path, fake_ngspice):
-    fake_ngspice("Doing analysis at TEMP = 85.000000")
-    bench = model.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0)
-    with pytest.raises(model.BenchError, match="not 27"):
+    with pytest.raises(model.BenchError, match=reason):
         bench.simulate("t_openloop", "test", "", [])
 
 

@@ -41,7 +41,7 @@ set ngbehavior=hsa
 # ----------------------------------------------------------------------------
 
 SUPPLY = """\
-vdd   vdd 0 dc {{vdd}} ac {{ripple}}
+vdd   vdd 0 dc {vdd} ac {ripple}
 ibias vdd bias 10u
 rbias vdd bias 10meg
 vcm   cm 0 1.0
@@ -324,6 +324,11 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def circuit(template, inner=""):
+    """A deck body: the template with the supply, and any inner nodes that its openloop run saves."""
+    return template.format(supply=SUPPLY, inner=inner)
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -354,16 +359,16 @@ def main(argv=None):
 
 def run(bench, levels, vdd):
     folder = bench.folder
-    (folder / "levels.spice").write_text("* towgain_amp and towgain_g4 levels, taken by towgain/model.py from "
-                                         f"{levels}\n" + upper_level_text(levels))
+    upper = upper_level_text(levels)
+    (folder / "levels.spice").write_text(f"* towgain_amp and towgain_g4 levels, taken by towgain/model.py from {levels}\n"
+                                         + upper)
     transistor_cells(bench.netlist, LEAVES)
     upper_levels(folder / "levels.spice")
-    supply = SUPPLY.format()
     transistors = [bench.header, bench.netlist, folder / "levels.spice"]
 
     # transistors
     work = bench.simulate("t_openloop", "openloop of the transistors",
-                          OPENLOOP.format(supply=supply, inner=" v(xdut.out1)"), transistors)
+                          circuit(OPENLOOP, inner=" v(xdut.out1)"), transistors)
     frequency, response, voltage = tian_loop(work, bench)
     found = margins(frequency, response, "transistor loop")
     second_gain = abs(voltage["v(out)"][0] / voltage["v(xdut.out1)"][0])
@@ -373,13 +378,13 @@ def run(bench, levels, vdd):
     vo0 = float(operating["v(out)"][0].real)
 
     work = bench.simulate("t_overload", "300 mV overload steps of the transistors",
-                          OVERLOAD.format(supply=supply), transistors)
+                          circuit(OVERLOAD), transistors)
     rise, fall, low, high = edge_slews(bench, work)
-    work = bench.simulate("t_psrr", "supply rejection of the transistors", PSRR.format(supply=supply), transistors)
+    work = bench.simulate("t_psrr", "supply rejection of the transistors", circuit(PSRR), transistors)
     psrr = psrr_db(bench, work)
-    work = bench.simulate("t_idle", "idle supply of the transistors", IDLE.format(supply=supply), transistors)
+    work = bench.simulate("t_idle", "idle supply of the transistors", circuit(IDLE), transistors)
     idd, bias_v = idle_current(bench, work)
-    work = bench.simulate("t_output", "second stage at full drive", OUTPUT_STAGE.format(supply=supply),
+    work = bench.simulate("t_output", "second stage at full drive", circuit(OUTPUT_STAGE),
                           [bench.header, bench.netlist])
     isink = -float(bench.plot(work, "op.raw")["i(vout)"][0].real)
     isrc = float(bench.plot(work, "drive.raw")["i(vout)"][0].real)
@@ -403,51 +408,47 @@ def run(bench, levels, vdd):
                                 isrc=isrc, isink=isink, ro=ro, vo0=vo0, vol=low, voh=high,
                                 gdd=fit.supply_conductance(gm1, psrr, GAIN), vdd0=vdd, iq=idd - bias_branch)
 
-    modelled = [bench.header, bench.netlist, folder / "model_levels.spice"]
+    # model, with gm1 and itail each corrected once to the transistors'
+    # crossing and rising slew
     (folder / "model_levels.spice").write_text(
         "* towgain_amp as the fitted model, and towgain_g4 around it, written by towgain/model.py\n"
         ".subckt towgain_amp vdd vss ibias inp inn out\n"
-        "nmodel vdd vss ibias inp inn out towgain_amp_fit\n.ends\n\n" + subcircuits(upper_level_text(levels))["towgain_g4"]
+        "nmodel vdd vss ibias inp inn out towgain_amp_fit\n.ends\n\n" + subcircuits(upper)["towgain_g4"]
         + f"\n\n.include {folder / 'towgain_amp_fit.spice'}\n")
-    # model, with gm1 and Itail each corrected once to the transistors'
-    # crossing and rising slew
-    first = model_openloop(bench, parameters, modelled, supply)
-    work = bench.simulate("m_overload", "300 mV overload steps of the model", OVERLOAD.format(supply=supply),
-                          modelled, osdi_path())
-    first_rise, _, _, _ = edge_slews(bench, work)
+    model = ModelRuns(bench, [bench.header, bench.netlist, folder / "model_levels.spice"], osdi_path())
+    model.fit(parameters)
+    first = model.openloop("m_openloop_first")
+    first_rise, _, _, _ = edge_slews(bench, model.simulate("m_overload_first", "300 mV overload steps", OVERLOAD))
     parameters.gm1 *= found["unity_hz"] / first["unity_hz"]
     parameters.r1 = gain / (parameters.gm1 * second_gain)
     parameters.gdd = fit.supply_conductance(parameters.gm1, psrr, GAIN)
     parameters.itail *= rise / first_rise
-    model = model_openloop(bench, parameters, modelled, supply)
+    model.fit(parameters)
+    final = model.openloop("m_openloop")
 
-    work = bench.simulate("m_follower", "follower step of the model", FOLLOWER.format(supply=supply), modelled, osdi_path())
-    trace = bench.plot(work, "follower.raw", "tran")
+    trace = bench.plot(model.simulate("m_follower", "follower step", FOLLOWER), "follower.raw", "tran")
     time, out = trace["time"].real, trace["v(out)"].real
-    final = transient.window_mean(time, out, time[-1] - 200e-9, time[-1])
-    if abs(final - 1.1 - parameters.vos) > 5e-3:
-        raise fit.FitError(f"the model as a follower ends at {final:.4f} V, not 1.1 V")
+    settled = transient.window_mean(time, out, time[-1] - 200e-9, time[-1])
+    if abs(settled - 1.1 - parameters.vos) > 5e-3:
+        raise fit.FitError(f"the model as a follower ends at {settled:.4f} V, not 1.1 V")
     try:
-        follower_settle = transient.settling_time(time, out, 1e-6, final, 1e-4 * 0.2)
+        follower_settle = transient.settling_time(time, out, 1e-6, settled, 1e-4 * 0.2)
     except transient.TransientError as error:
         raise fit.FitError(f"the model as a follower does not settle: {error}") from None
-    work = bench.simulate("m_overload", "300 mV overload steps of the model", OVERLOAD.format(supply=supply), modelled, osdi_path())
-    model_rise, model_fall, _, _ = edge_slews(bench, work)
-    work = bench.simulate("m_psrr", "supply rejection of the model", PSRR.format(supply=supply), modelled, osdi_path())
-    model_psrr = psrr_db(bench, work)
-    work = bench.simulate("m_idle", "idle supply of the model", IDLE.format(supply=supply), modelled, osdi_path())
-    model_idd, _ = idle_current(bench, work)
+    model_rise, model_fall, _, _ = edge_slews(bench, model.simulate("m_overload", "300 mV overload steps", OVERLOAD))
+    model_psrr = psrr_db(bench, model.simulate("m_psrr", "supply rejection", PSRR))
+    model_idd, _ = idle_current(bench, model.simulate("m_idle", "idle supply", IDLE))
 
     return {
         "gbw_transistor_mhz": found["unity_hz"] / 1e6,
-        "gbw_model_mhz": model["unity_hz"] / 1e6,
+        "gbw_model_mhz": final["unity_hz"] / 1e6,
         "gbw_first_mhz": first["unity_hz"] / 1e6,
         "slew_rise_first_v_per_us": first_rise / 1e6,
-        "gbw_error_pct": 100 * abs(model["unity_hz"] / found["unity_hz"] - 1),
+        "gbw_error_pct": 100 * abs(final["unity_hz"] / found["unity_hz"] - 1),
         "pm_transistor_deg": found["pm_deg"],
-        "pm_model_deg": model["pm_deg"],
+        "pm_model_deg": final["pm_deg"],
         "gain_transistor_db": found["gain_db"],
-        "gain_model_db": model["gain_db"],
+        "gain_model_db": final["gain_db"],
         "slew_rise_transistor_v_per_us": rise / 1e6,
         "slew_rise_model_v_per_us": model_rise / 1e6,
         "slew_fall_transistor_v_per_us": fall / 1e6,
@@ -486,13 +487,26 @@ def osdi_path():
     return path
 
 
-def model_openloop(bench, parameters, modelled, supply):
-    (bench.folder / "towgain_amp_fit.spice").write_text(
-        f"* towgain_amp fitted at {os.environ.get('SIGNOFF_CORNER', 'this corner')} by towgain/model.py\n"
-        + parameters.card())
-    work = bench.simulate("m_openloop", "openloop of the model", OPENLOOP.format(supply=supply, inner=""), modelled, osdi_path())
-    frequency, response, _ = tian_loop(work, bench)
-    return margins(frequency, response, "model loop")
+class ModelRuns:
+    """Decks with the fitted model in place of towgain_amp."""
+
+    def __init__(self, bench, includes, osdi):
+        self.bench = bench
+        self.includes = includes
+        self.osdi = osdi
+
+    def fit(self, parameters):
+        corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+        (self.bench.folder / "towgain_amp_fit.spice").write_text(
+            f"* towgain_amp fitted at {corner} by towgain/model.py\n" + parameters.card())
+
+    def simulate(self, name, title, template):
+        return self.bench.simulate(name, f"{title} of the model", circuit(template), self.includes, self.osdi)
+
+    def openloop(self, name):
+        work = self.simulate(name, "openloop", OPENLOOP)
+        frequency, response, _ = tian_loop(work, self.bench)
+        return margins(frequency, response, "model loop")
 
 
 if __name__ == "__main__":

@@ -106,7 +106,7 @@ make signoff
 | records/pair_dummies.txt | LVS of towgain_fc as drawn and with end dummies that share a drain strip |
 | records/aux_ratio.txt | the auxiliary ratios at slow_cold with the three cells extracted |
 
-`make filter` fits the model at every corner and records the channel filter on the model alone at tt and at the corner with the lowest fitted GBW, in records/filter_*.csv and records/filter_*.png. `make tables` writes the results tables of the datasheet and of this file from the runs that `make signoff` leaves, and `make curves` the typical curves of the datasheet from fresh runs at tt.
+`make filter` fits the model at every corner and records the channel filter on the model alone at tt and at the corner with the lowest fitted GBW, in records/filter_*.csv and records/filter_*.png. `make tables` writes the results tables of the datasheet and of this file from the runs that `make signoff` leaves, and `make curves` the typical curves of the datasheet from fresh runs at tt, with the filter curve drawn from the record of `make filter`.
 
 `make pictures` draws the pictures of the drawn cells in doc/layout/ with KLayout's Python module ($PYTHON_EXE).
 
