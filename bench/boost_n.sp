@@ -17,7 +17,7 @@ vcm   cm 0 1.0
 rcm   cm inp 100
 
 * amplifier with the main probe from out to inn and the second from aux to gn_cascode
-xdut   vdd 0 bias inp inn out gp gp aux cascode towgain_amp_split
+xdut   vdd 0 bias inp inn out 0 gp gp aux cascode towgain_amp_split
 vprobe inn out dc 0 ac {probe_v}
 iprobe 0 out dc 0 ac {probe_i}
 vaux   cascode aux dc 0 ac {aux_v}

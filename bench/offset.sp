@@ -16,7 +16,7 @@ vcm   cm 0 1.0
 rcm   cm inp 100
 
 * follower with its load
-xdut  vdd 0 bias inp out out towgain_amp
+xdut  vdd 0 bias inp out out 0 towgain_amp
 cload out 0 10p
 xnet  ret sum out 0 towgain_fbnet
 vret  ret 0 1.0

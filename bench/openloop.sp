@@ -16,7 +16,7 @@ vcm   cm 0 1.0
 rcm   cm inp 100
 
 * amplifier with the probe from out to inn
-xdut   vdd 0 bias inp inn out towgain_amp
+xdut   vdd 0 bias inp inn out 0 towgain_amp
 vprobe inn out dc 0 ac {probe_v}
 iprobe 0 out dc 0 ac {probe_i}
 

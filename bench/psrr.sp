@@ -18,7 +18,7 @@ rcm   cm vcm 100
 vsig src 0 dc 1.0 ac {signal}
 rsig src in 100
 
-xdut  vdd 0 bias vcm in out towgain_g4
+xdut  vdd 0 bias vcm in out 0 towgain_g4
 cload out 0 10p
 
 .control

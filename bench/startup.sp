@@ -18,7 +18,7 @@ rcm   cm vcm 100
 vsig  src 0 pwl(0 0 1u 1.0)
 rsig  src in 100
 
-xdut  vdd 0 bias vcm in out towgain_g4
+xdut  vdd 0 bias vcm in out 0 towgain_g4
 cload out 0 10p
 
 .control

@@ -22,14 +22,14 @@ def test_built_leaves_hold_kit_devices_alone():
 
 def test_ports_follow_the_plan():
     plan = {
-        "towgain_bias": "vdd vss ibias vbn vbp vcn vcp",
+        "towgain_bias": "vdd vss ibias vbn vbp vcn vcp pd pdb",
         "towgain_fc": "vdd vss inp inn out1 vbn vbp vcp vcn gp gn sp_l sp_r sn_l sn_r",
-        "towgain_boost_p": "vdd vss ref reg out vbn vbp vcn vcp",
-        "towgain_boost_n": "vdd vss ref reg out vbn vbp vcn vcp",
-        "towgain_out": "vdd vss in out vbn",
+        "towgain_boost_p": "vdd vss ref reg out vbn vbp vcn vcp pdb",
+        "towgain_boost_n": "vdd vss ref reg out vbn vbp vcn vcp pd",
+        "towgain_out": "vdd vss in out vbn pdb",
         "towgain_fbnet": "in sum out vss",
-        "towgain_amp": "vdd vss ibias inp inn out",
-        "towgain_g4": "vdd vss ibias vcm in out",
+        "towgain_amp": "vdd vss ibias inp inn out pd",
+        "towgain_g4": "vdd vss ibias vcm in out pd",
     }
     for cell, ports in plan.items():
         path = BUILT / f"{cell}.spice"

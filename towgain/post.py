@@ -20,6 +20,10 @@ from .run import Run, RunError
 VCM = 1.0
 RANGE_FROM_RAILS = 0.4
 
+# nodes that the power-down switches hold, and the rail of each
+CLAMPS = (("gp", "vdd"), ("gn", "vss"), ("out1", "vdd"), ("vbn", "vss"), ("vbp", "vdd"), ("vcn", "vss"), ("vcp", "vdd"))
+CLAMP_BAND = 50e-3
+
 
 class NoFigure(Exception):
     """The circuit did not do what the bench measures."""
@@ -152,6 +156,69 @@ def startup(run, arguments):
     say("settle_us", settle * 1e6)
 
 
+def clamped(voltage, vdd, when, band=CLAMP_BAND):
+    """NoFigure unless every held node sits within band of its rail; voltage(node) reads one."""
+    off = []
+    for node, rail in CLAMPS:
+        value = voltage(node)
+        if abs(value - (vdd if rail == "vdd" else 0.0)) > band:
+            off.append(f"{node} at {value:.3f} V")
+    if off:
+        raise NoFigure(f"{when}, {', '.join(off)}, more than {band * 1e3:g} mV from the rail that holds it")
+
+
+def held_at(run, trace, at, when, prefix):
+    """clamped() on a transient at one time, or on the operating point where at is None."""
+    if at is None:
+        operating = run.plot("op.raw")
+        clamped(lambda node: float(operating[f"v({prefix}{node})"][0].real), run.vdd, when)
+        return
+    time = trace["time"].real
+    clamped(lambda node: float(np.interp(at, time, trace[f"v({prefix}{node})"].real)), run.vdd, when)
+
+
+def powerdown(run, arguments):
+    trace = run.plot("powerdown.raw", "tran")
+    time = trace["time"].real
+    held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
+    held_at(run, trace, time[-1], "at the end of the run", arguments.prefix)
+    start = time[-1] - arguments.window
+    try:
+        supply = transient.supply_current(time, trace["i(vdd)"].real, trace["v(vdd)"].real, start, time[-1])
+        pin = transient.window_mean(time, trace["i(vpin)"].real, start, time[-1])
+    except transient.TransientError as error:
+        raise RunError(str(error)) from None
+    say("idd_pd_ua", supply * 1e6)
+    say("pin_pd_ua", pin * 1e6)
+    say("pin_v", float(trace["v(bias)"].real[-1]))
+    say("pd_current_ua", (supply + pin) * 1e6)
+
+
+def wakeup(run, arguments):
+    trace = run.plot("wakeup.raw", "tran")
+    time, out = trace["time"].real, trace["v(out)"].real
+    gp, gn = trace[f"v({arguments.prefix}gp)"].real, trace[f"v({arguments.prefix}gn)"].real
+    if len(arguments.edges) != 2:
+        raise RunError(f"the wake-up bench has two falling edges of pd, not {len(arguments.edges)}")
+    first, second = arguments.edges
+    if not first < arguments.sleep < second < time[-1]:
+        raise RunError(f"the falling edges {arguments.edges} and the sleep at {arguments.sleep:g} s do not fit the run")
+    held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
+    held_at(run, trace, second, "after power-down entered from the active state", arguments.prefix)
+    rails = (RANGE_FROM_RAILS, run.vdd - RANGE_FROM_RAILS)
+    times = []
+    for name, at, window in (("first", first, time <= arguments.sleep), ("second", second, time >= arguments.sleep)):
+        try:
+            settle = transient.startup_time(time[window], out[window], gp[window], gn[window], ramp_end=at, vcm=VCM,
+                                            gp_range=rails, gn_range=rails)
+        except transient.TransientError as error:
+            raise NoFigure(f"wake-up {name}: {error}") from None
+        say(f"wake_{name}_us", settle * 1e6)
+        times.append(settle)
+    say("out_final_v", out[-1])
+    say("wakeup_us", max(times) * 1e6)
+
+
 def noise(run, arguments):
     spectrum = run.plot("noise.raw", "noise")
     density = loop.value_at(spectrum["frequency"].real, spectrum["inoise_spectrum"].real, arguments.at)
@@ -166,7 +233,7 @@ def offset(run, arguments):
 
 
 BENCHES = {"openloop": openloop, "boost": boost, "psrr": psrr, "step": step, "supply": supply,
-           "startup": startup, "noise": noise, "offset": offset}
+           "startup": startup, "noise": noise, "offset": offset, "powerdown": powerdown, "wakeup": wakeup}
 
 
 def main(argv=None):
@@ -185,6 +252,8 @@ def main(argv=None):
     parser.add_argument("--gp", default="xdut.xamp.gp")
     parser.add_argument("--gn", default="xdut.xamp.gn")
     parser.add_argument("--ramp", type=float, default=1e-6, help="end of the supply ramp, s")
+    parser.add_argument("--sleep", type=float, default=6e-6, help="time at which pd rises again, s")
+    parser.add_argument("--prefix", default="xdut.xamp.", help="hierarchy of the held nodes")
     arguments = parser.parse_args(argv)
     try:
         run = Run(arguments.folder)

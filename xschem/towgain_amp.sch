@@ -30,6 +30,7 @@ N 220 0 220 30 {lab=out1}
 N 500 0 580 0 {lab=out}
 N 580 0 640 0 {lab=out}
 N 580 0 580 30 {lab=out}
+N -760 40 -600 40 {lab=pd}
 C {iopin.sym} -760 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -760 -360 0 1 {name=p2 lab=vss}
 C {iopin.sym} -760 0 0 1 {name=p3 lab=ibias}
@@ -109,3 +110,10 @@ C {lab_wire.sym} -20 150 0 0 {name=l47 lab=sn_l}
 C {lab_wire.sym} 20 150 0 0 {name=l48 lab=sn_r}
 C {lab_wire.sym} 60 140 0 0 {name=l49 lab=gn}
 C {lab_wire.sym} 180 0 0 0 {name=l50 lab=out1}
+C {iopin.sym} -760 40 0 1 {name=p7 lab=pd}
+C {lab_pin.sym} -400 60 0 1 {name=l51 lab=pdb}
+C {lab_pin.sym} 120 -330 0 1 {name=l52 lab=pdb}
+C {lab_pin.sym} 120 270 0 1 {name=l53 lab=pd}
+C {lab_pin.sym} 300 20 0 0 {name=l54 lab=pdb}
+T {pd to the bias cell and boost_n, pdb from the bias cell to boost_p and towgain_out.
+Both are static in either state, so they carry no wire load.} -760 130 0 0 0.2 0.2 {}

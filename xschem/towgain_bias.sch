@@ -10,12 +10,13 @@ T {reference} -40 -360 0 0 0.2 0.2 {}
 T {vbp: cascoded diode} 340 -360 0 0 0.2 0.2 {}
 T {vcp: source replica under a narrow diode} 690 -360 0 0 0.2 0.2 {}
 T {vcn: narrow diode over a mirror replica} 1040 -360 0 0 0.2 0.2 {}
-N -120 -300 1100 -300 {lab=vdd}
-N -120 280 1100 280 {lab=vss}
-N -120 -60 0 -60 {lab=ibias}
-N 0 -60 0 180 {lab=ibias}
-N 0 -20 100 -20 {lab=ibias}
-N 100 -20 100 30 {lab=ibias}
+N -120 -300 1700 -300 {lab=vdd}
+N -120 280 1700 280 {lab=vss}
+N -120 -160 0 -160 {lab=ibias}
+N 0 -160 0 -130 {lab=ibias}
+N 0 -70 0 180 {lab=ref}
+N 0 -20 100 -20 {lab=ref}
+N 100 -20 100 30 {lab=ref}
 N 100 90 100 210 {lab=vbn}
 N 40 210 360 210 {lab=vbn}
 N 180 150 180 210 {lab=vbn}
@@ -44,9 +45,25 @@ N 1060 130 1030 130 {lab=vcn}
 N 1030 130 1030 60 {lab=vcn}
 N 1030 60 1100 60 {lab=vcn}
 N 1100 -20 1180 -20 {lab=vcn}
+N 1300 -300 1300 -260 {lab=vdd}
+N 1300 -200 1300 180 {lab=pdb}
+N 1300 240 1300 280 {lab=vss}
+N 1260 -230 1220 -230 {lab=pd}
+N 1220 -230 1220 210 {lab=pd}
+N 1220 210 1260 210 {lab=pd}
+N 1180 0 1220 0 {lab=pd}
+N 1300 0 1380 0 {lab=pdb}
+N 1500 -300 1500 -260 {lab=vdd}
+N 1500 -200 1500 -150 {lab=vbp}
+N 1640 -300 1640 -260 {lab=vdd}
+N 1640 -200 1640 -150 {lab=vcp}
+N 1500 130 1500 180 {lab=vbn}
+N 1500 240 1500 280 {lab=vss}
+N 1640 130 1640 180 {lab=vcn}
+N 1640 240 1640 280 {lab=vss}
 C {iopin.sym} -120 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -120 280 0 1 {name=p2 lab=vss}
-C {iopin.sym} -120 -60 0 1 {name=p3 lab=ibias}
+C {iopin.sym} -120 -160 0 1 {name=p3 lab=ibias}
 C {iopin.sym} 180 150 3 0 {name=p4 lab=vbn}
 C {iopin.sym} 480 -20 0 0 {name=p5 lab=vbp}
 C {iopin.sym} 1180 -20 0 0 {name=p6 lab=vcn}
@@ -103,3 +120,38 @@ C {lab_pin.sym} 1060 210 0 0 {name=l18 lab=vbn}
 C {lab_wire.sym} 1100 170 0 0 {name=l19 lab=nr}
 T {M10 3.5/2: mirror replica
 in triode near 90 mV} 1120 220 0 0 0.15 0.15 {layer=13}
+T {power-down: pdb inverter and clamps} 1180 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -100 0 1 {name=M11 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 40 -100 0 1 {name=l20 lab=pdb}
+C {lab_pin.sym} 0 -100 0 0 {name=l21 lab=vss}
+C {lab_wire.sym} 0 100 0 0 {name=l22 lab=ref}
+T {M11 4/0.5: series switch, open in power-down
+so the ibias pin takes no current} 60 -140 0 0 0.15 0.15 {layer=13}
+C {iopin.sym} 1180 0 0 1 {name=p8 lab=pd}
+C {iopin.sym} 1380 0 0 0 {name=p9 lab=pdb}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -230 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -230 0 1 {name=l23 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 210 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 210 0 1 {name=l24 lab=vss}
+T {M12 2/0.5, M13 1/0.5: pdb inverter,
+no static current in either state} 1320 -80 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -230 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -230 0 0 {name=l25 lab=pdb}
+C {lab_pin.sym} 1500 -230 0 1 {name=l26 lab=vdd}
+C {lab_pin.sym} 1500 -150 0 1 {name=l27 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -230 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 -230 0 0 {name=l28 lab=pdb}
+C {lab_pin.sym} 1640 -230 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 1640 -150 0 1 {name=l30 lab=vcp}
+T {M14, M15 1/0.5: vbp and vcp to vdd in power-down,
+every PMOS source and cascode off} 1480 -130 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 210 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 210 0 0 {name=l31 lab=pd}
+C {lab_pin.sym} 1500 210 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1500 130 0 1 {name=l33 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 210 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1600 210 0 0 {name=l34 lab=pd}
+C {lab_pin.sym} 1640 210 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1640 130 0 1 {name=l36 lab=vcn}
+T {M16, M17 1/0.5: vbn and vcn to vss in power-down,
+every NMOS sink and cascode off} 1480 40 0 0 0.15 0.15 {layer=13}

@@ -7,7 +7,7 @@ E {}
 T {towgain_boost_n} -640 -600 0 0 0.5 0.5 {}
 T {PMOS-input folded-cascode auxiliary amplifier of the NMOS cascode: out falls when reg rises} -640 -560 0 0 0.25 0.25 {}
 N -640 -440 400 -440 {lab=vdd}
-N -640 120 520 120 {lab=vss}
+N -640 120 640 120 {lab=vss}
 N -400 -440 -400 -400 {lab=vdd}
 N 400 -440 400 -400 {lab=vdd}
 N -400 -340 -400 -260 {lab=pl}
@@ -35,6 +35,8 @@ N 260 -200 200 -200 {lab=reg}
 N 400 -170 640 -170 {lab=out}
 N 520 -170 520 -80 {lab=out}
 N 520 -20 520 120 {lab=vss}
+N 600 -170 600 -30 {lab=out}
+N 600 30 600 120 {lab=vss}
 C {iopin.sym} -640 -440 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -640 120 0 1 {name=p2 lab=vss}
 C {iopin.sym} -260 -200 0 1 {name=p3 lab=ref}
@@ -98,4 +100,10 @@ T {M2: reg on the output side,
 so out falls when reg rises} 40 -150 0 0 0.15 0.15 {layer=13}
 T {M0 10/2: tail 8 uA from vbp} 40 -330 0 0 0.15 0.15 {layer=13}
 T {C1 5.73 um MIM, 69 fF to vss: crossing near 5 GBW, gn follows vss.
-The 6 um square less the 6.5 fF extracted on out} 540 -40 0 0 0.15 0.15 {layer=13}
+The 6 um square less the 6.5 fF extracted on out} 440 150 0 0 0.15 0.15 {layer=13}
+C {iopin.sym} -320 -520 0 1 {name=p10 lab=pd}
+C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=M11 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 0 0 0 {name=l25 lab=pd}
+C {lab_pin.sym} 600 0 0 1 {name=l26 lab=vss}
+T {M11 0.5/0.5: parks gn at vss in power-down, so the
+NMOS cascode of towgain_fc is off. Small for the gn budget} 620 40 0 0 0.15 0.15 {layer=13}

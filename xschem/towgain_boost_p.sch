@@ -6,7 +6,7 @@ S {}
 E {}
 T {towgain_boost_p} -640 -600 0 0 0.5 0.5 {}
 T {NMOS-input folded-cascode auxiliary amplifier of the PMOS cascode: out falls when reg rises} -640 -560 0 0 0.25 0.25 {}
-N -640 -440 520 -440 {lab=vdd}
+N -640 -440 640 -440 {lab=vdd}
 N -640 120 400 120 {lab=vss}
 N -400 -440 -400 -400 {lab=vdd}
 N 400 -440 400 -400 {lab=vdd}
@@ -35,6 +35,8 @@ N -320 -170 -320 30 {lab=dl}
 N 400 -170 640 -170 {lab=out}
 N 520 -170 520 -230 {lab=out}
 N 520 -290 520 -440 {lab=vdd}
+N 600 -440 600 -400 {lab=vdd}
+N 600 -340 600 -170 {lab=out}
 C {iopin.sym} -640 -440 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -640 120 0 1 {name=p2 lab=vss}
 C {iopin.sym} -260 -150 0 1 {name=p3 lab=ref}
@@ -99,3 +101,9 @@ so out falls when reg rises} 40 -230 0 0 0.15 0.15 {layer=13}
 T {M0 4/2: tail 8 uA from vbn} 40 -40 0 0 0.15 0.15 {layer=13}
 T {C1 6.72 um MIM, 94 fF to vdd: crossing near 5 GBW, gp follows vdd.
 The 7 um square less the 7.8 fF extracted on out} 540 -280 0 0 0.15 0.15 {layer=13}
+C {iopin.sym} -320 -520 0 1 {name=p10 lab=pdb}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -370 0 0 {name=M11 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 -370 0 0 {name=l25 lab=pdb}
+C {lab_pin.sym} 600 -370 0 1 {name=l26 lab=vdd}
+T {M11 0.5/0.5: parks gp at vdd in power-down, so the
+PMOS cascode of towgain_fc is off. Small for the gp budget} 620 -420 0 0 0.15 0.15 {layer=13}

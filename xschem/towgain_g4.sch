@@ -29,3 +29,5 @@ C {lab_pin.sym} 200 80 0 0 {name=l2 lab=vss}
 C {towgain_fbnet.sym} 200 200 0 0 {name=xnet}
 C {lab_pin.sym} 200 260 0 0 {name=l3 lab=vss}
 C {lab_wire.sym} 100 100 0 0 {name=l4 lab=sum}
+C {iopin.sym} -100 80 0 1 {name=p7 lab=pd}
+C {lab_pin.sym} 100 20 0 0 {name=l5 lab=pd}

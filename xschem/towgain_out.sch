@@ -6,7 +6,8 @@ S {}
 E {}
 T {towgain_out} -120 -320 0 0 0.5 0.5 {}
 T {PMOS common-source second stage with Miller compensation and nulling resistor} -120 -280 0 0 0.25 0.25 {}
-N -120 -200 220 -200 {lab=vdd}
+N -120 -200 100 -200 {lab=vdd}
+N 100 -200 220 -200 {lab=vdd}
 N -120 200 220 200 {lab=vss}
 N 220 -200 220 -150 {lab=vdd}
 N 220 150 220 200 {lab=vss}
@@ -20,6 +21,7 @@ N 220 -90 220 90 {lab=out}
 N 220 0 400 0 {lab=out}
 N 130 30 220 30 {lab=out}
 N -120 120 180 120 {lab=vbn}
+N 100 -140 100 -120 {lab=in}
 C {iopin.sym} -120 -200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -120 200 0 1 {name=p2 lab=vss}
 C {iopin.sym} -120 -120 0 1 {name=p3 lab=in}
@@ -40,3 +42,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 30 3 0 {name=C1 model=cap_mim_m3_1 W=28.5 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 3 0 {name=C2 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
 T {C1, C2: Cc 3.3 pF as two 28.5 um units (the kit draws MIM up to 30 um),
 GBW above 10 MHz at slow_hot with the high-cap corner} 20 100 0 0 0.15 0.15 {layer=13}
+C {iopin.sym} -120 160 0 1 {name=p6 lab=pdb}
+C {sky130_fd_pr/pfet_01v8.sym} 80 -170 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 -170 0 0 {name=l5 lab=pdb}
+C {lab_pin.sym} 100 -170 0 1 {name=l6 lab=vdd}
+T {M8 1/0.5: holds out1 at vdd in power-down, so M6 is off;
+L=0.5 keeps its leakage off out1 when active} -100 -260 0 0 0.15 0.15 {layer=13}
