@@ -22,7 +22,7 @@ rcm    cm vcm 100
 * source at the common mode through 100 ohm, ADC load on out
 vsig    src 0 dc 1.0 ac 1
 rsig    src in 100
-xfilter vdd 0 vcm in out bias1 bias2 bias3 bias4 channel_filter
+xfilter vdd 0 vcm in out 0 bias1 bias2 bias3 bias4 channel_filter
 cload   out 0 10p
 
 .control

@@ -31,7 +31,7 @@ rcm    cm vcm 100
 vtone1  tone 0 sin(1.0 0.25 400k)
 vtone2  src tone sin(0 0.25 500k)
 rsig    src in 100
-xfilter vdd 0 vcm in out bias1 bias2 bias3 bias4 channel_filter
+xfilter vdd 0 vcm in out 0 bias1 bias2 bias3 bias4 channel_filter
 cload   out 0 10p
 
 * 20 us to settle, then 200 periods of the 100 kHz difference. Saving starts

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # C1 side in um, equal to its W and L in the schematic
-set mim_side 5.73
+set mim_side 5.70
 
 drc off
 load towgain_boost_n -force
@@ -55,6 +55,9 @@ device m8                  pfet_01v8_lvt 12.31  10.660  w 3.5 l 0.5  nf 2 topc 0
 device sink                nfet_01v8      0.30   0.630  w 2.5 l 2    nf 4 topc 0 botc 1
 device m5                  nfet_01v8     11.13   0.630  w 1.5 l 0.5  nf 1 topc 0 botc 1
 device m6                  nfet_01v8     13.28   0.630  w 1.5 l 0.5  nf 1 topc 0 botc 1
+
+# power-down pull-down of out
+device m11                 nfet_01v8     14.70   1.000  w 0.5 l 0.5  nf 1 topc 1 botc 0
 
 # Compensation capacitor. Its right edge and bottom stay put when the side
 # changes, so the bottom plate tie and both out stubs keep their overlap.
@@ -181,6 +184,22 @@ vias 13.425  2.200 via1 via2 via3
 rect m4     13.26   2.035  13.59   4.200
 
 # ----------------------------------------------------------------------------
+# Power-down pull-down
+# ----------------------------------------------------------------------------
+
+# source down to vss, drain across to the out stack on the m6 drain
+rect m1     15.52   0.500  15.75   1.200
+vias 14.845 1.380 via1
+rect m2     14.685  1.220  15.005  2.360
+rect m2     13.265  2.040  15.005  2.360
+
+# pd on the gate contact, raised clear of the drain, its metal1 wide enough
+# for the minimum area
+rect li     15.155  1.820  15.325  2.400
+vias 15.240 2.300 mcon
+rect m1     15.040  2.185  15.440  2.415
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -193,6 +212,7 @@ pin vbn  m1   1.335  0.680    1.835  0.910
 pin vbp  m1   1.420 17.520    1.920 17.810
 pin vcn  m1  14.435  0.680   14.935  0.910
 pin vcp  m1  14.435 10.725   14.935 10.955
+pin pd   m1  15.040  2.185   15.440  2.415
 
 save towgain_boost_n
 gds write towgain_boost_n

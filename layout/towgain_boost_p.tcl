@@ -4,7 +4,7 @@
 
 # MIM side in um; C1 in the schematic is drawn at the same W and L, so the two
 # change together
-set mim_side 6.72
+set mim_side 6.70
 
 drc off
 load towgain_boost_p -force
@@ -59,6 +59,9 @@ device M3     pfet_01v8        0.085  10.155   w 6.25  l 2    nf 2  topc 0  botc
 device M4     pfet_01v8        5.225  10.155   w 6.25  l 2    nf 2  topc 0  botc 1
 device M6     pfet_01v8_lvt   13.095  11.760   w 3.5   l 0.5  nf 2  topc 1  botc 0
 device M5     pfet_01v8_lvt   15.285  11.760   w 3.5   l 0.5  nf 2  topc 1  botc 0
+
+# power-down pull-up of out
+device M11    pfet_01v8       11.000  13.600   w 0.5   l 0.5  nf 1  topc 0  botc 1
 
 # input pair ABBA, tail
 device DUMMY1 nfet_01v8        2.195   6.565   w 2.5   l 0.5  nf 1  topc 0  botc 1
@@ -222,6 +225,20 @@ rect metal1    14.885   1.400  15.115   2.400
 rect metal1    16.465   1.400  16.695   2.400
 
 # ----------------------------------------------------------------------------
+# Power-down pull-up
+# ----------------------------------------------------------------------------
+
+# source up to vdd, drain across to the M6 drain strip, which is out
+rect metal1    11.210  14.500  11.440  17.200
+via1           12.115  14.350
+via1           14.210  14.350
+rect metal2    11.955  14.190  14.370  14.510
+
+# pdb on the gate contact, its metal1 wide enough for the minimum area
+mcon           11.720  13.780
+rect metal1    11.470  13.650  11.970  13.910
+
+# ----------------------------------------------------------------------------
 # Mirror
 # ----------------------------------------------------------------------------
 
@@ -255,6 +272,7 @@ pin vbn  metal1    0.300   0.830   0.900   1.130
 pin vbp  metal1    1.300  10.190   1.700  10.480
 pin vcn  metal1   17.000   3.950  17.500   4.290
 pin vcp  metal1   17.600  15.740  18.100  16.040
+pin pdb  metal1   11.470  13.650  11.970  13.910
 
 save towgain_boost_p
 gds write towgain_boost_p

@@ -4,9 +4,9 @@
 
 `include "disciplines.vams"
 
-module towgain_amp(vdd, vss, ibias, inp, inn, out);
-    inout vdd, vss, ibias, inp, inn, out;
-    electrical vdd, vss, ibias, inp, inn, out;
+module towgain_amp(vdd, vss, ibias, inp, inn, out, pd);
+    inout vdd, vss, ibias, inp, inn, out, pd;
+    electrical vdd, vss, ibias, inp, inn, out, pd;
     electrical x, z;
 
     // input stage
@@ -42,7 +42,12 @@ module towgain_amp(vdd, vss, ibias, inp, inn, out);
     parameter real iq     = 336e-6  from [0:inf);
     parameter real rbias  = 70e3    from (0:inf);
 
-    real i1, i2, drive, high, low;
+    // power-down
+    parameter real ipd    = 1e-9    from [0:inf);
+    parameter real vpd    = 0.05    from (0:inf);
+    parameter real roff   = 1e12    from (0:inf);
+
+    real on, i1, i2, drive, high, low;
 
     analog function real softplus;
         input arg;
@@ -51,13 +56,16 @@ module towgain_amp(vdd, vss, ibias, inp, inn, out);
     endfunction
 
     analog begin
+        // 1 while pd is low, 0 once it is high, smooth about half the supply
+        on = 0.5 * (1.0 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / vpd));
+
         // input stage, drawn out of x
-        i1 = itail * tanh(gm1 * (V(inp, inn) + vos) / itail);
+        i1 = on * itail * tanh(gm1 * (V(inp, inn) + vos) / itail);
         I(x, vss) <+ i1;
 
         // first-stage output
         I(x, vss) <+ c1 * ddt(V(x, vss)) + (V(x, vss) - vx0) / r1;
-        I(vdd, x) <+ gdd * (V(vdd, vss) - vdd0);
+        I(vdd, x) <+ on * gdd * (V(vdd, vss) - vdd0);
 
         // compensation
         I(x, z)   <+ V(x, z) / rz;
@@ -69,16 +77,16 @@ module towgain_amp(vdd, vss, ibias, inp, inn, out);
             i2 = isrc * tanh(drive / isrc);
         else
             i2 = isink * tanh(drive / isink);
-        I(vdd, out) <+ i2;
-        I(out, vss) <+ (V(out, vss) - vo0) / ro;
+        I(vdd, out) <+ on * i2;
+        I(out, vss) <+ on * (V(out, vss) - vo0) / ro + (1.0 - on) * V(out, vss) / roff;
 
         // output clamps
         high  = vclamp * softplus((V(out, vss) - voh) / vclamp);
         low   = vclamp * softplus((vol - V(out, vss)) / vclamp);
-        I(out, vss) <+ gclamp * (high - low);
+        I(out, vss) <+ on * gclamp * (high - low);
 
-        // supply current and bias input
-        I(vdd, vss)   <+ iq;
-        I(ibias, vss) <+ V(ibias, vss) / rbias;
+        // supply current and bias input; the ibias pin opens in power-down
+        I(vdd, vss)   <+ on * iq + (1.0 - on) * ipd;
+        I(ibias, vss) <+ on * V(ibias, vss) / rbias;
     end
 endmodule

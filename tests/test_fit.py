@@ -105,10 +105,10 @@ def test_supply_conductance_gives_the_rejection():
 
 
 def test_parameter_card_names_every_parameter():
-    parameters = fit.Parameters(*range(1, 19))
+    parameters = fit.Parameters(*range(1, 20))
     card = parameters.card()
     assert card.startswith(".model towgain_amp_fit towgain_amp")
-    assert "gm1=1 " in card and "iq=18" in card
+    assert "gm1=1 " in card and "iq=18\n" in card and "ipd=19" in card
 
 
 # ----------------------------------------------------------------------------

@@ -7,7 +7,8 @@ import pytest
 
 from cases.loops import auxiliary_runs, frequencies, one_pole, probe_runs, two_pole, two_pole_answer
 from cases.runs import make_run
-from cases.traces import exponential_step, two_steps
+from cases import rawfile
+from cases.traces import exponential_step, held_nodes, two_steps, wake_up
 from towgain import post
 
 
@@ -158,3 +159,77 @@ def test_truncated_raw_in_a_run_is_refused(tmp_path, capsys, corner):
     path.write_bytes(path.read_bytes()[:-100])
     status, values, text = figures(capsys, ["openloop", "--folder", str(tmp_path)])
     assert status == 2 and not values and "truncated" in text
+
+
+# ----------------------------------------------------------------------------
+# Power-down and wake-up
+# ----------------------------------------------------------------------------
+
+def powerdown_run(folder, supply=-0.3e-6, pin=0.2e-6, op_held=None):
+    time = np.linspace(0, 3e-6, 301)
+    asleep = np.ones_like(time, dtype=bool)
+    columns = {"time": time, "i(vdd)": np.full_like(time, supply), "i(vpin)": np.full_like(time, pin),
+               "v(vdd)": np.full_like(time, 1.8), "v(bias)": np.full_like(time, 1.8), **held_nodes(asleep)}
+    make_run(folder, raws=[("powerdown.raw", "Transient Analysis", columns)])
+    point = {name: values[:1] for name, values in held_nodes(np.ones(1, dtype=bool)).items()}
+    point.update(op_held or {})
+    rawfile.write(folder / "op.raw", "Operating Point", {"v(vdd)": [1.8], **point})
+
+
+def test_powerdown_adds_the_supply_and_the_pin(tmp_path, capsys, corner):
+    powerdown_run(tmp_path)
+    status, values, _ = figures(capsys, ["powerdown", "--folder", str(tmp_path)])
+    assert status == 0
+    assert values["idd_pd_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert values["pin_pd_ua"] == pytest.approx(0.2, rel=1e-6)
+    assert values["pd_current_ua"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_powerdown_with_swapped_supply_sign_cannot_be_read(tmp_path, capsys, corner):
+    powerdown_run(tmp_path, supply=0.3e-6)
+    status, values, text = figures(capsys, ["powerdown", "--folder", str(tmp_path)])
+    assert status == 2 and "pd_current_ua" not in values and "swapped" in text
+
+
+def test_powerdown_with_a_bias_line_off_its_rail_prints_no_figure(tmp_path, capsys, corner):
+    powerdown_run(tmp_path, op_held={"v(xdut.xamp.vbp)": [1.70]})
+    status, values, text = figures(capsys, ["powerdown", "--folder", str(tmp_path)])
+    assert status == 0 and "pd_current_ua" not in values and "vbp at 1.700 V" in text
+
+
+WAKE = ["wakeup", "--edges", "0.5e-6,8.005e-6", "--sleep", "6e-6"]
+
+
+@pytest.mark.parametrize("first, second", [(100e-9, 150e-9), (150e-9, 100e-9)])
+def test_wakeup_prints_the_slower_start_in_either_order(tmp_path, capsys, corner, first, second):
+    time, out, asleep = wake_up(first, second)
+    make_run(tmp_path, raws=[("wakeup.raw", "Transient Analysis", {"time": time, "v(out)": out, **held_nodes(asleep)})])
+    point = {name: values[:1] for name, values in held_nodes(np.ones(1, dtype=bool)).items()}
+    rawfile.write(tmp_path / "op.raw", "Operating Point", {"v(vdd)": [1.8], **point})
+    status, values, _ = figures(capsys, ["--folder", str(tmp_path), *WAKE])
+    assert status == 0
+    assert values["wake_first_us"] == pytest.approx(first * np.log(100) * 1e6, rel=5e-3)
+    assert values["wake_second_us"] == pytest.approx(second * np.log(100) * 1e6, rel=5e-3)
+    assert values["wakeup_us"] == pytest.approx(max(first, second) * np.log(100) * 1e6, rel=5e-3)
+
+
+def test_wakeup_from_a_node_that_the_switches_lost_prints_no_figure(tmp_path, capsys, corner):
+    time, out, asleep = wake_up(100e-9, 100e-9)
+    nodes = held_nodes(asleep)
+    nodes["v(xdut.xamp.gn)"] = np.where(asleep & (time > 6e-6), 0.1, nodes["v(xdut.xamp.gn)"])
+    make_run(tmp_path, raws=[("wakeup.raw", "Transient Analysis", {"time": time, "v(out)": out, **nodes})])
+    point = {name: values[:1] for name, values in held_nodes(np.ones(1, dtype=bool)).items()}
+    rawfile.write(tmp_path / "op.raw", "Operating Point", {"v(vdd)": [1.8], **point})
+    status, values, text = figures(capsys, ["--folder", str(tmp_path), *WAKE])
+    assert status == 0 and "wakeup_us" not in values
+    assert "after power-down entered from the active state, gn at 0.100 V" in text
+
+
+def test_wakeup_that_ends_away_from_vcm_prints_no_figure(tmp_path, capsys, corner):
+    time, out, asleep = wake_up(100e-9, 100e-9)
+    out = np.where(time > 8.005e-6, out - 0.02, out)
+    make_run(tmp_path, raws=[("wakeup.raw", "Transient Analysis", {"time": time, "v(out)": out, **held_nodes(asleep)})])
+    point = {name: values[:1] for name, values in held_nodes(np.ones(1, dtype=bool)).items()}
+    rawfile.write(tmp_path / "op.raw", "Operating Point", {"v(vdd)": [1.8], **point})
+    status, values, text = figures(capsys, ["--folder", str(tmp_path), *WAKE])
+    assert status == 0 and "wakeup_us" not in values and "wake-up second" in text and "from vcm" in text

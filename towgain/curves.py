@@ -28,9 +28,9 @@ CORE      = ("towgain_fc", "towgain_boost_p", "towgain_boost_n")
 MAX_BYTES = 150_000
 SIZE      = (6.4, 4.0)
 DPI       = 100
-EDGES     = (1e-6, 2.5e-6)
-HOLD      = 200e-9
-AT        = 1e5
+EDGES     = post.STEP_EDGES
+HOLD      = post.STEP_HOLD
+AT        = post.SPOT
 
 
 class CurveError(RuntimeError):
@@ -230,15 +230,9 @@ def plot_step(folder, path):
 
 def plot_psrr(folder, path):
     run, caption = open_run(folder)
-    signal = run.plot("psrr_in.raw", "ac")
-    supply = run.plot("psrr_vdd.raw", "ac")
-    frequency = signal["frequency"].real
-    if not np.array_equal(frequency, supply["frequency"].real):
-        raise CurveError(f"{folder}: the signal and supply runs have different frequencies")
-    gain = signal["v(out)"] / signal["v(in)"]
-    ripple = supply["v(out)"] / supply["v(vdd)"]
-    rejection = 20 * np.log10(np.abs(gain) / np.abs(ripple))
-    at = 20 * np.log10(abs(loop.value_at(frequency, gain, AT)) / abs(loop.value_at(frequency, ripple, AT)))
+    frequency, gain, ripple = post.supply_rejection(run)
+    rejection = post.rejection_db(gain, ripple)
+    at = post.rejection_db(loop.value_at(frequency, gain, AT), loop.value_at(frequency, ripple, AT))
     floor = limit("psrr.psrr_db", "min")
 
     figure = new_figure()

@@ -40,6 +40,7 @@ class Parameters:
     gdd: float
     vdd0: float
     iq: float
+    ipd: float
 
     def card(self, name="towgain_amp_fit"):
         """The .model card of the compiled module with these values."""

@@ -50,7 +50,7 @@ vcm   cm 0 1.0
 OPENLOOP = """\
 .param probe_v=1 probe_i=0 ripple=0
 {supply}rcm   cm inp 100
-xdut   vdd 0 bias inp inn out towgain_amp
+xdut   vdd 0 bias inp inn out 0 towgain_amp
 vprobe inn out dc 0 ac {{probe_v}}
 iprobe 0 out dc 0 ac {{probe_i}}
 cload  out 0 10p
@@ -76,7 +76,7 @@ OVERLOAD = """\
 {supply}rcm   cm vcm 100
 vsig  src 0 pwl(0 1.0 1u 1.0 1.005u 1.3 3u 1.3 3.005u 1.0 5u 1.0 5.005u 0.7 7u 0.7 7.005u 1.0)
 rsig  src in 100
-xdut  vdd 0 bias vcm in out towgain_g4
+xdut  vdd 0 bias vcm in out 0 towgain_g4
 cload out 0 10p
 
 .control
@@ -92,7 +92,7 @@ PSRR = """\
 {supply}rcm   cm vcm 100
 vsig  src 0 dc 1.0 ac {{signal}}
 rsig  src in 100
-xdut  vdd 0 bias vcm in out towgain_g4
+xdut  vdd 0 bias vcm in out 0 towgain_g4
 cload out 0 10p
 
 .control
@@ -113,7 +113,7 @@ IDLE = """\
 {supply}rcm   cm vcm 100
 vsig  src 0 1.0
 rsig  src in 100
-xdut  vdd 0 bias vcm in out towgain_g4
+xdut  vdd 0 bias vcm in out 0 towgain_g4
 cload out 0 10p
 
 .control
@@ -127,8 +127,8 @@ write idle.raw i(vdd) v(vdd) v(bias)
 # the second stage alone, its gate at each rail and out held at vcm
 OUTPUT_STAGE = """\
 .param ripple=0
-{supply}xbias vdd 0 bias vbn vbp vcn vcp towgain_bias
-xout  vdd 0 gate out vbn towgain_out
+{supply}xbias vdd 0 bias vbn vbp vcn vcp 0 pdb towgain_bias
+xout  vdd 0 gate out vbn pdb towgain_out
 vgate gate 0 {{vdd}}
 vout  out 0 1.0
 
@@ -158,11 +158,40 @@ write passives.raw i(vin)
 .endc
 """
 
+# pd high from the operating point on, the ibias pin fed by a PMOS mirror of
+# the bench's own, because an ideal source would drive the open pin far
+# above vdd
+POWERDOWN = """\
+vdd   vdd 0 {{vdd}}
+vref  ref 0 {{vdd}}
+iref  gate 0 10u
+xdiode gate gate ref ref sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
++     sa=0 sb=0 sd=0 mult=1 m=1
+xcopy mirror gate ref ref sky130_fd_pr__pfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
++     sa=0 sb=0 sd=0 mult=1 m=1
+vpin  mirror bias 0
+vcm   cm 0 1.0
+rcm   cm vcm 100
+vsig  src 0 1.0
+rsig  src in 100
+vpd   pdsrc 0 {{vdd}}
+rpd   pdsrc pd 100
+xdut  vdd 0 bias vcm in out pd towgain_g4
+cload out 0 10p
+
+.control
+op
+write op.raw v(vdd) v(out)
+tran 10n 3u
+write powerdown.raw i(vdd) i(vpin) v(vdd) v(out)
+.endc
+"""
+
 FOLLOWER = """\
 .param ripple=0
 {supply}vsig  src 0 pwl(0 0.9 1u 0.9 1.005u 1.1)
 rsig  src inp 100
-xdut  vdd 0 bias inp out out towgain_amp
+xdut  vdd 0 bias inp out out 0 towgain_amp
 cload out 0 10p
 xnet  ret sum out 0 towgain_fbnet
 vret  ret 0 1.0
@@ -320,6 +349,19 @@ def idle_current(bench, work):
     return current, float(trace["v(bias)"].real[-1])
 
 
+def powerdown_current(bench, work):
+    """Current into the stage from vdd and through the ibias pin with pd high, and where out rests."""
+    trace = bench.plot(work, "powerdown.raw", "tran")
+    time = trace["time"].real
+    start = time[-1] - 1e-6
+    try:
+        supply, pin = transient.powerdown_current(time, trace["i(vdd)"].real, trace["v(vdd)"].real,
+                                                  trace["i(vpin)"].real, start, time[-1])
+    except transient.TransientError as error:
+        raise BenchError(f"power-down supply: {error}") from None
+    return supply + pin, float(trace["v(out)"].real[-1])
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -384,6 +426,10 @@ def run(bench, levels, vdd):
     psrr = psrr_db(bench, work)
     work = bench.simulate("t_idle", "idle supply of the transistors", circuit(IDLE), transistors)
     idd, bias_v = idle_current(bench, work)
+    work = bench.simulate("t_powerdown", "power-down supply of the transistors", circuit(POWERDOWN), transistors)
+    ipd, _ = powerdown_current(bench, work)
+    if ipd < 0:
+        raise fit.FitError(f"the transistors deliver {-ipd:g} A in power-down")
     work = bench.simulate("t_output", "second stage at full drive", circuit(OUTPUT_STAGE),
                           [bench.header, bench.netlist])
     isink = -float(bench.plot(work, "op.raw")["i(vout)"][0].real)
@@ -406,14 +452,15 @@ def run(bench, levels, vdd):
     bias_branch = BIAS_CURRENT + (vdd - bias_v) / BIAS_RESISTANCE
     parameters = fit.Parameters(gm1=gm1, itail=cc * rise, vos=vos, r1=r1, c1=c1, vx0=vx0, cc=cc, rz=rz, gm2=gm2,
                                 isrc=isrc, isink=isink, ro=ro, vo0=vo0, vol=low, voh=high,
-                                gdd=fit.supply_conductance(gm1, psrr, GAIN), vdd0=vdd, iq=idd - bias_branch)
+                                gdd=fit.supply_conductance(gm1, psrr, GAIN), vdd0=vdd, iq=idd - bias_branch,
+                                ipd=ipd)
 
     # model, with gm1 and itail each corrected once to the transistors'
     # crossing and rising slew
     (folder / "model_levels.spice").write_text(
         "* towgain_amp as the fitted model, and towgain_g4 around it, written by towgain/model.py\n"
-        ".subckt towgain_amp vdd vss ibias inp inn out\n"
-        "nmodel vdd vss ibias inp inn out towgain_amp_fit\n.ends\n\n" + subcircuits(upper)["towgain_g4"]
+        ".subckt towgain_amp vdd vss ibias inp inn out pd\n"
+        "nmodel vdd vss ibias inp inn out pd towgain_amp_fit\n.ends\n\n" + subcircuits(upper)["towgain_g4"]
         + f"\n\n.include {folder / 'towgain_amp_fit.spice'}\n")
     model = ModelRuns(bench, [bench.header, bench.netlist, folder / "model_levels.spice"], osdi_path())
     model.fit(parameters)
@@ -438,6 +485,7 @@ def run(bench, levels, vdd):
     model_rise, model_fall, _, _ = edge_slews(bench, model.simulate("m_overload", "300 mV overload steps", OVERLOAD))
     model_psrr = psrr_db(bench, model.simulate("m_psrr", "supply rejection", PSRR))
     model_idd, _ = idle_current(bench, model.simulate("m_idle", "idle supply", IDLE))
+    model_ipd, model_pd_out = powerdown_current(bench, model.simulate("m_powerdown", "power-down supply", POWERDOWN))
 
     return {
         "gbw_transistor_mhz": found["unity_hz"] / 1e6,
@@ -457,6 +505,9 @@ def run(bench, levels, vdd):
         "psrr_model_db": model_psrr,
         "idd_transistor_ua": idd * 1e6,
         "idd_model_ua": model_idd * 1e6,
+        "pd_current_transistor_na": ipd * 1e9,
+        "pd_current_model_na": model_ipd * 1e9,
+        "pd_out_model_v": model_pd_out,
         "follower_settle_ns": follower_settle * 1e9,
         "fit_gm1_us": parameters.gm1 * 1e6,
         "fit_itail_ua": parameters.itail * 1e6,
@@ -476,6 +527,7 @@ def run(bench, levels, vdd):
         "fit_gdd_us": parameters.gdd * 1e6,
         "fit_vdd0_v": parameters.vdd0,
         "fit_iq_ua": parameters.iq * 1e6,
+        "fit_ipd_na": parameters.ipd * 1e9,
         "network_kohm": network / 1e3,
     }
 

@@ -20,6 +20,12 @@ from .run import Run, RunError
 VCM = 1.0
 RANGE_FROM_RAILS = 0.4
 
+# the step deck's input edges, the settled window before each and at the end,
+# and the frequency of the noise and supply rejection figures
+STEP_EDGES = (1e-6, 2.5e-6)
+STEP_HOLD = 200e-9
+SPOT = 1e5
+
 # nodes that the power-down switches hold, and the rail of each
 CLAMPS = (("gp", "vdd"), ("gn", "vss"), ("out1", "vdd"), ("vbn", "vss"), ("vbp", "vdd"), ("vcn", "vss"), ("vcp", "vdd"))
 CLAMP_BAND = 50e-3
@@ -85,15 +91,27 @@ def boost(run, arguments):
     say("ugf_ratio", unity / gbw)
 
 
-def psrr(run, arguments):
+def supply_rejection(run):
+    """(frequency, signal gain, supply gain) of the psrr deck's two AC runs."""
     signal = run.plot("psrr_in.raw", "ac")
     supply = run.plot("psrr_vdd.raw", "ac")
-    at = arguments.at
-    gain = loop.value_at(signal["frequency"].real, signal["v(out)"] / signal["v(in)"], at)
-    ripple = loop.value_at(supply["frequency"].real, supply["v(out)"] / supply["v(vdd)"], at)
+    frequency = signal["frequency"].real
+    if not np.array_equal(frequency, supply["frequency"].real):
+        raise RunError("the signal and supply runs of psrr have different frequencies")
+    return frequency, signal["v(out)"] / signal["v(in)"], supply["v(out)"] / supply["v(vdd)"]
+
+
+def rejection_db(gain, ripple):
+    """Input-referred supply rejection from the signal and supply gains."""
+    return 20 * np.log10(np.abs(gain) / np.abs(ripple))
+
+
+def psrr(run, arguments):
+    frequency, gain, ripple = supply_rejection(run)
+    gain, ripple = loop.value_at(frequency, gain, arguments.at), loop.value_at(frequency, ripple, arguments.at)
     say("signal_gain", abs(gain))
     say("supply_gain_db", 20 * np.log10(abs(ripple)))
-    say("psrr_db", 20 * np.log10(abs(gain) / abs(ripple)))
+    say("psrr_db", rejection_db(gain, ripple))
 
 
 def step_edge(time, out, pin, at, until, hold):
@@ -184,8 +202,8 @@ def powerdown(run, arguments):
     held_at(run, trace, time[-1], "at the end of the run", arguments.prefix)
     start = time[-1] - arguments.window
     try:
-        supply = transient.supply_current(time, trace["i(vdd)"].real, trace["v(vdd)"].real, start, time[-1])
-        pin = transient.window_mean(time, trace["i(vpin)"].real, start, time[-1])
+        supply, pin = transient.powerdown_current(time, trace["i(vdd)"].real, trace["v(vdd)"].real,
+                                                  trace["i(vpin)"].real, start, time[-1])
     except transient.TransientError as error:
         raise RunError(str(error)) from None
     say("idd_pd_ua", supply * 1e6)
@@ -204,7 +222,7 @@ def wakeup(run, arguments):
     if not first < arguments.sleep < second < time[-1]:
         raise RunError(f"the falling edges {arguments.edges} and the sleep at {arguments.sleep:g} s do not fit the run")
     held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
-    held_at(run, trace, second, "after power-down entered from the active state", arguments.prefix)
+    held_at(run, trace, time[time < second][-1], "after power-down entered from the active state", arguments.prefix)
     rails = (RANGE_FROM_RAILS, run.vdd - RANGE_FROM_RAILS)
     times = []
     for name, at, window in (("first", first, time <= arguments.sleep), ("second", second, time >= arguments.sleep)):
@@ -242,10 +260,10 @@ def main(argv=None):
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--ref", default="xdut.sp_l")
     parser.add_argument("--reg", default="xdut.sp_r")
-    parser.add_argument("--at", type=float, default=1e5, help="frequency in Hz, or step time in s")
-    parser.add_argument("--edges", type=lambda text: [float(word) for word in text.split(",")], default=[1e-6, 2.5e-6],
-                        help="times of the falling and the rising input step, s")
-    parser.add_argument("--hold", type=float, default=200e-9, help="settled window before each step and at its end, s")
+    parser.add_argument("--at", type=float, default=SPOT, help="frequency in Hz, or step time in s")
+    parser.add_argument("--edges", type=lambda text: [float(word) for word in text.split(",")], default=list(STEP_EDGES),
+                        help="times of the falling and the rising input step, or of pd falling, s")
+    parser.add_argument("--hold", type=float, default=STEP_HOLD, help="settled window before each step and at its end, s")
     parser.add_argument("--fold-l", default="xdut.xamp.sp_l")
     parser.add_argument("--fold-r", default="xdut.xamp.sp_r")
     parser.add_argument("--window", type=float, default=1e-6, help="averaging window at the end of a run, s")

@@ -91,3 +91,13 @@ def supply_current(time, current, supply, start, stop):
     if amperes <= 0:
         raise TransientError(f"the supply takes in {-amperes:.3g} A: the current's sign is swapped")
     return amperes
+
+
+def powerdown_current(time, current, supply, pin, start, stop):
+    """(from the supply, through the bias pin) into a powered-down stage, each a mean over [start, stop].
+
+    current and supply are as supply_current() takes them, and pin is the
+    branch current of the ammeter in series with the bias pin, positive into
+    the pin.
+    """
+    return supply_current(time, current, supply, start, stop), window_mean(time, pin, start, stop)

@@ -75,7 +75,7 @@ C {lab_pin.sym} 160 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -300 0 0 {name=M0 L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -300 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 0 -300 0 1 {name=l18 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -50 0 0 {name=C1 model=cap_mim_m3_1 W=5.73 L=5.73 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -50 0 0 {name=C1 model=cap_mim_m3_1 W=5.70 L=5.70 MF=1 spiceprefix=X}
 C {lab_wire.sym} -360 -170 0 0 {name=l19 lab=dl}
 C {lab_wire.sym} 80 -250 0 0 {name=l20 lab=tail}
 C {lab_wire.sym} -280 -40 0 0 {name=l21 lab=fl}
@@ -99,8 +99,8 @@ inputs at 0.27 V, weak inversion at 4 uA} -250 -150 0 0 0.15 0.15 {layer=13}
 T {M2: reg on the output side,
 so out falls when reg rises} 40 -150 0 0 0.15 0.15 {layer=13}
 T {M0 10/2: tail 8 uA from vbp} 40 -330 0 0 0.15 0.15 {layer=13}
-T {C1 5.73 um MIM, 69 fF to vss: crossing near 5 GBW, gn follows vss.
-The 6 um square less the 6.5 fF extracted on out} 440 150 0 0 0.15 0.15 {layer=13}
+T {C1 5.70 um MIM, 68 fF to vss: crossing near 5 GBW, gn follows vss.
+The 6 um square less the 6.7 fF extracted on out and about 0.4 fF of the M11 drain} 440 150 0 0 0.15 0.15 {layer=13}
 C {iopin.sym} -320 -520 0 1 {name=p10 lab=pd}
 C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=M11 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 560 0 0 0 {name=l25 lab=pd}

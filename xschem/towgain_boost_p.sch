@@ -75,7 +75,7 @@ C {lab_pin.sym} 160 -150 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -30 0 0 {name=M0 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -30 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -260 2 0 {name=C1 model=cap_mim_m3_1 W=6.72 L=6.72 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -260 2 0 {name=C1 model=cap_mim_m3_1 W=6.70 L=6.70 MF=1 spiceprefix=X}
 C {lab_wire.sym} -360 -170 0 0 {name=l19 lab=dl}
 C {lab_wire.sym} 80 -90 0 0 {name=l20 lab=tail}
 C {lab_wire.sym} -280 -300 0 0 {name=l21 lab=fl}
@@ -99,8 +99,8 @@ gm/ID 20 at 4 uA for 5 GBW} -250 -230 0 0 0.15 0.15 {layer=13}
 T {M2: reg on the output side,
 so out falls when reg rises} 40 -230 0 0 0.15 0.15 {layer=13}
 T {M0 4/2: tail 8 uA from vbn} 40 -40 0 0 0.15 0.15 {layer=13}
-T {C1 6.72 um MIM, 94 fF to vdd: crossing near 5 GBW, gp follows vdd.
-The 7 um square less the 7.8 fF extracted on out} 540 -280 0 0 0.15 0.15 {layer=13}
+T {C1 6.70 um MIM, 94 fF to vdd: crossing near 5 GBW, gp follows vdd.
+The 7 um square less the 7.8 fF extracted on out and about 0.4 fF of the M11 drain} 540 -280 0 0 0.15 0.15 {layer=13}
 C {iopin.sym} -320 -520 0 1 {name=p10 lab=pdb}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -370 0 0 {name=M11 L=0.5 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 560 -370 0 0 {name=l25 lab=pdb}
