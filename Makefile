@@ -103,7 +103,7 @@ signoff: all
 # Each record holds the command, everything it printed and its exit status.
 
 RECORDS   := records/openloop_return.txt records/offset_300.txt records/overload_step.txt records/headroom.txt \
-             records/pair_dummies.txt records/aux_ratio.txt
+             records/pair_dummies.txt records/aux_ratio.txt records/powerdown_paths.txt
 SIM       := signoff sim signoff/towgain.toml
 CORNERS   := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_high ss_passives_low ff_passives_high
@@ -181,6 +181,17 @@ records/aux_ratio.txt: all
 	$(call record,$(SIM) boost_n --corner slow_cold,/dev/null)
 	@mv $@.new $@
 
+# every supply path of the stage with pd high and the devices held off on it,
+# on the sheets, then with the six leaves extracted
+LEAVES := towgain_bias towgain_fc towgain_boost_p towgain_boost_n towgain_out towgain_fbnet
+
+records/powerdown_paths.txt: all
+	@rm -f $@.new
+	$(call record,$(PYTHON) -m towgain.paths build/xschem/towgain_g4.spice,/dev/null)
+	$(call record,signoff extract signoff/towgain.toml $(LEAVES),/dev/null)
+	$(call record,$(PYTHON) -m towgain.paths $(LEAVES:%=build/extracted/%.spice) build/xschem/towgain_g4.spice,/dev/null)
+	@mv $@.new $@
+
 # ----------------------------------------------------------------------------
 # Channel filter on the model
 # ----------------------------------------------------------------------------
@@ -208,10 +219,10 @@ filter: all
 # Datasheet
 # ----------------------------------------------------------------------------
 # The tables come from the runs that `make signoff` leaves in build/signoff,
-# and the curves from fresh tt runs of four benches, two at a time whatever
+# and the curves from fresh tt runs of five benches, two at a time whatever
 # make -j is, each in a folder of its own.
 
-CURVES := openloop step psrr noise
+CURVES := openloop step psrr noise wakeup
 
 .PHONY: tables curves datasheet
 datasheet: tables curves

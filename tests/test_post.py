@@ -197,7 +197,7 @@ def test_powerdown_with_a_bias_line_off_its_rail_prints_no_figure(tmp_path, caps
     assert status == 0 and "pd_current_ua" not in values and "vbp at 1.700 V" in text
 
 
-WAKE = ["wakeup", "--edges", "0.5e-6,8.005e-6", "--sleep", "6e-6"]
+WAKE = ["wakeup", "--falls", "0.5e-6,8.005e-6", "--sleep", "6e-6"]
 
 
 @pytest.mark.parametrize("first, second", [(100e-9, 150e-9), (150e-9, 100e-9)])

@@ -21,7 +21,7 @@ from matplotlib.ticker import FuncFormatter, LogLocator, MultipleLocator, NullFo
 
 from . import loop, post, transient
 from .raw import RawFileError
-from .run import Run, RunError
+from .run import LEAVES, Run, RunError
 
 LIMITS    = Path(__file__).resolve().parents[1] / "signoff" / "towgain.limits.toml"
 CORE      = ("towgain_fc", "towgain_boost_p", "towgain_boost_n")
@@ -72,10 +72,12 @@ def open_run(folder):
 
 
 def netlist_source(netlist):
-    """Which of the three drawn cells the run took from their layouts."""
+    """Which of the drawn cells the run took from their layouts."""
     text = netlist.read_text(errors="replace") if netlist.is_file() else ""
-    extracted = [cell for cell in CORE if re.search(rf"(?im)^\*\s*{cell}, extracted by magic", text)]
-    if len(extracted) == len(CORE):
+    extracted = [cell for cell in LEAVES if re.search(rf"(?im)^\*\s*{cell}, extracted by magic", text)]
+    if len(extracted) == len(LEAVES):
+        return "extracted layout"
+    if set(extracted) == set(CORE):
         return "extracted core"
     if not extracted:
         return "schematic"
@@ -228,6 +230,51 @@ def plot_step(folder, path):
     return size, ", ".join(f"settling {name} {edge[3] * 1e9:.1f} ns" for name, edge in zip(("fall", "rise"), edges))
 
 
+def plot_wakeup(folder, path):
+    run, caption = open_run(folder)
+    trace = run.plot("wakeup.raw", "tran")
+    time, out, pd = trace["time"].real, trace["v(out)"].real, trace["v(pd)"].real
+    starts = figure_of("wake-up", lambda: post.wake_times(time, out, trace["v(xdut.xamp.gp)"].real,
+                                                          trace["v(xdut.xamp.gn)"].real, run.vdd))
+
+    figure = new_figure(4.8)
+    grid = figure.add_gridspec(2, 2)
+
+    # whole run, pd on a second axis
+    whole = figure.add_subplot(grid[0, :])
+    whole.plot(time * 1e6, out, color="C0", label="out")
+    whole.set_ylabel("out (V)")
+    whole.set_xlabel("time (µs)")
+    whole.set_xlim(time[0] * 1e6, time[-1] * 1e6)
+    whole.grid(True, color="0.88", linewidth=0.6)
+    level = whole.twinx()
+    level.plot(time * 1e6, pd, color="0.55", linewidth=0.9)
+    level.set_ylabel("pd (V)", color="0.4")
+
+    # out about its final value after each falling edge of pd
+    for column, (name, at, settle, final) in enumerate(starts):
+        inside = (time >= at) & (time <= at + 2.5 * settle)
+        axes = figure.add_subplot(grid[1, column])
+        axes.axhspan(-1, 1, color="C2", alpha=0.18, linewidth=0)
+        axes.plot((time[inside] - at) * 1e6, (out[inside] - final) * 1e3, color="C0")
+        axes.axvline(settle * 1e6, color="C3", linestyle="--", linewidth=0.9)
+        axes.annotate(f"{settle * 1e6:.2f} µs", (settle * 1e6, 6), xytext=(4, 0), textcoords="offset points",
+                      fontsize=9, color="C3", va="center")
+        axes.set_xlim(0, 2.5 * settle * 1e6)
+        axes.set_ylim(-10, 10)
+        axes.set_title(f"{name} start, pd falls at {at * 1e6:g} µs, ±1 mV band", fontsize=9)
+        axes.set_xlabel("time after pd falls (µs)")
+        axes.grid(True, color="0.88", linewidth=0.6)
+        if column == 0:
+            axes.set_ylabel("out − final (mV)")
+        whole.axvspan(at * 1e6, (at + settle) * 1e6, color="C3", alpha=0.08, linewidth=0)
+
+    titled(figure, "Wake-up of the gain-of-4 stage from the pd-high operating point and after 2 µs of power-down",
+           caption)
+    size = save(figure, path)
+    return size, ", ".join(f"wake-up {name} {settle * 1e6:.3f} us" for name, _, settle, _ in starts)
+
+
 def plot_psrr(folder, path):
     run, caption = open_run(folder)
     frequency, gain, ripple = post.supply_rejection(run)
@@ -337,14 +384,14 @@ def plot_filter(record, path, corner):
     return size, f"largest difference from ideal {worst:.3f} dB"
 
 
-BENCHES = {"openloop": plot_openloop, "step": plot_step, "psrr": plot_psrr, "noise": plot_noise}
+BENCHES = {"openloop": plot_openloop, "step": plot_step, "psrr": plot_psrr, "noise": plot_noise, "wakeup": plot_wakeup}
 PLOTS   = (*BENCHES, "filter")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m towgain.curves")
     parser.add_argument("plots", nargs="*", metavar="PLOT", help=f"any of {', '.join(PLOTS)} (default all)")
-    parser.add_argument("--no-filter", action="store_true", help="the four transistor plots alone")
+    parser.add_argument("--no-filter", action="store_true", help="the transistor plots alone")
     parser.add_argument("--runs", default="build/curves", help="folder holding one signoff sim --out folder a bench")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--records", default="records", help="folder of filter_ac_CORNER.csv")

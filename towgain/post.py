@@ -26,6 +26,11 @@ STEP_EDGES = (1e-6, 2.5e-6)
 STEP_HOLD = 200e-9
 SPOT = 1e5
 
+# the wake-up deck's falling edges of pd, and the time at which pd rises
+# again between them
+WAKE_FALLS = (0.5e-6, 8.005e-6)
+WAKE_SLEEP = 6e-6
+
 # nodes that the power-down switches hold, and the rail of each
 CLAMPS = (("gp", "vdd"), ("gn", "vss"), ("out1", "vdd"), ("vbn", "vss"), ("vbp", "vdd"), ("vcn", "vss"), ("vcp", "vdd"))
 CLAMP_BAND = 50e-3
@@ -212,29 +217,37 @@ def powerdown(run, arguments):
     say("pd_current_ua", (supply + pin) * 1e6)
 
 
-def wakeup(run, arguments):
-    trace = run.plot("wakeup.raw", "tran")
-    time, out = trace["time"].real, trace["v(out)"].real
-    gp, gn = trace[f"v({arguments.prefix}gp)"].real, trace[f"v({arguments.prefix}gn)"].real
-    if len(arguments.edges) != 2:
-        raise RunError(f"the wake-up bench has two falling edges of pd, not {len(arguments.edges)}")
-    first, second = arguments.edges
-    if not first < arguments.sleep < second < time[-1]:
-        raise RunError(f"the falling edges {arguments.edges} and the sleep at {arguments.sleep:g} s do not fit the run")
-    held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
-    held_at(run, trace, time[time < second][-1], "after power-down entered from the active state", arguments.prefix)
-    rails = (RANGE_FROM_RAILS, run.vdd - RANGE_FROM_RAILS)
-    times = []
-    for name, at, window in (("first", first, time <= arguments.sleep), ("second", second, time >= arguments.sleep)):
+def wake_times(time, out, gp, gn, vdd, falls=WAKE_FALLS, sleep=WAKE_SLEEP):
+    """[(start, fall time, wake-up time, final out)] of the two starts, each judged as a start-up."""
+    if len(falls) != 2:
+        raise RunError(f"the wake-up deck has two falling edges of pd, not {len(falls)}")
+    first, second = falls
+    if not first < sleep < second < time[-1]:
+        raise RunError(f"the falling edges {list(falls)} and the sleep at {sleep:g} s do not fit the run")
+    rails = (RANGE_FROM_RAILS, vdd - RANGE_FROM_RAILS)
+    starts = []
+    for name, at, window in (("first", first, time <= sleep), ("second", second, time >= sleep)):
         try:
             settle = transient.startup_time(time[window], out[window], gp[window], gn[window], ramp_end=at, vcm=VCM,
                                             gp_range=rails, gn_range=rails)
         except transient.TransientError as error:
             raise NoFigure(f"wake-up {name}: {error}") from None
+        starts.append((name, at, settle, float(out[window][-1])))
+    return starts
+
+
+def wakeup(run, arguments):
+    trace = run.plot("wakeup.raw", "tran")
+    time, out = trace["time"].real, trace["v(out)"].real
+    gp, gn = trace[f"v({arguments.prefix}gp)"].real, trace[f"v({arguments.prefix}gn)"].real
+    held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
+    held_at(run, trace, time[time < arguments.falls[-1]][-1], "after power-down entered from the active state",
+            arguments.prefix)
+    starts = wake_times(time, out, gp, gn, run.vdd, arguments.falls, arguments.sleep)
+    for name, _, settle, _ in starts:
         say(f"wake_{name}_us", settle * 1e6)
-        times.append(settle)
     say("out_final_v", out[-1])
-    say("wakeup_us", max(times) * 1e6)
+    say("wakeup_us", max(settle for _, _, settle, _ in starts) * 1e6)
 
 
 def noise(run, arguments):
@@ -262,7 +275,7 @@ def main(argv=None):
     parser.add_argument("--reg", default="xdut.sp_r")
     parser.add_argument("--at", type=float, default=SPOT, help="frequency in Hz, or step time in s")
     parser.add_argument("--edges", type=lambda text: [float(word) for word in text.split(",")], default=list(STEP_EDGES),
-                        help="times of the falling and the rising input step, or of pd falling, s")
+                        help="times of the falling and the rising input step, s")
     parser.add_argument("--hold", type=float, default=STEP_HOLD, help="settled window before each step and at its end, s")
     parser.add_argument("--fold-l", default="xdut.xamp.sp_l")
     parser.add_argument("--fold-r", default="xdut.xamp.sp_r")
@@ -270,7 +283,9 @@ def main(argv=None):
     parser.add_argument("--gp", default="xdut.xamp.gp")
     parser.add_argument("--gn", default="xdut.xamp.gn")
     parser.add_argument("--ramp", type=float, default=1e-6, help="end of the supply ramp, s")
-    parser.add_argument("--sleep", type=float, default=6e-6, help="time at which pd rises again, s")
+    parser.add_argument("--falls", type=lambda text: [float(word) for word in text.split(",")], default=list(WAKE_FALLS),
+                        help="times at which pd falls, s")
+    parser.add_argument("--sleep", type=float, default=WAKE_SLEEP, help="time at which pd rises again, s")
     parser.add_argument("--prefix", default="xdut.xamp.", help="hierarchy of the held nodes")
     arguments = parser.parse_args(argv)
     try:

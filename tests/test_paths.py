@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# test_paths.py    supply paths of the powered-down stage
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from conftest import ROOT
+from towgain import paths
+
+BUILT = ROOT / "build" / "xschem" / "towgain_g4.spice"
+
+# a reference branch with its series switch, a source and a pull-down
+STAGE = """\
+.subckt towgain_g4 vdd vss ibias vcm in out pd
+xamp vdd vss ibias pd towgain_amp
+.ends
+.subckt towgain_amp vdd vss ibias pd
+XM11 ibias pdb ref vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4
+XM1 ref vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=5
+XR1 vbn ref vss sky130_fd_pr__res_high_po W=0.69 L=41.07
+XM16 vbn pd vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1
+XM4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=6
+XM2 vbp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.5
+.ends
+"""
+
+
+def test_built_stage_has_a_held_device_on_every_path(capsys):
+    assert BUILT.is_file(), f"{BUILT} is missing: run make first"
+    assert paths.main([str(BUILT)]) == 0
+    printed = capsys.readouterr().out
+    assert " 0 with no device held off" in printed
+    assert "held by xamp.xbias.XM11 " in printed and "xamp.xbias.XR1 - xamp.xbias.XM16" in printed
+
+
+def test_each_path_of_a_small_stage_and_its_held_devices():
+    found = {tuple(device[0] for device in trail): [device[0] for device in trail if paths.held(device)]
+             for trail in paths.paths(paths.devices([STAGE]))}
+    assert found == {("xamp.XM11", "xamp.XM1"): ["xamp.XM11", "xamp.XM1"],
+                     ("xamp.XM11", "xamp.XR1", "xamp.XM16"): ["xamp.XM11"],
+                     ("xamp.XM4", "xamp.XM2"): ["xamp.XM4", "xamp.XM2"]}
+
+
+def test_reference_switch_left_out_opens_a_path(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAGE.replace("XM11 ibias pdb ref vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4",
+                                     "XR9 ibias ref vss sky130_fd_pr__res_high_po W=1.41 L=1"))
+    assert paths.main([str(netlist)]) == 1
+    printed = capsys.readouterr().out
+    assert "OPEN" in printed and "xamp.XR9 - xamp.XR1 - xamp.XM16" in printed
+    assert "1 with no device held off" in printed
+
+
+def test_missing_cell_cannot_be_read(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(STAGE.split(".subckt towgain_amp")[0])
+    assert paths.main([str(netlist)]) == 2
+    assert "no .subckt towgain_amp" in capsys.readouterr().err
