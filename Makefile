@@ -107,7 +107,7 @@ RECORDS   := records/openloop_return.txt records/offset_300.txt records/overload
 SIM       := signoff sim signoff/towgain.toml
 CORNERS   := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_high ss_passives_low ff_passives_high
-SHORTEST  := openloop boost_p boost_n psrr step startup supply
+SHORTEST  := openloop boost_p boost_n psrr step startup supply powerdown wakeup
 
 .PHONY: headroom crossings
 records: $(RECORDS) records/crossings.txt

@@ -158,3 +158,68 @@ The first filter values corrected f0 and Q to first order in 1 / (2 pi GBW R C),
 
 The first two-tone record refused its own run, because ngspice saves from its first step after tstart (20.0015 us), so the 2 ms window lacked 1.5 ns. The deck now saves from 19 us, and the script takes the window back from the end of the run.
 
+
+26. Series reference switch starved at slow_cold
+================================================
+
+The first series switch between the ibias pin and the reference, M11 of towgain_bias, was an nfet_01v8 of 4/0.5. Its gate sits at vdd and its source at the reference node, about 0.78 V at slow_cold, so with body effect it had almost no overdrive at 1.62 V and -40 C. The pin rose to 1.51 V to push the 10 uA through it, 0.11 V under the rail, which leaves a real reference no room, and the wake-up took 0.98 us (``signoff sim signoff/towgain.toml powerdown wakeup --corner slow_cold --schematic``). M11 is now an nfet_01v8_lvt of the same size. The pin sits at 0.82 V at slow_cold and 0.71 V to 0.76 V at the other corners, the wake-up takes 0.67 us there, and the power-down current stays under 0.5 nA at every corner in the same runs.
+
+27. Power-down pins under the minimum metal1 area
+=================================================
+
+The pdb pin of towgain_boost_p and the pd pin of towgain_boost_n were first the metal1 pad of one contact on the switch's gate, 0.067 um2, and both DRC decks reported met1.6 (minimum area 0.083 um2) in ``signoff run signoff/towgain_boost_p.toml`` and ``signoff run signoff/towgain_boost_n.toml``. Each pad is now 0.5 um by 0.26 um (boost_p) or 0.4 um by 0.23 um (boost_n), and both runs pass.
+
+28. Unjoined gate bar in towgain_out
+====================================
+
+At L = 0.25 um the kit's generator puts the gate contacts of M6 on alternate ends of its 20 fingers. The first layout joined the upper ends with a poly bar that only touched them, and ``signoff extract signoff/towgain_out.toml towgain_out`` found three pfet_01v8 in the layout against two in the schematic, with the bar a gate net of its own. The bar now overlaps every finger, 0.095 um clear of the diffusion, and LVS matches.
+
+29. Planted Cc fault left on the sheet alone
+============================================
+
+Once towgain_out was drawn, the planted fault that doubles Cc no longer applied, because the sheet had moved under it. Applied to the sheet alone it would not have reached any simulation either, because signoff/towgain.toml now simulates the extracted layout, and LVS would have refused the cell. tests/faults/cc_twice_area.patch now draws the two extra MIM units in layout/towgain_out.tcl as well as in the sheet. In a patched copy, ``signoff sim signoff/towgain.toml model --corner slow_hot,tt`` gives a model GBW of 6.64 MHz and 8.38 MHz, both under the 10 MHz of model_ugbw.
+
+30. Power-down current printed without its prefix
+=================================================
+
+The power-down bench first printed pd_current_ua, about 0.0005 uA at fast_hot, and ``signoff run signoff/towgain.toml`` refused it as a figure that seems to lack its unit's prefix. The bench now prints the current in nA, and the row holds it to 1000 nA, which is the 1 uA of the plan.
+
+31. Supply paths in power-down
+==============================
+
+Every DC path from vdd or the ibias pin to vss or an input pin of the gain-of-4 stage was listed from the netlists by ``python3 -m towgain.paths`` (``make records/powerdown_paths.txt``, first on the sheets and then with the six leaves extracted). With pd high the switches hold pdb, vbn, vcn and gn at vss and vbp, vcp, gp and out1 at vdd, so an NMOS gated by the first group and a PMOS gated by the second are off. The netlists of the sheets hold 38 paths, each through at least one such device. tests/test_paths.py runs the same check on the built sheets in every test run. The table groups the paths by block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - paths
+     - devices held off
+   * - towgain_bias: ibias through M11 to M1, and through M11, R1 and the vbn clamp M16
+     - M11 (pdb), and M1 (vbn) on the first
+   * - towgain_bias: the vbp stack M4, M3, M2 and the vbp clamp M14 into M2
+     - M4 (vbp), M3 (vcp), M2 (vbn)
+   * - towgain_bias: the vcp stack M6, M7, M5 and the vcp clamp M15 into M5
+     - M6 (vbp), M7 (vcp), M5 (vbn)
+   * - towgain_bias: the vcn stack M8, M9, M10 and M8 into the vcn clamp M17
+     - M8 (vbp), and M9 (vcn) and M10 (vbn) on the stack
+   * - towgain_bias: the inverter M12, M13
+     - M12 (pd)
+   * - towgain_fc: sources M3, M4, cascodes M5, M6, M7, M8, mirror M9, M10, pair M1, M2 and tail M0, in every combination (six paths)
+     - M3, M4 (vbp) on every one, and M5 (vcp), M6 (gp), M7 (vcn), M8 (gn) or M0 (vbn) on each
+   * - towgain_out pull-up M8 into out1, then M8 of towgain_fc to the mirror, or M6 of towgain_fc through the pair to the tail or the other cascodes
+     - M8 of towgain_fc (gn), or M6 of towgain_fc (gp) with M0, M5 or M7
+   * - towgain_boost_p: sources M3, M4, cascodes M5 to M8, mirror M9, M10, pair and tail (six paths)
+     - M3, M4 (vbp), with M5, M6 (vcp), M7, M8 (vcn) or M0 (vbn)
+   * - towgain_boost_p pull-up M11 into gp, then M8 to the mirror, or M6 through the pair
+     - M8 (vcn), or M6 (vcp) with M0, M5 or M7
+   * - towgain_boost_n: mirror M9, M10 through the cascodes M7, M8 and M5, M6 to the sinks M3, M4, directly or across the pair (four paths)
+     - M7, M8 (vcp), M5, M6 (vcn), M3, M4 (vbn)
+   * - towgain_boost_n: M9 or M10 through the cascodes into gn and the pull-down M11 (two paths)
+     - M7 or M8 (vcp), and M5, M6 (vcn) on the first
+   * - towgain_boost_n: tail M0 through the pair to the sinks or into gn (three paths)
+     - M0 (vbp), with M3, M4 or M6
+   * - towgain_out: M6 into out, then M7 to vss or the feedback network to in
+     - M6 (out1), and M7 (vbn)
+
+The nodes that nothing holds (tail, sp_l, sp_r, sn_l, sn_r, dl and the inner nodes of the auxiliary amplifiers) therefore set no current, whatever gmin or the length of the power-down leaves on them.

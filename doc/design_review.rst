@@ -5,7 +5,7 @@ towgain design review
 1. Findings
 ===========
 
-The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml`` with towgain_fc, towgain_boost_p and towgain_boost_n extracted and the other blocks on their schematics, unless a run is named.
+The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. DR19 concerns the drawn macro towgain_g4, which is not built yet, so it has no row here. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -19,58 +19,58 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
    * - DR1
      - A low-Vt second-stage device (100/0.35) has only 0.30 V of VSG at fast_hot, so out1 rises to the fold node, the boosted PMOS cascode enters triode and the gain falls to about 60 dB.
      - serious
-     - M6 is a regular pfet_01v8 of 200/0.25, which keeps out1 between 0.52 V (slow_cold) and 1.20 V (fast_hot).
-     - openloop at every corner logs cascode_p_v (sp_r less out1, at least 0.43 V) and cascode_n_v (out1 less sn_r, at least 0.27 V) from node voltages. ``make headroom``: records/headroom.txt gives vds less vdsat on the schematic of at least 76 mV on the sources, 100 mV on the mirror and 172 mV on the boosted NMOS cascode.
+     - M6 is a regular pfet_01v8 of 200/0.25, which keeps out1 between 0.51 V (slow_cold) and 1.20 V (fast_hot).
+     - openloop at every corner logs cascode_p_v (sp_r less out1, at least 0.43 V at fast_hot) and cascode_n_v (out1 less sn_r, at least 0.26 V at slow_cold) from node voltages. ``make headroom``: records/headroom.txt gives vds less vdsat on the schematic of at least 76 mV on the sources, 100 mV on the mirror and 172 mV on the boosted NMOS cascode.
    * - DR2
      - With the network returned to the vcm source that also feeds inp, a share Rv/(Rv + Rf) of the output reaches inp and the probe reads a positive loop of about 60 dB.
      - serious
      - The network returns to a 1.0 V source of its own in openloop, both boost benches and noise.
-     - ``make records``: records/openloop_return.txt gives 148.8 dB at -0.10 deg with the own return, and 62.0 dB at -180 deg (no figure printed) with the shared return, at tt.
+     - ``make records``: records/openloop_return.txt gives 148.6 dB at -0.10 deg with the own return, and 62.0 dB at -180 deg (no figure printed) with the shared return, at tt.
    * - DR3
      - If an auxiliary amplifier takes the regulated node on its non-inverting input, the boosting loop is positive and latches with the cascode off.
      - serious
      - Auxiliary ports are named by role (reg, ref), and out falls when reg rises. The planted fault swaps reg and ref of towgain_boost_p in towgain_amp.
-     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.53 mV, sn_r less sn_l 0.10 mV to 1.19 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch) is aimed at dc_gain, which it fails at every corner (69.7 dB to 73.2 dB, or no figure), and is caught by the faults check of ``signoff run`` (note 18 of the design notes).
+     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.54 mV, sn_r less sn_l 0.09 mV to 1.20 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch) is aimed at dc_gain, which it fails at every corner (69.7 dB to 73.7 dB, or no figure at slow_cold), and is caught by the faults check of ``signoff run`` (note 18 of the design notes).
    * - DR4
      - A probe at the cascode gate measures the auxiliary gain times the 0.7 to 0.8 gate-to-source gain of the cascode, so an amplifier of exactly 4 GBW reads 2.8 to 3.3.
      - serious
      - ugf_mhz is read from the amplifier's own transfer v(out) / (v(ref) - v(reg)) in the same runs. Each amplifier is designed near 6 GBW at tt with MIM compensation.
-     - tests/test_loop.py and tests/test_post.py with a one-pole amplifier behind a gain of 0.8. boost_p and boost_n at every corner give ratios of 5.14 to 7.59.
+     - tests/test_loop.py and tests/test_post.py with a one-pole amplifier behind a gain of 0.8. boost_p and boost_n at every corner give ratios of 5.29 to 7.92.
    * - DR5
      - A gain reference of -Rf/(Rin + Rs) with a fixed 100 ohm source moves by 0.04% to 0.08% with the resistor corner.
      - serious
      - The gain is taken from the in pin of towgain_g4, behind the source resistance, against exactly -4. Rin and Rf are units of one geometry.
-     - step at every corner gives 1.6e-5 % to 3.2e-5 % as the worse of its falling and rising edge, which is 1/(0.2 A) for the gains of openloop at the same corners.
+     - step at every corner gives 1.7e-5 % to 3.3e-5 % as the worse of its falling and rising edge, which is 1/(0.2 A) for the gains of openloop at the same corners.
    * - DR6
      - A settling time taken against the run's own final value reads about zero when a boosting loop latches and out sits at a rail.
      - serious
      - startup prints settle_us only when out ends within 10 mV of vcm, gp and gn end between 0.4 V and VDD less 0.4 V, and the last fifth of the run is flat to 1 mV.
-     - tests/test_transient.py with traces flat at 0 V, flat at VDD, drifting and with gp at the rail, each refused. The planted fault leaves startup with no figure at tt.
+     - tests/test_transient.py with traces flat at 0 V, flat at VDD, drifting and with gp at the rail, each refused. The planted fault leaves startup with no figure at tt (out ends at 1.79 V, in ``signoff sim signoff/towgain.toml startup --corner tt`` on a patched copy).
    * - DR7
      - A tail above the current of the PMOS sources collapses a fold node when the whole tail is steered to one side.
      - serious
      - Tail 32 uA under sources of 40 uA, so each cascode branch keeps 8 uA at full steering.
-     - step logs sp_min_v, at least 1.26 V at every corner. ``make records``: records/overload_step.txt gives 1.28 V at slow_cold and 1.41 V at tt for a 300 mV input step. Its rising 1.2 V edge at slow_cold runs out into the 1.62 V rail, so the settling and gain figures of that record are not those of the 0.5 V row.
+     - step logs sp_min_v, at least 1.26 V at every corner (slow_hot). ``make records``: records/overload_step.txt gives 1.28 V at slow_cold and 1.41 V at tt for a 300 mV input step. Its rising 1.2 V edge at slow_cold runs out into the 1.62 V rail, so the settling and gain figures of that record are not those of the 0.5 V row.
    * - DR8
      - The planned device areas gave 1.9 mV to 2.1 mV of offset sigma with the kit's matching constants.
      - serious
      - An nfet_01v8 pair of 240 um2 a side (grown for noise from the 40 um2 of the first cut), pfet_01v8 sources of 100 um2 a side and an nfet_01v8 mirror of 96 um2 a side, each matched device one instance with nf fingers in the schematic.
-     - offset with 30 seeds in CI gives 1.01 mV. ``make records``: records/offset_300.txt gives 0.98 mV from 300 seeds.
+     - offset with 30 seeds in CI gives 1.05 mV. ``make records``: records/offset_300.txt gives 1.03 mV from 300 seeds.
    * - DR9
      - With the high-cap MIM corner and the second-pole term, the worst GBW was 10.4 MHz against the 10 MHz row.
      - serious
      - Cc is 3.3 pF (raised from 2.7 pF with gm1, see note 5 of the design notes) and Rz puts the zero near the second pole.
-     - openloop at slow_hot and fast_cold. The worst GBW is 12.56 MHz at slow_hot and the least phase margin 60.9 deg at fast_hot. ``make headroom`` logs gm1 beside them on the schematic.
+     - openloop at slow_hot and fast_cold. The worst GBW is 12.20 MHz at slow_hot and the least phase margin 62.6 deg at fast_hot. ``make headroom`` logs gm1 beside them on the schematic.
    * - DR10
      - At gm/ID of 6 the vdsat of the sources and of the mirror exceeds their 0.30 V and 0.25 V, so both sat in triode.
      - serious
      - Sources near gm/ID 8 and the mirror near gm/ID 11, with sn near 0.27 V.
-     - ``make headroom`` logs the vds less vdsat margins of DR1 at every corner. noise gives 28.0 nV/rtHz at tt and 32.1 nV/rtHz at slow_hot, above the 20 nV/rtHz stretch goal after three attempts (see note 5 of the design notes).
+     - ``make headroom`` logs the vds less vdsat margins of DR1 at every corner. noise gives 28.0 nV/rtHz at tt and 32.0 nV/rtHz at slow_hot, above the 20 nV/rtHz stretch goal after three attempts (see note 5 of the design notes).
    * - DR11
      - Wiring on gp and gn inside the drawn cells takes the auxiliary ratio below 4: on the schematic at slow_cold 10 fF more on the auxiliary output lowers it from 4.98 to 4.57 (boost_n), and 30 fF to 3.92.
      - serious
-     - Each auxiliary MIM sits between its two output drains and out stays short (7.4 fF extracted in towgain_boost_p, 6.2 fF in towgain_boost_n, including the MIM's own fringe). Each MIM was then made smaller by the capacitance extracted on out (note 14 of the design notes).
-     - boost_p and boost_n at every corner with the cells extracted. ``make records``: records/aux_ratio.txt gives 5.14 (boost_p) and 5.60 (boost_n) at slow_cold, against the 4.5 that the drawn cells must keep.
+     - Each auxiliary MIM sits between its two output drains and out stays short (7.8 fF extracted in towgain_boost_p, 6.7 fF in towgain_boost_n with the power-down switches, including the MIM's own fringe). Each MIM was then made smaller by the capacitance extracted on out and by the switch's drain (note 14 of the design notes, and section 7 of the datasheet).
+     - boost_p and boost_n at every corner with the cells extracted. ``make records``: records/aux_ratio.txt gives 5.29 (boost_p) and 5.77 (boost_n) at slow_cold with every leaf extracted, against the 4.5 that the drawn cells must keep.
    * - DR12
      - The matching patterns did not fit the fingers: M3 and M4 as ABABABABAB cannot share diffusion, a shorted end dummy beside a drain of the pair would short sp_l or sp_r to vss, and the single-finger auxiliary pair and mirrors cannot form ABBA.
      - serious
@@ -80,17 +80,37 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - A model bench that includes a bench deck before the netlist that signoff supplies fits its model to the schematic, because ngspice keeps the first subcircuit and only warns of a redefinition, and a probe of an inner node that the model lacks prints an error while ngspice exits 0.
      - serious
      - towgain/model.py writes its own decks (the corner's header, then the netlist that signoff supplies, then the towgain_amp and towgain_g4 levels alone), its model openloop deck probes no inner node, and it exits with an error on any log line that holds "Error" or "redefinition".
-     - tests/test_fit.py (a log with each line, a truncated raw file), and the model bench at every corner with the three cells extracted.
+     - tests/test_fit.py (a log with each line, a truncated raw file), and the model bench at every corner with the six leaves extracted.
    * - DR14
      - With both stages of the planned model non-inverting, Cc closes a positive loop and a follower diverges, while the open-loop magnitude still falls at 20 dB per decade.
      - serious
      - Both stages of model/towgain_amp.va invert, and the model bench runs the model as a follower that must settle.
-     - The model follower settles a 0.2 V step to 0.01% in 82 ns to 133 ns over the five corners (doc/model_fit.rst).
+     - The model follower settles a 0.2 V step to 0.01% in 83 ns to 136 ns over the five corners (doc/model_fit.rst).
    * - DR15
      - Reading gm1 from the unity crossing counts the second pole twice and puts the model's GBW 10% or more low.
      - serious
      - gm1 is read at 1 MHz, gm2 and C1 are fitted to the phase margin and the crossing, and gm1 is corrected once against the model's own crossing.
-     - tests/test_fit.py (a known two-pole response with a zero, gm1 within 1%), and model_gbw at every corner, 2.97% at worst (fast_hot).
+     - tests/test_fit.py (a known two-pole response with a zero, gm1 within 1%), and model_gbw at every corner, 2.56% at worst (fast_hot).
+   * - DR16
+     - With the bias lines clamped and out1 pulled to vdd, the path from out1 through M8 of towgain_fc and the mirror M10 to vss has two gates that only leakage holds. Operating points with pd high read 168 uA to 536 uA.
+     - serious
+     - towgain_boost_p parks gp at vdd and towgain_boost_n parks gn at vss in power-down (M11 of each, one switch and one port), so both output-side cascodes of towgain_fc are off. Every path from vdd or the ibias pin to vss passes a device whose gate a switch holds (note 31 of the design notes).
+     - pd_current at every corner, 0.07 nA (slow_cold) to 0.54 nA (fast_hot), with the check that gp, gn, out1 and the bias lines sit within 50 mV of their rails. tests/test_paths.py finds a held device on each of the 38 paths of the built sheets. ``make records``: records/powerdown_paths.txt lists the paths of the sheets and of the six extracted leaves.
+   * - DR17
+     - With pd high at slow_cold, changing gmin alone moved gn from 1.09 V to 0.10 V and the supply current from 168 uA to 6.3 uA, so a wake-up timed from that operating point measures the simulator's state.
+     - serious
+     - The switches define gp, gn, out1 and the four bias lines, and the power-down benches print no figure unless each sits within 50 mV of its rail. wakeup takes the slower of two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state.
+     - wakeup at every corner, 0.60 us (fast_cold) to 0.74 us (slow_hot), the two starts within 0.03 us of each other. tests/test_post.py with a node that the switches lost, a start that ends away from vcm, and unequal starts in both orders.
+   * - DR18
+     - With pd appended to towgain_amp, the split cell of the boost benches would pass the auxiliary output to pd and ground the cascode gate, and the model bench's six-port wrapper would not fit a seven-port towgain_g4.
+     - serious
+     - towgain/split.py keeps towgain_amp's ports in order, pd included, ahead of the broken nets. Both boost benches, every bench of towgain_amp or towgain_g4, the model bench's wrapper and decks and the filter deck give pd its place, tied to vss.
+     - tests/test_split.py with pd present, and a test that maps each boost bench's instance onto the built split cell (pd at 0, its own gate broken, the other joined). boost_p and boost_n at every corner (ratios 5.29 and 5.77 at slow_cold), model_gbw (2.56% at worst) and model_ugbw (12.11 MHz at worst).
+   * - DR20
+     - The first plan sent the reference's 10 uA through R1 and the vbn clamp to vss in power-down and left it out of the figure, so four powered-down amplifiers would still take 40 uA.
+     - serious
+     - A series switch M11 of towgain_bias (nfet_01v8_lvt 4/0.5, note 26 of the design notes) opens the ibias pin in power-down, and pd_current counts the current from vdd and through the pin together. The power-down benches feed the pin from a PMOS mirror of their own on its own supply.
+     - pd_current at every corner (the pin's part 0.002 nA to 0.15 nA). The planted fault tests/faults/reference_switch_left_out.patch leaves M11 out of the sheet and the layout, and fails pd_current at every corner with 9993 nA to 10060 nA in the faults check.
 
 2. Repairs after the first cut
 ==============================

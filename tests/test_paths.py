@@ -56,3 +56,11 @@ def test_missing_cell_cannot_be_read(tmp_path, capsys):
     netlist.write_text(STAGE.split(".subckt towgain_amp")[0])
     assert paths.main([str(netlist)]) == 2
     assert "no .subckt towgain_amp" in capsys.readouterr().err
+
+
+def test_fingers_in_parallel_count_as_one_device():
+    fingers = STAGE.replace("XM1 ref vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=5",
+                            "X3 ref vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=2.5\n"
+                            "X4 vss vbn ref vss sky130_fd_pr__nfet_01v8 L=2 W=2.5")
+    trails = [[device[0] for device in trail] for trail in paths.paths(paths.devices([fingers]))]
+    assert ["xamp.XM11", "xamp.X3(x2)"] in trails and len(trails) == 3

@@ -180,21 +180,21 @@ def test_powerdown_adds_the_supply_and_the_pin(tmp_path, capsys, corner):
     powerdown_run(tmp_path)
     status, values, _ = figures(capsys, ["powerdown", "--folder", str(tmp_path)])
     assert status == 0
-    assert values["idd_pd_ua"] == pytest.approx(0.3, rel=1e-6)
-    assert values["pin_pd_ua"] == pytest.approx(0.2, rel=1e-6)
-    assert values["pd_current_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert values["idd_pd_na"] == pytest.approx(300, rel=1e-6)
+    assert values["pin_pd_na"] == pytest.approx(200, rel=1e-6)
+    assert values["pd_current_na"] == pytest.approx(500, rel=1e-6)
 
 
 def test_powerdown_with_swapped_supply_sign_cannot_be_read(tmp_path, capsys, corner):
     powerdown_run(tmp_path, supply=0.3e-6)
     status, values, text = figures(capsys, ["powerdown", "--folder", str(tmp_path)])
-    assert status == 2 and "pd_current_ua" not in values and "swapped" in text
+    assert status == 2 and "pd_current_na" not in values and "swapped" in text
 
 
 def test_powerdown_with_a_bias_line_off_its_rail_prints_no_figure(tmp_path, capsys, corner):
     powerdown_run(tmp_path, op_held={"v(xdut.xamp.vbp)": [1.70]})
     status, values, text = figures(capsys, ["powerdown", "--folder", str(tmp_path)])
-    assert status == 0 and "pd_current_ua" not in values and "vbp at 1.700 V" in text
+    assert status == 0 and "pd_current_na" not in values and "vbp at 1.700 V" in text
 
 
 WAKE = ["wakeup", "--falls", "0.5e-6,8.005e-6", "--sleep", "6e-6"]

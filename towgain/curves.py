@@ -262,15 +262,14 @@ def plot_wakeup(folder, path):
                       fontsize=9, color="C3", va="center")
         axes.set_xlim(0, 2.5 * settle * 1e6)
         axes.set_ylim(-10, 10)
-        axes.set_title(f"{name} start, pd falls at {at * 1e6:g} µs, ±1 mV band", fontsize=9)
+        axes.set_title(f"{name} start, pd falls at {at * 1e6:g} µs", fontsize=9)
         axes.set_xlabel("time after pd falls (µs)")
         axes.grid(True, color="0.88", linewidth=0.6)
         if column == 0:
             axes.set_ylabel("out − final (mV)")
         whole.axvspan(at * 1e6, (at + settle) * 1e6, color="C3", alpha=0.08, linewidth=0)
 
-    titled(figure, "Wake-up of the gain-of-4 stage from the pd-high operating point and after 2 µs of power-down",
-           caption)
+    titled(figure, "Wake-up of the gain-of-4 stage, with the ±1 mV band", caption)
     size = save(figure, path)
     return size, ", ".join(f"wake-up {name} {settle * 1e6:.3f} us" for name, _, settle, _ in starts)
 

@@ -23,6 +23,7 @@ from pathlib import Path
 MARKERS = ("<!-- results: begin -->", "<!-- results: end -->")
 MODEL_BENCH = "model"
 LIST_KEYS = ("corner", "spec", "bench", "cell", "fault", "goal")
+LOCKED = "_locked"
 
 
 class DatasheetError(Exception):
@@ -46,6 +47,11 @@ def read_toml(root, name, seen=()):
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"cannot read {name}: {error}") from None
 
+    # rows of a locked limits file are the specification's, the others the
+    # project's own
+    if name.endswith(".limits.toml"):
+        for row in own.get("spec", []):
+            row[LOCKED] = True
     includes = own.pop("include", [])
     merged = {}
     for include in [includes] if isinstance(includes, str) else includes:
@@ -145,6 +151,7 @@ class Result:
     source: str
     values: list = field(default_factory=list)
     missing: list = field(default_factory=list)
+    project: bool = False
 
     @property
     def name(self):
@@ -195,7 +202,9 @@ class Result:
         if not self.measured:
             return "not measured"
         word = "met" if self.met else "missed"
-        return f"stretch {word}" if self.stretch else word
+        if self.stretch:
+            return f"stretch {word}"
+        return f"{word}, project row" if self.project else word
 
 
 @dataclass
@@ -284,7 +293,8 @@ def load_run(runs, configuration):
 
     results = []
     for row in configuration.rows:
-        result = Result(row, configuration.source(row), found.get(row["name"], []))
+        result = Result(row, configuration.source(row), found.get(row["name"], []),
+                        project=configuration.kind == "models" and not row.get(LOCKED))
         expected = row.get("corners") or configuration.corners
         stray = [value.corner for value in result.values if value.corner not in expected]
         if stray:
@@ -377,7 +387,8 @@ def drawn_cells(run, result):
 
 def main_introduction(run, code):
     configuration = run.configuration
-    return (f"Every row of the specification is listed below as measured by {code(run.command)} "
+    return (f"Every row of the specification, and each row of the project's own, is listed below as measured by "
+            f"{code(run.command)} "
             f"(signoff {run.version}, verdict {run.verdict}), with its least, typical and greatest value over the "
             f"corners {series(configuration.corners)}.")
 
@@ -398,6 +409,10 @@ def main_notes(run):
     if any(result.corners and len(result.corners) == 1 for result in run.results):
         notes.append("A row that the specification sets at one corner gives its value under typ alone, and a mismatch "
                      "row gives the statistic of its samples.")
+    own = [result.name for result in run.results if result.project]
+    if own:
+        notes.append(f"A project row ({series(own)}) is the project's own and goes beyond the specification, whose "
+                     f"locked limits hold the other rows.")
     notes.append("A row is met when every value holds its limit. Stretch rows gate nothing, and a row is not measured "
                  "when the run left no value for it.")
     return " ".join(notes)

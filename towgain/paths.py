@@ -86,10 +86,27 @@ def held(device, low=LOW, high=HIGH):
     return (kind == "nfet" and levels.get(gate) == "low") or (kind == "pfet" and levels.get(gate) == "high")
 
 
-def paths(flat, sources=SOURCES, sinks=SINKS):
-    """Every simple path of channels and resistors from a source to a sink, as a list of devices."""
-    touching = {}
+def merged(flat):
+    """Parallel devices of one kind and gate between the same two nets as one, named by the first and a count."""
+    groups = {}
     for device in flat:
+        name, kind, one, gate, other = device
+        groups.setdefault((kind, gate, frozenset((one, other))), []).append(device)
+    found = []
+    for parts in groups.values():
+        name, kind, one, gate, other = parts[0]
+        found.append((name if len(parts) == 1 else f"{name}(x{len(parts)})", kind, one, gate, other))
+    return found
+
+
+def paths(flat, sources=SOURCES, sinks=SINKS):
+    """Every simple path of channels and resistors from a source to a sink, as a list of devices.
+
+    Parallel parts of one device, such as the fingers of an extracted
+    transistor, count as one.
+    """
+    touching = {}
+    for device in merged(flat):
         _, _, one, _, other = device
         if one == other:
             continue

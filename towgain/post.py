@@ -211,10 +211,10 @@ def powerdown(run, arguments):
                                                   trace["i(vpin)"].real, start, time[-1])
     except transient.TransientError as error:
         raise RunError(str(error)) from None
-    say("idd_pd_ua", supply * 1e6)
-    say("pin_pd_ua", pin * 1e6)
+    say("idd_pd_na", supply * 1e9)
+    say("pin_pd_na", pin * 1e9)
     say("pin_v", float(trace["v(bias)"].real[-1]))
-    say("pd_current_ua", (supply + pin) * 1e6)
+    say("pd_current_na", (supply + pin) * 1e9)
 
 
 def wake_times(time, out, gp, gn, vdd, falls=WAKE_FALLS, sleep=WAKE_SLEEP):
