@@ -218,7 +218,7 @@ def powerdown(run, arguments):
 
 
 def wake_times(time, out, gp, gn, vdd, falls=WAKE_FALLS, sleep=WAKE_SLEEP):
-    """[(start, fall time, wake-up time, final out)] of the two starts, each judged as a start-up."""
+    """[(name, time pd falls, wake-up time, final out)] of the two starts, each judged as a start-up."""
     if len(falls) != 2:
         raise RunError(f"the wake-up deck has two falling edges of pd, not {len(falls)}")
     first, second = falls
