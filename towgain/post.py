@@ -190,12 +190,14 @@ def clamped(voltage, vdd, when, band=CLAMP_BAND):
         raise NoFigure(f"{when}, {', '.join(off)}, more than {band * 1e3:g} mV from the rail that holds it")
 
 
+def held_at_rest(run, prefix):
+    """clamped() on the operating point with pd high."""
+    operating = run.plot("op.raw")
+    clamped(lambda node: float(operating[f"v({prefix}{node})"][0].real), run.vdd, "at the operating point with pd high")
+
+
 def held_at(run, trace, at, when, prefix):
-    """clamped() on a transient at one time, or on the operating point where at is None."""
-    if at is None:
-        operating = run.plot("op.raw")
-        clamped(lambda node: float(operating[f"v({prefix}{node})"][0].real), run.vdd, when)
-        return
+    """clamped() on a transient at one time."""
     time = trace["time"].real
     clamped(lambda node: float(np.interp(at, time, trace[f"v({prefix}{node})"].real)), run.vdd, when)
 
@@ -203,7 +205,7 @@ def held_at(run, trace, at, when, prefix):
 def powerdown(run, arguments):
     trace = run.plot("powerdown.raw", "tran")
     time = trace["time"].real
-    held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
+    held_at_rest(run, arguments.prefix)
     held_at(run, trace, time[-1], "at the end of the run", arguments.prefix)
     start = time[-1] - arguments.window
     try:
@@ -240,7 +242,7 @@ def wakeup(run, arguments):
     trace = run.plot("wakeup.raw", "tran")
     time, out = trace["time"].real, trace["v(out)"].real
     gp, gn = trace[f"v({arguments.prefix}gp)"].real, trace[f"v({arguments.prefix}gn)"].real
-    held_at(run, None, None, "at the operating point with pd high", arguments.prefix)
+    held_at_rest(run, arguments.prefix)
     held_at(run, trace, time[time < arguments.falls[-1]][-1], "after power-down entered from the active state",
             arguments.prefix)
     starts = wake_times(time, out, gp, gn, run.vdd, arguments.falls, arguments.sleep)
