@@ -109,10 +109,11 @@ CORNERS   := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_high ss_passives_low ff_passives_high
 SHORTEST  := openloop boost_p boost_n psrr step startup supply powerdown wakeup
 
-.PHONY: headroom crossings
-records: $(RECORDS) records/crossings.txt
+.PHONY: headroom crossings noise
+records: $(RECORDS) records/crossings.txt records/noise_budget.txt
 headroom: records/headroom.txt
 crossings: records/crossings.txt
+noise: records/noise_budget.txt doc/noise_budget.rst
 
 define record
 	@mkdir -p $(@D)
@@ -151,6 +152,19 @@ records/headroom.txt: all
 	@rm -f $@.new
 	@for corner in $(CORNERS); do $(call each,$(SIM) headroom --schematic --corner $$corner); done
 	@mv $@.new $@
+
+# input noise at 100 kHz by device on the schematic, where the devices keep
+# their names, and the extracted total beside it, at every corner
+records/noise_budget.txt: all
+	@rm -f $@.new
+	@for corner in $(CORNERS); do \
+	    $(call each,$(SIM) noise_devices --schematic --corner $$corner); \
+	    grep -v " = " build/signoff/towgain.sim.noise_devices/spec/noise_devices/$$corner/post.log >> $@.new; echo >> $@.new; \
+	    $(call each,$(SIM) noise --corner $$corner); done
+	@mv $@.new $@
+
+doc/noise_budget.rst: records/noise_budget.txt towgain/noisebudget.py
+	$(PYTHON) -m towgain.noisebudget table $< $@
 
 # each block's shortest bench once at the crossings of bench/crossings.toml,
 # with the drawn cells extracted
