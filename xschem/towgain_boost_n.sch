@@ -75,7 +75,7 @@ C {lab_pin.sym} 160 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -300 0 0 {name=M0 L=2 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -300 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 0 -300 0 1 {name=l18 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -50 0 0 {name=C1 model=cap_mim_m3_1 W=5.70 L=5.70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -50 0 0 {name=C1 model=cap_mim_m3_1 W=5.14 L=5.14 MF=1 spiceprefix=X}
 C {lab_wire.sym} -360 -170 0 0 {name=l19 lab=dl}
 C {lab_wire.sym} 80 -250 0 0 {name=l20 lab=tail}
 C {lab_wire.sym} -280 -40 0 0 {name=l21 lab=fl}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 160 -150 0 0 {name=l16 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -30 0 0 {name=M0 L=2 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -30 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 0 -30 0 1 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -260 2 0 {name=C1 model=cap_mim_m3_1 W=6.70 L=6.70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -260 2 0 {name=C1 model=cap_mim_m3_1 W=5.40 L=5.40 MF=1 spiceprefix=X}
 C {lab_wire.sym} -360 -170 0 0 {name=l19 lab=dl}
 C {lab_wire.sym} 80 -90 0 0 {name=l20 lab=tail}
 C {lab_wire.sym} -280 -300 0 0 {name=l21 lab=fl}

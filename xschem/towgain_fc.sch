@@ -54,31 +54,31 @@ C {iopin.sym} -520 -300 0 1 {name=p12 lab=sp_l}
 C {iopin.sym} 520 -300 0 0 {name=p13 lab=sp_r}
 C {iopin.sym} -520 -40 0 1 {name=p14 lab=sn_l}
 C {iopin.sym} 520 -40 0 0 {name=p15 lab=sn_r}
-C {sky130_fd_pr/pfet_01v8.sym} -380 -370 0 1 {name=M3 L=2 W=50 nf=5 mult=1 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -380 -370 0 1 {name=M3 L=2 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -360 -370 0 1 {name=l1 lab=vbp}
 C {lab_pin.sym} -400 -370 0 0 {name=l2 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -370 0 0 {name=M4 L=2 W=50 nf=5 mult=1 ad=8.7 as=8.7 pd=61.74 ps=61.74 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 380 -370 0 0 {name=M4 L=2 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -370 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 400 -370 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -230 0 1 {name=M5 L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -380 -230 0 1 {name=M5 L=0.5 W=55 nf=11 mult=1 ad=8.7 as=8.7 pd=63.48 ps=63.48 nrd=0.00527273 nrs=0.00527273 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -360 -230 0 1 {name=l5 lab=vcp}
 C {lab_pin.sym} -400 -230 0 0 {name=l6 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -230 0 0 {name=M6 L=0.5 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0.00966667 nrs=0.00966667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -230 0 0 {name=M6 L=0.5 W=55 nf=11 mult=1 ad=8.7 as=8.7 pd=63.48 ps=63.48 nrd=0.00527273 nrs=0.00527273 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 1 {name=l7 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -380 -110 0 1 {name=M7 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 -110 0 1 {name=M7 L=0.5 W=11 nf=2 mult=1 ad=1.595 as=3.19 pd=11.58 ps=23.16 nrd=0.0263636 nrs=0.0263636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -360 -110 0 1 {name=l8 lab=vcn}
 C {lab_pin.sym} -400 -110 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 -110 0 0 {name=M8 L=0.5 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 -110 0 0 {name=M8 L=0.5 W=11 nf=2 mult=1 ad=1.595 as=3.19 pd=11.58 ps=23.16 nrd=0.0263636 nrs=0.0263636 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -110 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -380 30 0 1 {name=M9 L=4 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -380 30 0 1 {name=M9 L=5 W=44 nf=8 mult=1 ad=6.38 as=7.975 pd=46.32 ps=57.9 nrd=0.00659091 nrs=0.00659091 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -400 30 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 380 30 0 0 {name=M10 L=4 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 30 0 0 {name=M10 L=5 W=44 nf=8 mult=1 ad=6.38 as=7.975 pd=46.32 ps=57.9 nrd=0.00659091 nrs=0.00659091 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 30 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -180 -150 0 0 {name=M1 L=2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -180 -150 0 0 {name=M1 L=1 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -160 -150 0 1 {name=l13 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -150 0 1 {name=M2 L=2 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0.00241667 nrs=0.00241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -150 0 1 {name=M2 L=1 W=240 nf=24 mult=1 ad=34.8 as=37.7 pd=246.96 ps=267.54 nrd=0.00120833 nrs=0.00120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 -150 0 0 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -30 0 0 {name=M0 L=2 W=15.2 nf=4 mult=1 ad=2.204 as=3.306 pd=16.36 ps=24.54 nrd=0.0190789 nrs=0.0190789 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -30 0 0 {name=M0 L=2 W=34.2 nf=9 mult=1 ad=5.51 as=5.51 pd=40.9 ps=40.9 nrd=0.00847953 nrs=0.00847953 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -30 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} 0 -30 0 1 {name=l16 lab=vss}
 C {lab_wire.sym} -360 -170 0 0 {name=l17 lab=dl}
