@@ -38,9 +38,9 @@ cload out 0 10p
 .control
 op
 write op.raw v(vdd) v(out) v(bias) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.out1)
-+ v(xdut.xamp.vbn) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
++ v(xdut.xamp.vbn) v(xdut.xamp.vbo) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
 tran 10n 3u
 write powerdown.raw i(vdd) i(vpin) v(vdd) v(bias) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.out1)
-+ v(xdut.xamp.vbn) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
++ v(xdut.xamp.vbn) v(xdut.xamp.vbo) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
 .endc
 .end

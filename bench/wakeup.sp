@@ -40,9 +40,9 @@ cload out 0 10p
 .control
 op
 write op.raw v(vdd) v(out) v(bias) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.out1)
-+ v(xdut.xamp.vbn) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
++ v(xdut.xamp.vbn) v(xdut.xamp.vbo) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
 tran 5n 12u 0 10n
 write wakeup.raw v(out) v(pd) v(bias) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.out1)
-+ v(xdut.xamp.vbn) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
++ v(xdut.xamp.vbn) v(xdut.xamp.vbo) v(xdut.xamp.vbp) v(xdut.xamp.vcn) v(xdut.xamp.vcp)
 .endc
 .end

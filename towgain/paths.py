@@ -20,8 +20,8 @@ SOURCES = ("vdd", "ibias")
 SINKS = ("vss", "vcm", "in")
 
 # gate levels with pd high, by net of towgain_amp, beside the pins' own
-LOW = ("vss", "pdb", "vbn", "vcn", "gn")
-HIGH = ("vdd", "pd", "vbp", "vcp", "gp", "out1")
+LOW = ("vss", "pdb", "vbn", "vcn", "gn", "vbo", "xout.en")
+HIGH = ("vdd", "pd", "vbp", "vcp", "gp", "out1", "xout.enb")
 AMP = "xamp."
 
 

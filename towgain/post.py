@@ -32,7 +32,7 @@ WAKE_FALLS = (0.5e-6, 8.005e-6)
 WAKE_SLEEP = 6e-6
 
 # nodes that the power-down switches hold, and the rail of each
-CLAMPS = (("gp", "vdd"), ("gn", "vss"), ("out1", "vdd"), ("vbn", "vss"), ("vbp", "vdd"), ("vcn", "vss"), ("vcp", "vdd"))
+CLAMPS = (("gp", "vdd"), ("gn", "vss"), ("out1", "vdd"), ("vbn", "vss"), ("vbo", "vss"), ("vbp", "vdd"), ("vcn", "vss"), ("vcp", "vdd"))
 CLAMP_BAND = 50e-3
 
 

@@ -41,13 +41,14 @@ C {towgain_bias.sym} -500 0 0 0 {name=xbias}
 C {lab_pin.sym} -500 -100 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -500 100 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -400 -40 0 1 {name=l3 lab=vbn}
+C {lab_pin.sym} -400 -60 0 1 {name=l56 lab=vbo}
 C {lab_pin.sym} -400 -20 0 1 {name=l4 lab=vbp}
 C {lab_pin.sym} -400 20 0 1 {name=l5 lab=vcn}
 C {lab_pin.sym} -400 40 0 1 {name=l6 lab=vcp}
 C {towgain_fc.sym} 0 0 0 0 {name=xfc}
 C {lab_pin.sym} -80 -120 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -80 120 0 0 {name=l8 lab=vss}
-C {lab_pin.sym} -140 20 0 0 {name=l9 lab=vbn}
+C {lab_pin.sym} -140 20 0 0 {name=l9 lab=vbo}
 C {lab_pin.sym} -140 40 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} -140 60 0 0 {name=l11 lab=vcp}
 C {lab_pin.sym} -140 80 0 0 {name=l12 lab=vcn}
@@ -67,8 +68,9 @@ C {lab_pin.sym} -120 310 0 0 {name=l23 lab=vcn}
 C {lab_pin.sym} -120 330 0 0 {name=l24 lab=vcp}
 C {towgain_out.sym} 400 0 0 0 {name=xout}
 C {lab_pin.sym} 400 -80 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 400 80 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 400 100 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 300 40 0 0 {name=l27 lab=vbn}
+C {lab_pin.sym} 300 60 0 0 {name=l59 lab=vbo}
 C {capa.sym} 220 60 0 0 {name=C1 m=1 value=30f}
 C {lab_pin.sym} 220 90 0 0 {name=l28 lab=vss}
 T {C1: out1 to M6 and Cc, 150 um of metal 2} 240 50 0 0 0.15 0.15 {layer=13}
@@ -98,7 +100,10 @@ C {lab_pin.sym} -480 270 0 0 {name=l40 lab=vss}
 C {capa.sym} -400 240 0 0 {name=C11 m=1 value=30f}
 C {lab_pin.sym} -400 210 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} -400 270 0 0 {name=l42 lab=vss}
-T {C8 to C11: bias rails to every block,
+C {capa.sym} -320 240 0 0 {name=C13 m=1 value=30f}
+C {lab_pin.sym} -320 210 0 0 {name=l57 lab=vbo}
+C {lab_pin.sym} -320 270 0 0 {name=l58 lab=vss}
+T {C8 to C13: bias rails to every block,
 vbn 200 um, the others 150 um} -660 300 0 0 0.15 0.15 {layer=13}
 C {capa.sym} 580 60 0 0 {name=C12 m=1 value=50f}
 C {lab_pin.sym} 580 90 0 0 {name=l43 lab=vss}
@@ -115,5 +120,6 @@ C {lab_pin.sym} -400 60 0 1 {name=l51 lab=pdb}
 C {lab_pin.sym} 120 -330 0 1 {name=l52 lab=pdb}
 C {lab_pin.sym} 120 270 0 1 {name=l53 lab=pd}
 C {lab_pin.sym} 300 20 0 0 {name=l54 lab=pdb}
-T {pd to the bias cell and boost_n, pdb from the bias cell to boost_p and towgain_out.
+C {lab_pin.sym} 300 0 0 0 {name=l55 lab=pd}
+T {pd to the bias cell, boost_n and towgain_out, pdb from the bias cell to boost_p and towgain_out.
 Both are static in either state, so they carry no wire load.} -760 130 0 0 0.2 0.2 {}

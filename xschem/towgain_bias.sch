@@ -10,8 +10,8 @@ T {reference} -40 -360 0 0 0.2 0.2 {}
 T {vbp: cascoded diode} 340 -360 0 0 0.2 0.2 {}
 T {vcp: source replica under a narrow diode} 690 -360 0 0 0.2 0.2 {}
 T {vcn: narrow diode over a mirror replica} 1040 -360 0 0 0.2 0.2 {}
-N -120 -300 1700 -300 {lab=vdd}
-N -120 280 1700 280 {lab=vss}
+N -120 -300 2000 -300 {lab=vdd}
+N -120 280 2000 280 {lab=vss}
 N -120 -160 0 -160 {lab=ibias}
 N 0 -160 0 -130 {lab=ibias}
 N 0 -70 0 180 {lab=ref}
@@ -155,3 +155,34 @@ C {lab_pin.sym} 1640 210 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1640 130 0 1 {name=l36 lab=vcn}
 T {M16, M17 1/0.5: vbn and vcn to vss in power-down,
 every NMOS sink and cascode off} 1480 40 0 0 0.15 0.15 {layer=13}
+N 1800 -300 1800 -260 {lab=vdd}
+N 1800 -200 1800 -160 {lab=po}
+N 1800 -100 1800 180 {lab=vbo}
+N 1800 240 1800 280 {lab=vss}
+N 1840 210 1860 210 {lab=vbo}
+N 1860 210 1860 140 {lab=vbo}
+N 1860 140 1800 140 {lab=vbo}
+N 1800 60 1920 60 {lab=vbo}
+N 1920 60 1920 180 {lab=vbo}
+N 1920 240 1920 280 {lab=vss}
+N 1920 60 1980 60 {lab=vbo}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -230 0 0 {name=M19 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1760 -230 0 0 {name=l43 lab=vbp}
+C {lab_pin.sym} 1800 -230 0 1 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -130 0 0 {name=M20 L=0.5 W=6.25 nf=1 mult=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 nrd=0.0464 nrs=0.0464 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1760 -130 0 0 {name=l45 lab=vcp}
+C {lab_pin.sym} 1800 -130 0 1 {name=l46 lab=vdd}
+C {lab_wire.sym} 1800 -180 0 0 {name=l47 lab=po}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 210 0 1 {name=M21 L=2 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 210 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 210 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 210 0 0 {name=l49 lab=pd}
+C {lab_pin.sym} 1920 210 0 1 {name=l50 lab=vss}
+C {iopin.sym} 1980 60 0 0 {name=p10 lab=vbo}
+T {vbo: vbn once vbp has settled} 1700 -360 0 0 0.2 0.2 {}
+T {M19 6/2, M20 6.25/0.5: a copy of the vbp stack, so the
+tail of towgain_fc and the hold-down sink of towgain_out
+conduct only once the PMOS sources do} 1820 -280 0 0 0.15 0.15 {layer=13}
+T {M21 2.5/2: diode at the density of M1,
+so vbo sits at vbn once vbp has settled} 1660 250 0 1 0.15 0.15 {layer=13}
+T {M22 1/0.5: vbo to vss in power-down} 1940 240 0 0 0.15 0.15 {layer=13}

@@ -8,43 +8,120 @@ T {towgain_out} -120 -320 0 0 0.5 0.5 {}
 T {PMOS common-source second stage with Miller compensation and nulling resistor} -120 -280 0 0 0.25 0.25 {}
 N -120 -200 100 -200 {lab=vdd}
 N 100 -200 220 -200 {lab=vdd}
-N -120 200 220 200 {lab=vss}
+N 220 -200 920 -200 {lab=vdd}
+N -120 300 920 300 {lab=vss}
 N 220 -200 220 -150 {lab=vdd}
-N 220 150 220 200 {lab=vss}
+N 220 150 220 210 {lab=sk}
+N 220 270 220 300 {lab=vss}
 N -120 -120 180 -120 {lab=in}
-N 0 -120 0 -80 {lab=in}
+N 0 -100 0 -80 {lab=rz}
 N 0 -20 0 80 {lab=mid}
+N 0 80 0 130 {lab=mid}
+N 0 130 70 130 {lab=mid}
+N 0 -10 70 -10 {lab=mid}
+N 130 -10 220 -10 {lab=out}
 N 0 80 70 80 {lab=mid}
 N 130 80 220 80 {lab=out}
 N 0 30 70 30 {lab=mid}
 N 220 -90 220 90 {lab=out}
 N 220 0 400 0 {lab=out}
 N 130 30 220 30 {lab=out}
-N -120 120 180 120 {lab=vbn}
+N -120 240 180 240 {lab=vbn}
 N 100 -140 100 -120 {lab=in}
 C {iopin.sym} -120 -200 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -120 200 0 1 {name=p2 lab=vss}
+C {iopin.sym} -120 300 0 1 {name=p2 lab=vss}
 C {iopin.sym} -120 -120 0 1 {name=p3 lab=in}
 C {iopin.sym} 400 0 0 0 {name=p4 lab=out}
-C {iopin.sym} -120 120 0 1 {name=p5 lab=vbn}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=M6 L=0.25 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {iopin.sym} -120 240 0 1 {name=p5 lab=vbn}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=M6 L=0.25 W=300 nf=30 mult=1 ad=43.5 as=46.4 pd=308.7 ps=329.28 nrd=0.000966667 nrs=0.000966667 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -120 0 1 {name=l1 lab=vdd}
-T {M6 regular Vt 200/0.25: VSG 0.78 V to 1.11 V keeps out1 between the cascodes, gm near 3 mS} 240 -160 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M7 L=2 W=84 nf=10 mult=1 ad=12.18 as=14.616 pd=86.9 ps=104.28 nrd=0.00345238 nrs=0.00345238 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M6 regular Vt 300/0.25: gm near 2.5 mS at 155 uA, out1 0.55 V to 1.25 V between the cascodes} 240 -160 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=M7 L=2 W=58.5 nf=9 mult=1 ad=9.425 as=9.425 pd=67.9 ps=67.9 nrd=0.00495726 nrs=0.00495726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 120 0 1 {name=l2 lab=vss}
-T {M7 84/2: 200 uA sink from vbn, 20 V/us into 10 pF} 240 150 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/res_high_po.sym} 0 -50 0 0 {name=R1 W=1.41 L=6.085 model=res_high_po spiceprefix=X mult=1}
+T {M7 58.5/2: 145 uA sink from vbn, 15 V/us into 10 pF;
+M9 1.3/2 on vbo: 3 uA that holds out down before M7 is released} 240 150 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/res_high_po.sym} 0 -50 0 0 {name=R1 W=1.41 L=4.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -50 0 0 {name=l3 lab=vss}
 C {lab_wire.sym} 40 30 0 0 {name=l4 lab=mid}
-T {R1 1.41/6.085: Rz 1.7 kOhm, near (1 + CL/Cc) / gm6,
-puts the zero near the second pole} 20 -70 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 30 3 0 {name=C1 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 3 0 {name=C2 model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
-T {C1, C2: Cc 3.3 pF as two 28.5 um units (the kit draws MIM up to 30 um),
-GBW above 10 MHz at slow_hot with the high-cap corner} 20 100 0 0 0.15 0.15 {layer=13}
+T {R1 1.41/4.1: Rz 1.2 kOhm with the switch, the zero
+near the second pole for 60 deg at fast_hot} 20 -70 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 30 3 0 {name=C1 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 3 0 {name=C2 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -10 3 0 {name=C3 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 130 3 0 {name=C4 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 130 130 0 1 {name=l43 lab=out}
+T {C1 to C4: Cc 7.2 pF as four 29.8 um units (the kit draws MIM up to 30 um),
+scaled with gm1 so GBW stays near 15 MHz} 20 100 0 0 0.15 0.15 {layer=13}
 C {iopin.sym} -120 160 0 1 {name=p6 lab=pdb}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -170 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 -170 0 0 {name=l5 lab=pdb}
 C {lab_pin.sym} 100 -170 0 1 {name=l6 lab=vdd}
 T {M8 1/0.5: holds out1 at vdd in power-down, so M6 is off;
 L=0.5 keeps its leakage off out1 when active} -100 -260 0 0 0.15 0.15 {layer=13}
+N 560 -200 560 -150 {lab=vdd}
+N 560 -90 560 -10 {lab=en}
+N 560 -10 680 -10 {lab=en}
+N 680 -10 680 90 {lab=en}
+N 680 150 680 300 {lab=vss}
+N 680 -200 680 -150 {lab=vdd}
+N 680 -90 680 -10 {lab=en}
+N 680 -10 760 -10 {lab=en}
+N 800 -200 800 -150 {lab=vdd}
+N 800 -90 800 -60 {lab=enb}
+N 800 -60 800 -30 {lab=enb}
+N 800 30 800 300 {lab=vss}
+N 760 -120 760 -10 {lab=en}
+N 760 -10 760 0 {lab=en}
+N 800 -60 860 -60 {lab=enb}
+N 340 90 340 300 {lab=vss}
+N 340 30 340 -10 {lab=out}
+N 340 -10 220 -10 {lab=out}
+C {iopin.sym} -120 200 0 1 {name=p7 lab=pd}
+C {iopin.sym} -120 120 0 1 {name=p8 lab=vbo}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=M10 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 120 0 0 {name=l7 lab=en}
+C {lab_pin.sym} 220 240 0 1 {name=l8 lab=vss}
+C {lab_wire.sym} 220 180 0 1 {name=l9 lab=sk}
+C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=M9 L=2 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0.223077 nrs=0.223077 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 60 0 0 {name=l22 lab=vbo}
+C {lab_pin.sym} 340 60 0 1 {name=l23 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 540 -120 0 0 {name=M11 L=0.25 W=40 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -120 0 0 {name=l10 lab=in}
+C {lab_pin.sym} 560 -120 0 1 {name=l11 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 660 120 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 120 0 0 {name=l14 lab=pd}
+C {lab_pin.sym} 680 120 0 1 {name=l15 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -120 0 0 {name=M14 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -120 0 0 {name=l16 lab=enb}
+C {lab_pin.sym} 680 -120 0 1 {name=l17 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -120 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -120 0 1 {name=l18 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 0 0 1 {name=l19 lab=vss}
+C {lab_pin.sym} 860 -60 0 1 {name=l20 lab=enb}
+C {lab_wire.sym} 600 -10 0 0 {name=l21 lab=en}
+C {lab_pin.sym} 0 -100 0 1 {name=l30 lab=rz}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 -60 0 0 {name=M19 L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -240 -90 0 1 {name=l31 lab=in}
+C {lab_pin.sym} -240 -30 0 1 {name=l32 lab=rz}
+C {lab_pin.sym} -280 -60 0 0 {name=l33 lab=en}
+C {lab_pin.sym} -240 -60 0 1 {name=l34 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -260 60 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -240 30 0 1 {name=l39 lab=mid}
+C {lab_pin.sym} -240 90 0 1 {name=l40 lab=out}
+C {lab_pin.sym} -280 60 0 0 {name=l41 lab=pd}
+C {lab_pin.sym} -240 60 0 1 {name=l42 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -60 0 0 {name=M20 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -140 -90 0 1 {name=l35 lab=in}
+C {lab_pin.sym} -140 -30 0 1 {name=l36 lab=rz}
+C {lab_pin.sym} -180 -60 0 0 {name=l37 lab=enb}
+C {lab_pin.sym} -140 -60 0 1 {name=l38 lab=vdd}
+T {M10 4/0.5: releases M7 once en is set} 240 130 0 0 0.15 0.15 {layer=13}
+T {M11 40/0.25: a copy of M6 at 2/15 of its width, sets en once M6 conducts} 420 -180 0 1 0.15 0.15 {layer=13}
+T {M13 1/0.5: clears en in power-down} 600 180 0 0 0.15 0.15 {layer=13}
+T {M14 0.42/1, M15, M16 1/0.5: hold en once set, so a falling slew
+that turns M6 off keeps M7 and the Miller path} 600 -270 0 0 0.15 0.15 {layer=13}
+T {M19 lvt 20/0.5, M20 lvt 40/0.5: Rz switch, open until M6 conducts,
+so out1 leaves vdd without dragging out through Cc; 100 Ohm counted in Rz} -380 -160 0 0 0.15 0.15 {layer=13}
+T {M21 1/0.15: Cc discharged to out in power-down} -380 110 0 0 0.15 0.15 {layer=13}
+T {release of M7 and of the Miller path: set when M6 conducts, cleared by pd} 440 -320 0 0 0.2 0.2 {}
