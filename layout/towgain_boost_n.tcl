@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 # C1 side in um, equal to its W and L in the schematic
-set mim_side 5.70
+set mim_side 5.14
 
 source [file join [file dirname [info script]] helpers.tcl]
 

@@ -4,7 +4,7 @@
 
 # MIM side in um; C1 in the schematic is drawn at the same W and L, so the two
 # change together
-set mim_side 6.70
+set mim_side 5.40
 
 source [file join [file dirname [info script]] helpers.tcl]
 
