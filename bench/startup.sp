@@ -23,7 +23,7 @@ cload out 0 10p
 
 .control
 tran 5n 26u 0 20n uic
-write startup.raw v(out) v(xdut.xamp.gp) v(xdut.xamp.gn)
+write startup.raw v(out) v(xdut.xamp.gp) v(xdut.xamp.gn) v(bias)
 write op.raw v(vdd)
 .endc
 .end

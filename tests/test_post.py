@@ -213,6 +213,17 @@ def test_wakeup_prints_the_slower_start_in_either_order(tmp_path, capsys, corner
     assert values["wakeup_us"] == pytest.approx(max(first, second) * np.log(100) * 1e6, rel=5e-3)
 
 
+@pytest.mark.parametrize("depths", [(0.08, 0.3), (0.3, 0.08)])
+def test_wakeup_prints_the_wider_swing_in_either_order(tmp_path, capsys, corner, depths):
+    time, out, asleep = wake_up(100e-9, 150e-9, depths=depths)
+    make_run(tmp_path, raws=[("wakeup.raw", "Transient Analysis", {"time": time, "v(out)": out, **held_nodes(asleep)})])
+    point = {name: values[:1] for name, values in held_nodes(np.ones(1, dtype=bool)).items()}
+    rawfile.write(tmp_path / "op.raw", "Operating Point", {"v(vdd)": [1.8], **point})
+    status, values, _ = figures(capsys, ["--folder", str(tmp_path), *WAKE])
+    assert status == 0
+    assert values["wake_swing_mv"] == pytest.approx(300, rel=1e-3)
+
+
 def test_wakeup_from_a_node_that_the_switches_lost_prints_no_figure(tmp_path, capsys, corner):
     time, out, asleep = wake_up(100e-9, 100e-9)
     nodes = held_nodes(asleep)

@@ -176,6 +176,7 @@ def startup(run, arguments):
     except transient.TransientError as error:
         raise NoFigure(f"start-up: {error}") from None
     say("out_final_v", trace["v(out)"].real[-1])
+    say("pin_max_v", float(np.max(trace["v(bias)"].real[time <= arguments.ramp])))
     say("settle_us", settle * 1e6)
 
 
@@ -238,6 +239,17 @@ def wake_times(time, out, gp, gn, vdd, falls=WAKE_FALLS, sleep=WAKE_SLEEP):
     return starts
 
 
+def wake_swing(time, out, starts, vcm=VCM):
+    """The largest distance of out from vcm between pd falling and the end of each wake-up, V."""
+    widest = 0.0
+    for _, at, settle, _ in starts:
+        window = (time >= at) & (time <= at + settle)
+        if not window.any():
+            raise RunError(f"the run holds no point between {at:g} s and the end of its wake-up")
+        widest = max(widest, float(np.max(np.abs(out[window] - vcm))))
+    return widest
+
+
 def wakeup(run, arguments):
     trace = run.plot("wakeup.raw", "tran")
     time, out = trace["time"].real, trace["v(out)"].real
@@ -250,6 +262,7 @@ def wakeup(run, arguments):
         say(f"wake_{name}_us", settle * 1e6)
     say("out_final_v", out[-1])
     say("wakeup_us", max(settle for _, _, settle, _ in starts) * 1e6)
+    say("wake_swing_mv", wake_swing(time, out, starts) * 1e3)
 
 
 def noise(run, arguments):

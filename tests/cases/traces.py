@@ -53,8 +53,8 @@ def start_up(kind, vdd=1.8, stop=26e-6, step=10e-9):
     return time, out, gp, gn
 
 
-HELD = {"gp": "vdd", "gn": "vss", "out1": "vdd", "vbn": "vss", "vbp": "vdd", "vcn": "vss", "vcp": "vdd"}
-ACTIVE = {"gp": 0.94, "gn": 1.08, "out1": 0.86, "vbn": 0.74, "vbp": 0.56, "vcn": 0.5, "vcp": 0.6}
+HELD = {"gp": "vdd", "gn": "vss", "out1": "vdd", "vbn": "vss", "vbo": "vss", "vbp": "vdd", "vcn": "vss", "vcp": "vdd"}
+ACTIVE = {"gp": 0.94, "gn": 1.08, "out1": 0.86, "vbn": 0.74, "vbo": 0.74, "vbp": 0.56, "vcn": 0.5, "vcp": 0.6}
 
 
 def held_nodes(asleep, vdd=1.8, prefix="xdut.xamp."):
@@ -63,12 +63,13 @@ def held_nodes(asleep, vdd=1.8, prefix="xdut.xamp."):
             for node, rail in HELD.items()}
 
 
-def wake_up(tau_first, tau_second, first=0.5e-6, sleep=6e-6, second=8.005e-6, stop=12e-6, step=5e-9, vcm=1.0):
-    """out after pd falls twice, each wake-up an exponential of its own from 100 mV below vcm."""
+def wake_up(tau_first, tau_second, first=0.5e-6, sleep=6e-6, second=8.005e-6, stop=12e-6, step=5e-9, vcm=1.0,
+            depths=(0.1, 0.1)):
+    """out after pd falls twice, each wake-up an exponential of its own from depth below vcm."""
     time = np.arange(0, stop + step / 2, step)
     out = np.full_like(time, vcm)
-    for at, until, tau in ((first, sleep, tau_first), (second, time[-1] + step, tau_second)):
+    for at, until, tau, depth in ((first, sleep, tau_first, depths[0]), (second, time[-1] + step, tau_second, depths[1])):
         awake = (time >= at) & (time < until)
-        out[awake] = vcm - 0.1 * np.exp(-(time[awake] - at) / tau)
+        out[awake] = vcm - depth * np.exp(-(time[awake] - at) / tau)
     asleep = (time < first) | ((time > sleep) & (time < second))
     return time, out, asleep
