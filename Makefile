@@ -11,7 +11,9 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 .PHONY: all netlists layouts test signoff records clean
 .DELETE_ON_ERROR:
 
-LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+# every script in layout/ but the shared procedures draws one cell
+SCRIPTS  := $(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl))
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(SCRIPTS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: venv netlists layouts model build/bench/towgain_amp_split.spice
@@ -63,7 +65,7 @@ build/model/towgain_amp.osdi: model/towgain_amp.va
 
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	@rm -rf $@ build/layout/$*.run
 	@mkdir -p build/layout/$*.run
 	cd build/layout/$*.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null > magic.log 2>&1
@@ -73,7 +75,7 @@ build/layout/%.gds: layout/%.tcl
 # one small picture of each drawn cell for the documents (make pictures), with
 # KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(wildcard layout/*.tcl))
+PICTURES := $(patsubst layout/%.tcl,doc/layout/%.png,$(SCRIPTS))
 
 .PHONY: pictures
 pictures: $(PICTURES)
@@ -179,6 +181,7 @@ records/crossings.txt: all bench/crossings.toml
 records/pair_dummies.txt: all tests/cases/pair_dummies_sharing_drains.patch
 	@rm -rf $@.new build/dummies
 	@mkdir -p build/dummies/towgain_fc.run
+	@cp layout/helpers.tcl build/dummies/
 	@patch -s -o build/dummies/towgain_fc.tcl layout/towgain_fc.tcl tests/cases/pair_dummies_sharing_drains.patch
 	@cd build/dummies/towgain_fc.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../towgain_fc.tcl </dev/null > magic.log 2>&1
 	@printf '%s\n' 'include = "signoff/include/corners.toml"' 'kind = "analog"' 'kit = "sky130"' '[library]' \

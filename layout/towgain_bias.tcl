@@ -2,52 +2,10 @@
 # towgain_bias.tcl    bias generators and power-down switches
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_bias -force
-
-proc rect {layer x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend corners [format %.3fum $value]}
-    box {*}$corners
-    paint $layer
-}
-
-proc pad {layer x y width height} {
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# contacts centred on x y
-proc mcon {x y} {pad metal1 $x $y 0.23 0.29; pad mcon $x $y 0.17 0.17}
-proc via1 {x y} {pad metal1 $x $y 0.36 0.26; pad metal2 $x $y 0.36 0.26; pad via1 $x $y 0.26 0.26}
-proc via2 {x y} {pad metal2 $x $y 0.38 0.28; pad metal3 $x $y 0.38 0.33; pad via2 $x $y 0.28 0.28}
-
-# tap strip: diffusion, li and metal1, with one row of contacts along it
-proc tap {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion locali metal1] {rect $layer $x1 $y1 $x2 $y2}
-    set ym [expr {($y1 + $y2) / 2.0}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
-    rect mcon     [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]
-}
-
-# metal1 along a finger strip, 0.23 um wide as the generator draws it
-proc strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-# x is the left edge of the diffusion (of the well for PMOS), y the bottom of
-# the poly (of the well)
-proc device {name type x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args \
-        guard 0 viasrc 100 viadrn 100 viagate 0
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -217,7 +175,7 @@ foreach {x y} {1.540 8.250  7.680 8.780  30.535 3.850  30.535 9.600} {
 mcon          1.540  7.805
 rect metal1   1.425  7.690  1.655  8.380
 mcon          7.680  8.780
-rect metal3   1.350  8.080  1.730  8.930
+rect metal3   1.290  8.000  1.790  8.930
 rect metal3   1.350  8.630 30.725  8.930
 rect metal3  30.345  3.680 30.725  9.770
 

@@ -5,35 +5,10 @@
 # C1 side in um, equal to its W and L in the schematic
 set mim_side 5.70
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_boost_n -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {name type x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args \
-        guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 0
-}
-
-# one centred via of each level named
-proc vias {x y args} {
-    set half {mcon 0.085 via1 0.13 via2 0.14 via3 0.16}
-    foreach level $args {
-        set h [dict get $half $level]
-        box [format %.3fum [expr {$x - $h}]] [format %.3fum [expr {$y - $h}]] \
-            [format %.3fum [expr {$x + $h}]] [format %.3fum [expr {$y + $h}]]
-        sky130::${level}_draw
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
 
 # ----------------------------------------------------------------------------
 # Devices

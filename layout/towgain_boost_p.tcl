@@ -6,35 +6,10 @@
 # change together
 set mim_side 6.70
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_boost_p -force
-
-proc rect {layer x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend corners [format %.3fum $value]}
-    box {*}$corners
-    paint $layer
-}
-
-proc pad {layer x y width {height {}}} {
-    if {$height eq {}} {set height $width}
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# vias centred on x y
-proc mcon {x y} {pad metal1 $x $y 0.29 0.23; pad mcon $x $y 0.17}
-proc via1 {x y} {pad metal1 $x $y 0.32; pad metal2 $x $y 0.32; pad via1 $x $y 0.26}
-proc via2 {x y} {pad metal2 $x $y 0.37; pad metal3 $x $y 0.50; pad via2 $x $y 0.28}
-proc via3 {x y} {pad metal3 $x $y 0.50; pad metal4 $x $y 0.50; pad via3 $x $y 0.32}
-
-# x y is the lower left corner of the generated cell
-proc device {name type x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args \
-        guard 0 viasrc 100 viadrn 100 viagate 0
-}
 
 # source and drain strips of a one-finger dummy at x down to the vss rail,
 # and a bar across them through its gate contact
@@ -43,11 +18,6 @@ proc dummy_on_vss {x rail top bar_low bar_high gate} {
     rect metal1 [expr {$x + 0.28}] $rail    [expr {$x + 0.51}] $top
     rect metal1 [expr {$x - 0.51}] $bar_low [expr {$x + 0.51}] $bar_high
     mcon $x $gate
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
 }
 
 # ----------------------------------------------------------------------------

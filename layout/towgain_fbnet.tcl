@@ -2,34 +2,10 @@
 # towgain_fbnet.tcl    res_high_po feedback network of the gain-of-4 stage
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_fbnet -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# via1 centred on x y, with the wider enclosure along x
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# tap strip: diffusion, li and metal1, with one row of contacts along it
-proc tap {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion locali metal1] {rect $layer $x1 $y1 $x2 $y2}
-    set ym [expr {($y1 + $y2) / 2.0}]
-    set row [list [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]]
-    rect $contact {*}$row
-    rect mcon     {*}$row
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
 
 # ----------------------------------------------------------------------------
 # Resistor row

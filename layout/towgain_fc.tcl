@@ -2,56 +2,10 @@
 # towgain_fc.tcl    gain-boosted folded-cascode first stage
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_fc -force
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# vias centred on x y, with the wider enclosure along x
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}]  [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x - 0.18}] [expr {$y - 0.13}]  [expr {$x + 0.18}] [expr {$y + 0.13}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}]  [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.14}]  [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}]  [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# tap strip: diffusion, li and metal1, with one row of contacts along it
-proc tap {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion locali metal1] {rect $layer $x1 $y1 $x2 $y2}
-    set xm [expr {($x1 + $x2) / 2.0}]
-    set ym [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set row [list [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]]
-    } else {
-        set row [list [expr {$xm - 0.085}] [expr {$y1 + 0.12}] [expr {$xm + 0.085}] [expr {$y2 - 0.12}]]
-    }
-    rect $contact {*}$row
-    rect mcon     {*}$row
-}
-
-# metal1 along a finger strip, 0.23 um wide as the generator draws it
-proc strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-# x y is the lower left corner of the generated cell
-proc device {name type x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$type $name \
-        guard 0 full_metal 1 viasrc 100 viadrn 100 viagate 100 {*}$args
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -61,31 +15,31 @@ proc pin {name layer x1 y1 x2 y2} {
 # buses (viasrc, viadrn), which keeps the fold and mirror nodes light.
 
 # PMOS sources ABBAABBAAB between dummies, cascodes
-device source_dummy_left   pfet_01v8      1.820 44.600  w 10  l 2   nf 1  topc 0 botc 1
-device source_row          pfet_01v8      4.670 44.600  w 10  l 2   nf 10 topc 0 botc 1 viadrn +25
-device source_dummy_right  pfet_01v8     28.130 44.600  w 10  l 2   nf 1  topc 0 botc 1
-device M5                  pfet_01v8_lvt 31.820 44.600  w 5   l 0.5 nf 6  topc 0 botc 1 viasrc +50 viadrn -30
-device M6                  pfet_01v8_lvt 38.320 44.600  w 5   l 0.5 nf 6  topc 0 botc 1 viasrc +50 viadrn -30
+device source_dummy_left   pfet_01v8      1.820 44.600  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
+device source_row          pfet_01v8      4.670 44.600  w 10  l 2   nf 10 topc 0 botc 1 viadrn +25 viagate 100
+device source_dummy_right  pfet_01v8     28.130 44.600  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
+device M5                  pfet_01v8_lvt 31.820 44.600  w 5   l 0.5 nf 6  topc 0 botc 1 viasrc +50 viadrn -30 viagate 100
+device M6                  pfet_01v8_lvt 38.320 44.600  w 5   l 0.5 nf 6  topc 0 botc 1 viasrc +50 viadrn -30 viagate 100
 
 # NMOS cascodes
-device M7                  nfet_01v8     34.000 37.800  w 6   l 0.5 nf 1  topc 1 botc 0
-device M8                  nfet_01v8     40.500 37.800  w 6   l 0.5 nf 1  topc 1 botc 0
+device M7                  nfet_01v8     34.000 37.800  w 6   l 0.5 nf 1  topc 1 botc 0 viagate 100
+device M8                  nfet_01v8     40.500 37.800  w 6   l 0.5 nf 1  topc 1 botc 0 viagate 100
 
 # mirror ABBAABBA between dummies
-device mirror_dummy_left   nfet_01v8      1.845 30.280  w 6   l 4   nf 1  topc 1 botc 0
-device mirror_row          nfet_01v8      6.695 30.280  w 6   l 4   nf 8  topc 1 botc 0 viadrn 40
-device mirror_dummy_right  nfet_01v8     41.575 30.280  w 6   l 4   nf 1  topc 1 botc 0
+device mirror_dummy_left   nfet_01v8      1.845 30.280  w 6   l 4   nf 1  topc 1 botc 0 viagate 100
+device mirror_row          nfet_01v8      6.695 30.280  w 6   l 4   nf 8  topc 1 botc 0 viadrn 40 viagate 100
+device mirror_dummy_right  nfet_01v8     41.575 30.280  w 6   l 4   nf 1  topc 1 botc 0 viagate 100
 
 # input pair, ABBAABBAABBA over BAABBAABBAAB, gates facing the middle
-device pair_dummy_ul       nfet_01v8      7.265 18.800  w 10  l 2   nf 1  topc 0 botc 1
-device pair_upper          nfet_01v8     10.115 18.800  w 10  l 2   nf 12 topc 0 botc 1 viadrn 25 viasrc 60
-device pair_dummy_ur       nfet_01v8     38.155 18.800  w 10  l 2   nf 1  topc 0 botc 1
-device pair_dummy_ll       nfet_01v8      7.265  6.250  w 10  l 2   nf 1  topc 1 botc 0
-device pair_lower          nfet_01v8     10.115  6.250  w 10  l 2   nf 12 topc 1 botc 0 viadrn 25 viasrc 60
-device pair_dummy_lr       nfet_01v8     38.155  6.250  w 10  l 2   nf 1  topc 1 botc 0
+device pair_dummy_ul       nfet_01v8      7.265 18.800  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
+device pair_upper          nfet_01v8     10.115 18.800  w 10  l 2   nf 12 topc 0 botc 1 viadrn 25 viasrc 60 viagate 100
+device pair_dummy_ur       nfet_01v8     38.155 18.800  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
+device pair_dummy_ll       nfet_01v8      7.265  6.250  w 10  l 2   nf 1  topc 1 botc 0 viagate 100
+device pair_lower          nfet_01v8     10.115  6.250  w 10  l 2   nf 12 topc 1 botc 0 viadrn 25 viasrc 60 viagate 100
+device pair_dummy_lr       nfet_01v8     38.155  6.250  w 10  l 2   nf 1  topc 1 botc 0 viagate 100
 
 # tail
-device M0                  nfet_01v8     19.275  1.000  w 3.8 l 2   nf 4  topc 1 botc 0
+device M0                  nfet_01v8     19.275  1.000  w 3.8 l 2   nf 4  topc 1 botc 0 viagate 100
 
 # ----------------------------------------------------------------------------
 # Wells, taps and rails

@@ -2,53 +2,10 @@
 # towgain_out.tcl    PMOS second stage with Miller capacitor and nulling resistor
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_out -force
-
-proc rect {layer x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {lappend corners [format %.3fum $value]}
-    box {*}$corners
-    paint $layer
-}
-
-proc pad {layer x y width {height {}}} {
-    if {$height eq {}} {set height $width}
-    set dx [expr {$width / 2.0}]
-    set dy [expr {$height / 2.0}]
-    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# vias centred on x y
-proc mcon {x y} {pad metal1 $x $y 0.29 0.23; pad mcon $x $y 0.17}
-proc via1 {x y} {pad metal1 $x $y 0.32; pad metal2 $x $y 0.32; pad via1 $x $y 0.26}
-proc via2 {x y} {pad metal2 $x $y 0.37; pad metal3 $x $y 0.50; pad via2 $x $y 0.28}
-proc via3 {x y} {pad metal3 $x $y 0.50; pad metal4 $x $y 0.50; pad via3 $x $y 0.32}
-
-# tap strip: diffusion, li and metal1, with one row of contacts along it
-proc tap {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion locali metal1] {rect $layer $x1 $y1 $x2 $y2}
-    set ym [expr {($y1 + $y2) / 2.0}]
-    set row [list [expr {$x1 + 0.12}] [expr {$ym - 0.085}] [expr {$x2 - 0.12}] [expr {$ym + 0.085}]]
-    rect $contact {*}$row
-    rect mcon     {*}$row
-}
-
-# metal1 along a finger strip, 0.23 um wide as the generator draws it
-proc strip {x y1 y2} {
-    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-# x y is the lower left corner of the generated cell
-proc device {name type x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -57,12 +14,12 @@ proc pin {name layer x1 y1 x2 y2} {
 # M6 and M8 in the n-well under vdd, M7 over vss. The generator's source
 # strips carry out, and metal1 covers only the part of each that reaches its
 # bus (viasrc), which keeps out off the M6 gates and off vbn.
-device M6 pfet_01v8         2.200 15.500  w 10  l 0.25 nf 20 guard 0 topc 0 botc 1 viagate 0 viasrc -40
-device M8 pfet_01v8         0.400 17.000  w 1   l 0.5  nf 1  guard 0 topc 1 botc 0
-device M7 nfet_01v8         0.400  1.900  w 8.4 l 2    nf 10 guard 0 topc 1 botc 0 viasrc 40
+device M6 pfet_01v8         2.200 15.500  w 10  l 0.25 nf 20 topc 0 botc 1 viasrc -40
+device M8 pfet_01v8         0.400 17.000  w 1   l 0.5  nf 1  topc 1 botc 0 viagate 100
+device M7 nfet_01v8         0.400  1.900  w 8.4 l 2    nf 10 topc 1 botc 0 viasrc 40 viagate 100
 
 # Rz lies along the row under M6, its lower left corner kept by the turn
-device R1 res_high_po_1p41 12.470 12.000  l 6.085 guard 0
+device R1 res_high_po_1p41 12.470 12.000  l 6.085
 clockwise 90
 
 # Cc as two units, bottom plates on out
