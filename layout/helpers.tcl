@@ -69,9 +69,10 @@ proc tap {diffusion contact x1 y1 x2 y2} {
 # Devices and ports
 # ----------------------------------------------------------------------------
 
-# The kit's generated device with its lower left corner at x y. Options given
-# in the call override the defaults: no guard ring and no via on the gate
-# contacts.
+# The kit's generated device placed at x y, which for a MOS is the left edge
+# of its diffusion (of its well for PMOS) and the bottom of its poly (of its
+# well). Options given in the call override the defaults: no guard ring and
+# no via on the gate contacts.
 proc device {name type x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__$type $name \
