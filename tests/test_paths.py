@@ -30,7 +30,8 @@ def test_built_stage_has_a_held_device_on_every_path(capsys):
     assert paths.main([str(BUILT)]) == 0
     printed = capsys.readouterr().out
     assert " 0 with no device held off" in printed
-    assert "held by xamp.xbias.XM11 " in printed and "xamp.xbias.XR1 - xamp.xbias.XM16" in printed
+    assert "held by xamp.xbias.XM11 " in printed and "xamp.xbias.XR1e - xamp.xbias.XM16" in printed
+    assert "held by xamp.xbias.XM18 " in printed
 
 
 def test_each_path_of_a_small_stage_and_its_held_devices():

@@ -97,4 +97,4 @@ def test_passives_have_sizes_that_the_kit_draws():
             elif model == "sky130_fd_pr__cap_mim_m3_1":
                 assert max(sizes["w"], sizes["l"]) <= KIT_MIM_SIDE, f"{leaf} {name}: a MIM over {KIT_MIM_SIDE} um"
                 found += 1
-    assert found == 11, f"{found} resistors and MIMs, not the 11 of the design"
+    assert found == 15, f"{found} resistors and MIMs, not the 15 of the design"

@@ -10,16 +10,23 @@ T {reference} -40 -360 0 0 0.2 0.2 {}
 T {vbp: cascoded diode} 340 -360 0 0 0.2 0.2 {}
 T {vcp: source replica under a narrow diode} 690 -360 0 0 0.2 0.2 {}
 T {vcn: narrow diode over a mirror replica} 1040 -360 0 0 0.2 0.2 {}
-N -120 -300 1700 -300 {lab=vdd}
-N -120 280 1700 280 {lab=vss}
-N -120 -160 0 -160 {lab=ibias}
+N -240 -300 1700 -300 {lab=vdd}
+N -240 280 1700 280 {lab=vss}
+N -240 -160 -80 -160 {lab=ibias}
+N -80 -160 0 -160 {lab=ibias}
+N -80 -160 -80 -130 {lab=ibias}
+N -80 -70 -80 -40 {lab=ref}
+N -80 -40 0 -40 {lab=ref}
 N 0 -160 0 -130 {lab=ibias}
 N 0 -70 0 180 {lab=ref}
 N 0 -20 100 -20 {lab=ref}
-N 100 -20 100 30 {lab=ref}
-N 100 90 100 210 {lab=vbn}
+N 100 40 100 60 {}
+N 100 120 180 120 {}
+N 180 40 180 60 {}
+N 180 -20 260 -20 {}
+N 260 40 260 210 {lab=vbn}
 N 40 210 360 210 {lab=vbn}
-N 180 150 180 210 {lab=vbn}
+N 320 150 320 210 {lab=vbn}
 N 0 240 0 280 {lab=vss}
 N 400 -300 400 -260 {lab=vdd}
 N 400 -200 400 -160 {lab=pb}
@@ -61,10 +68,10 @@ N 1500 130 1500 180 {lab=vbn}
 N 1500 240 1500 280 {lab=vss}
 N 1640 130 1640 180 {lab=vcn}
 N 1640 240 1640 280 {lab=vss}
-C {iopin.sym} -120 -300 0 1 {name=p1 lab=vdd}
-C {iopin.sym} -120 280 0 1 {name=p2 lab=vss}
-C {iopin.sym} -120 -160 0 1 {name=p3 lab=ibias}
-C {iopin.sym} 180 150 3 0 {name=p4 lab=vbn}
+C {iopin.sym} -240 -300 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -240 280 0 1 {name=p2 lab=vss}
+C {iopin.sym} -240 -160 0 1 {name=p3 lab=ibias}
+C {iopin.sym} 320 150 3 0 {name=p4 lab=vbn}
 C {iopin.sym} 480 -20 0 0 {name=p5 lab=vbp}
 C {iopin.sym} 1180 -20 0 0 {name=p6 lab=vcn}
 C {iopin.sym} 830 -20 0 0 {name=p7 lab=vcp}
@@ -72,10 +79,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 20 210 0 1 {name=M1 L=2 W=5 nf=2 mult=1 ad=0.725 
 C {lab_pin.sym} 0 210 0 0 {name=l1 lab=vss}
 T {M1 5/2, two fingers: 10 uA reference
 at 2 uA/um, the finger of every vbn mirror} -110 300 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/res_high_po.sym} 100 60 0 0 {name=R1 W=0.69 L=41.07 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 80 60 0 0 {name=l2 lab=vss}
-T {R1 0.69/41.07, 20 kOhm: with the vbn gates a low-pass
-of a few MHz on the ibias pin} 130 20 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/res_high_po.sym} 100 10 0 0 {name=R1a W=0.69 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 10 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 90 0 0 {name=R1b W=0.69 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 90 0 0 {name=l38 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 180 90 0 0 {name=R1c W=0.69 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 160 90 0 0 {name=l39 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 180 10 0 0 {name=R1d W=0.69 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 160 10 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 260 10 0 0 {name=R1e W=0.69 L=7.32 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 10 0 0 {name=l41 lab=vss}
+T {R1a to R1e 0.69/7.32, 19.87 kOhm
+in series: with the vbn gates a
+low-pass of a few MHz on the ibias
+pin, folded in five to fit the cell} 80 -105 0 0 0.15 0.15 {layer=13}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -230 0 0 {name=M4 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 1 {name=l3 lab=vdd}
 T {M4 6/2: 5 uA against 40 uA
@@ -90,12 +107,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 380 210 0 0 {name=M2 L=2 W=2.5 nf=1 mult=1 ad=0.7
 C {lab_pin.sym} 400 210 0 1 {name=l7 lab=vss}
 T {M2: one vbn finger,
 5 uA into the vbp diode} 420 240 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/pfet_01v8.sym} 730 -230 0 0 {name=M6 L=2 W=12.5 nf=1 mult=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 730 -230 0 0 {name=M6 L=2 W=12.5 nf=2 mult=1 ad=1.8125 as=3.625 pd=13.08 ps=26.16 nrd=0.0232 nrs=0.0232 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 750 -230 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} 710 -230 0 0 {name=l9 lab=vbp}
 C {lab_wire.sym} 750 -180 0 0 {name=l10 lab=pr}
-T {M6 12.5/2: source replica at twice
-the density, in triode near 70 mV} 770 -260 0 0 0.15 0.15 {layer=13}
+T {M6 12.5/2, two fingers: source replica at
+twice the density, in triode near 70 mV} 770 -260 0 0 0.15 0.15 {layer=13}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 730 -130 0 0 {name=M7 L=0.7 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 750 -130 0 1 {name=l11 lab=vdd}
 T {M7 1/0.7: narrow diode, its extra
@@ -127,6 +144,12 @@ C {lab_pin.sym} 0 -100 0 0 {name=l21 lab=vss}
 C {lab_wire.sym} 0 100 0 0 {name=l22 lab=ref}
 T {M11 4/0.5: series switch, open in power-down
 so the ibias pin takes no current} 60 -140 0 0 0.15 0.15 {layer=13}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -100 0 0 {name=M18 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -120 -100 0 0 {name=l42 lab=pd}
+C {lab_pin.sym} -80 -100 0 1 {name=l43 lab=vdd}
+T {M18 4/0.5: conducts from a low
+supply, so the ibias pin is held
+during the ramp} -235 -30 0 0 0.15 0.15 {layer=13}
 C {iopin.sym} 1180 0 0 1 {name=p8 lab=pd}
 C {iopin.sym} 1380 0 0 0 {name=p9 lab=pdb}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -230 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
