@@ -30,12 +30,8 @@ proc strip {x y1 y2} {
 # Contacts and vias
 # ----------------------------------------------------------------------------
 
-# Centred on x y. The mcon pad is wider than tall by default, and a call on a
-# vertical strip gives 0.23 0.29 to keep it inside the strip.
-proc mcon {x y {width 0.29} {height 0.23}} {
-    pad metal1 $x $y $width $height
-    pad mcon   $x $y 0.17
-}
+# centred on x y
+proc mcon {x y} {pad metal1 $x $y 0.29 0.23; pad mcon $x $y 0.17}
 proc via1 {x y} {pad metal1 $x $y 0.32; pad metal2 $x $y 0.32; pad via1 $x $y 0.26}
 proc via2 {x y} {pad metal2 $x $y 0.37; pad metal3 $x $y 0.50; pad via2 $x $y 0.28}
 proc via3 {x y} {pad metal3 $x $y 0.50; pad metal4 $x $y 0.50; pad via3 $x $y 0.32}
@@ -69,9 +65,10 @@ proc tap {diffusion contact x1 y1 x2 y2} {
 # Devices and ports
 # ----------------------------------------------------------------------------
 
-# The kit's generated device with its lower left corner at x y. Options given
-# in the call override the defaults: no guard ring and no via on the gate
-# contacts.
+# The kit's generated device placed at x y, which for a MOS is the left edge
+# of its diffusion (of its well for PMOS) and the bottom of its poly (of its
+# well). Options given in the call override the defaults: no guard ring and
+# no via on the gate contacts.
 proc device {name type x y args} {
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::sky130_fd_pr__$type $name \

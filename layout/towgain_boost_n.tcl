@@ -7,6 +7,8 @@ set mim_side 5.14
 
 source [file join [file dirname [info script]] helpers.tcl]
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_boost_n -force
 

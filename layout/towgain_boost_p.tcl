@@ -8,6 +8,8 @@ set mim_side 5.40
 
 source [file join [file dirname [info script]] helpers.tcl]
 
+source [file join [file dirname [info script]] helpers.tcl]
+
 drc off
 load towgain_boost_p -force
 
