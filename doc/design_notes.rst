@@ -223,3 +223,89 @@ Every DC path from vdd or the ibias pin to vss or an input pin of the gain-of-4 
      - M6 (out1), and M7 (vbn)
 
 The nodes that nothing holds (tail, sp_l, sp_r, sn_l, sn_r, dl and the inner nodes of the auxiliary amplifiers) therefore set no current, whatever gmin or the length of the power-down leaves on them.
+
+32. ibias pin above the rail during the supply ramp
+====================================================
+
+With pd at vss the only series switch between the ibias pin and the reference was M11 of towgain_bias, whose gate pdb turns it on only once vdd reaches 1.27 V to 1.44 V. Until then the startup bench's ideal 10 uA source drove the open pin to 4.91 V at tt, 0.11 us into the ramp at a vdd of 0.20 V, and the start-up took 0.33 us at tt (the startup deck of ``signoff sim signoff/towgain.toml startup --corner tt`` rerun by hand with v(bias) saved, not committed). M18, a pfet_01v8 of 4/0.5 in parallel with M11 with its gate on pd and its bulk on vdd, conducts once the pin is above |Vtp|. The pin now peaks at 1.14 V at tt and 1.28 V at slow_cold, and the startup bench prints that peak as pin_max_v. The start-up takes 0.15 us to 0.21 us and the power-down current stays between 0.069 nA and 0.545 nA over the five corners, with the leaves of that time extracted (``signoff sim signoff/towgain.toml startup powerdown --corner tt,slow_cold,slow_hot,fast_cold,fast_hot``). A pfet_01v8_lvt of the same size took the power-down current to 94.3 nA at fast_hot in the same deck, so the regular device was kept.
+
+33. R1 of towgain_bias off its value when split in six
+=======================================================
+
+R1 was first folded into six segments of 0.69/5.915, 19.87 kOhm at tt in a deck of the kit's models. The generator centres each resistor body on the 0.005 um grid and drew them 5.92 um long, which puts R1 0.074% high, over the 0.05% of note 10. R1 is now five segments of 0.69/7.32, drawn as typed, which give 19.866 kOhm at tt (0.012% low). The end resistance of each segment has no temperature coefficient, so at slow_cold and fast_hot the five segments differ from one 41.07 um resistor by +0.15% and -0.09%.
+
+34. Metal3 notch in towgain_bias after the shared via pads
+===========================================================
+
+Once the via procedures of the six cell scripts were moved into layout/helpers.tcl, the via2 of the pdb stack on the gate of M11 drew a 0.50 um metal3 pad where towgain_bias had drawn 0.38 um by 0.33 um. The pad stuck out of the 0.38 um metal3 drop to the pdb strap, and both decks of ``signoff run signoff/towgain_bias.toml --only drc`` reported metal3 spacing under 0.3 um at the notches (m3.2 in KLayout's deck, met3.2 six times in Magic's). The drop was widened to the pad. The cell has since been redrawn.
+
+35. Input noise with the first stage re-split
+=============================================
+
+The noise row was missed at 28.0 nV/rtHz at tt with the currents of the first plan. ``make noise`` lists each device's thermal and flicker part at 100 kHz, referred to the input. At tt the mirror M9 and M10 gave 18.5 nV/rtHz, the pair 17.4 and the sources 11.0 (records/noise_budget_first_plan.txt). Their gm grows with their current as gm1 does, so each part falls only as 1 / tail current, and the pair's flicker part falls only with its area. Three attempts moved about 40 uA of the output stage's current and some area into the first stage. Each was run with openloop, boost_p, boost_n, psrr, step, noise, startup and supply at the five corners on the schematic (``signoff sim signoff/towgain.toml BENCH --corner CORNER --schematic``). Every attempt has the tail at 72 uA (M0 34.2/2), the sources at 80 uA (100/2), the cascodes widened with their 44 uA (55/0.5 and 11/0.5), M6 at 300/0.25 with 155 uA, and Cc at 7.2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - pair, mirror, Rz
+     - noise at tt, slow_hot, fast_hot (nV/rtHz)
+     - what decided it
+   * - 1
+     - 240/2, 44/4, 1.41/3.6
+     - 18.3, 20.8, 21.1
+     - Settling went from 370 ns to 661 ns to 689 ns with a ringing at about 3 MHz. The pair's gate capacitance, twice the area of before, sits on the sum node behind Rin || Rf = 20 kOhm and puts a pole near the crossing of the gain-of-4 loop. With the pair back at 120/2 in the same circuit, settling returned to 339 ns at tt. Dropped.
+   * - 2
+     - 240/1, 44/5, 1.41/4.5
+     - 18.98, 21.2, 21.4
+     - The pair keeps the area of before (240 um2 a side), so the sum node is unchanged. Every binding row is met at every corner, with a phase margin of 61.5 deg at fast_hot, boost loop margins of 57.8 deg or more, ratios of 5.32 or more and settling of 368 ns or less. Kept.
+   * - 3
+     - 240/1.5, 44/5, 1.41/4.5
+     - 17.9, 20.2, 20.5
+     - Still above 20 nV/rtHz at both hot corners, for settling of 500 ns at tt and 566 ns at slow_hot. Dropped.
+
+The pair's flicker part stays at 12.2 nV/rtHz at tt for any pair of 240 um2 a side, because it goes as 1/area alone, and a larger area costs settling through the sum node as attempt 1 showed. A sweep at tt of the pair (120/2, 160/2, 180/2, 200/1.5 and 240/1) gave 21.4, 20.0, 19.4, 19.4 and 19.7 nV/rtHz with settling of 339, 475, 515, 453 and 350 ns, and a sweep of the mirror at 44/4, 60/4, 56/5 and 44/6 gave 19.7, 19.8, 19.1 and 18.5 nV/rtHz, the last with 66 deg of phase margin at tt, which the dl doublet of note 5 costs. Attempt 2 stands, with the Rz of the final circuit (note 37) and the aux MIMs trimmed for the wider cascodes: the noise row is met at tt and missed at slow_hot and fast_hot, and it stays in signoff/pending with the figures of the release run and records/noise_budget.txt as its reason.
+
+The auxiliary MIMs were trimmed by the cgg of the wider cascodes (41 fF on gp, 12 fF on gn), to 5.40 um and 5.14 um square. In circuit the cascode's gate is bootstrapped by its source, so the auxiliary amplifiers lost only 6% and 3.5% of their unity-gain frequency to the wider cascodes, and the trimmed MIMs make them faster than before. The ratios rose to 5.3 or more at slow_cold and the boost_p loop margin fell by about 2 deg, both within their rows (``make records/aux_ratio.txt``).
+
+36. Output swing during the wake-up
+===================================
+
+In the power-down design, out fell from 1.0 V to between 8 mV and 220 mV for about 0.3 us in both starts of the wakeup bench, because vbn turned the sink M7 on while out1 was still near vdd. Three attempts ordered the release by levels. Each was run with ``signoff sim signoff/towgain.toml wakeup --corner CORNER --schematic``, and wake_swing_mv is the largest distance of out from vcm between pd falling and the end of either wake-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - wake_swing_mv
+     - why
+   * - 1
+     - M7 biased from vbo, a copy of the vbp stack into a diode at the density of M1, so it conducts only as the PMOS sources do
+     - 927 at tt
+     - out1 stays near vdd until towgain_boost_n has raised gn, about 0.15 us after vbp has settled, and M7 pulls out down in that time.
+   * - 2
+     - M7 behind a switch M10, released by a latch en that sets when a copy of M6 (M11) conducts and that pd clears, with a 3 uA sink on vbo to pull out down when it wakes above vcm
+     - 390 at tt, 470 at slow_cold, 592 at fast_hot
+     - While out1 falls from vdd to where M6 conducts, Cc drags out down by that step times Cc / (Cc + CL), 0.42 with the 7.2 pF of note 35, and the tail on vbn pulls out1 down through the PMOS cascode before the sources are biased, which sets the latch early.
+   * - 3
+     - attempt 2, with the tail of towgain_fc on vbo, a switch in series with Rz (M19, M20) that the latch closes, and Cc cleared to out in power-down (M21)
+     - 70 at tt, 315 at slow_cold, 164 at slow_hot, 31 at fast_cold, 279 at fast_hot
+     - out1 falls without Cc and M6 conducts before Cc is joined. When the latch closes the switch, out1 jumps to Cc's plate, which rests at out (1.0 V), while out1 works at 0.55 V (slow_cold) to 1.25 V (fast_hot). The loop then moves out1 by the difference, and Cc carries most of that step to out.
+
+Attempt 3 stands. The wake-up takes 0.60 us to 0.77 us on the schematic, within the 2 us of the wakeup row, and pd_current stays under 1 uA (note 39). wake_swing is met at tt, slow_hot and fast_cold and missed at slow_cold and fast_hot. A smaller error needs Cc's plate parked at the working level of out1, about vdd less the VSG of M6 at its current, and the stage has no current in power-down from which to make that level. The row stays in signoff/pending with its figures, and records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt hold the runs.
+
+37. Output sink on vbo lowered the phase margin
+===============================================
+
+In a first form of attempt 2 of note 36, M7 itself took its gate from vbo. The phase margin at tt fell from 74.3 deg to 67.9 deg and settling rose from 344 ns to 504 ns with a ringing (``signoff sim signoff/towgain.toml openloop step --corner tt --schematic``). vbo is the diode M21 of towgain_bias at 5 uA, about 13 kOhm, and M7's gate capacitance and its Miller capacitance from out put a pole near the crossing there. M7 went back to vbn, and vbo drives only the tail of towgain_fc and the 3 uA hold-down sink M9, whose release its level orders.
+
+38. Latch with a second operating point
+=======================================
+
+With a sink of 0.19 uA on en from vbo (M12, 0.42/10) and a copy of M6 at 16/0.25, the operating point of the supply bench held en at 0.42 V and the output stage at the hold-down sink's 2.6 uA, and the supply bench read 232 uA (``signoff sim signoff/towgain.toml supply --corner tt --schematic``). The copy's current at that sink level only matched M12's. M12 was removed, so nothing pulls en down but pd, and the copy is 40/0.25, so en rises as soon as M6 conducts. The operating point now always has en at vdd.
+
+39. Rz switch on-resistance and leakage
+=======================================
+
+The switch in series with Rz sits at out1, 0.55 V to 1.25 V. A transmission gate of regular devices (20/0.15 and 40/0.15) left so little gate drive at slow_hot (out1 0.81 V, vdd 1.62 V) that Rz rose and the unity-gain frequency went from 15.0 MHz to 20.7 MHz, which took the boost_p ratio to 4.59 there. Wider regular devices at L = 0.25 made it worse (24.2 MHz, ratio 3.91), and an nfet alone of 50/0.25 lost its gate drive at fast_hot to body effect and left a phase margin of 0.2 deg (``signoff sim signoff/towgain.toml openloop boost_p --corner tt,slow_cold,slow_hot,fast_hot --schematic``). Low-Vt devices at L = 0.15 and 0.35 worked but leaked 1814 nA at fast_hot in power-down (``signoff sim signoff/towgain.toml powerdown --corner fast_hot --schematic``). The switch is now nfet_01v8_lvt 20/0.5 with pfet_01v8_lvt 40/0.5: the unity-gain frequency is 14.9 MHz at slow_hot and the leakage 323 nA at fast_hot, under the 1000 nA of pd_current. R1 was shortened from 4.5 um to 4.1 um for the switch's resistance.
