@@ -190,17 +190,17 @@ N 1920 60 1920 180 {lab=vbo}
 N 1920 240 1920 280 {lab=vss}
 N 1920 60 1980 60 {lab=vbo}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -230 0 0 {name=M19 L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1760 -230 0 0 {name=l43 lab=vbp}
-C {lab_pin.sym} 1800 -230 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 1760 -230 0 0 {name=l51 lab=vbp}
+C {lab_pin.sym} 1800 -230 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 -130 0 0 {name=M20 L=0.5 W=6.25 nf=1 mult=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 nrd=0.0464 nrs=0.0464 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1760 -130 0 0 {name=l45 lab=vcp}
-C {lab_pin.sym} 1800 -130 0 1 {name=l46 lab=vdd}
-C {lab_wire.sym} 1800 -180 0 0 {name=l47 lab=po}
+C {lab_pin.sym} 1760 -130 0 0 {name=l53 lab=vcp}
+C {lab_pin.sym} 1800 -130 0 1 {name=l54 lab=vdd}
+C {lab_wire.sym} 1800 -180 0 0 {name=l55 lab=po}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 210 0 1 {name=M21 L=2 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 210 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 1800 210 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 210 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1880 210 0 0 {name=l49 lab=pd}
-C {lab_pin.sym} 1920 210 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1880 210 0 0 {name=l57 lab=pd}
+C {lab_pin.sym} 1920 210 0 1 {name=l58 lab=vss}
 C {iopin.sym} 1980 60 0 0 {name=p10 lab=vbo}
 T {vbo: vbn once vbp has settled} 1700 -360 0 0 0.2 0.2 {}
 T {M19 6/2, M20 6.25/0.5: a copy of the vbp stack, so the
