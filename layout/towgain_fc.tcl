@@ -11,268 +11,337 @@ load towgain_fc -force
 # Devices
 # ----------------------------------------------------------------------------
 
-# Metal1 covers only the part of each source or drain strip that reaches its
-# buses (viasrc, viadrn), which keeps the fold and mirror nodes light.
+# Source and drain strips that carry a signal get no metal1 from the
+# generator (viasrc 0, viadrn 0). Each takes one contact where it meets its
+# bus, which keeps the fold and mirror nodes light.
 
-# PMOS sources ABBAABBAAB between dummies, cascodes
-device source_dummy_left   pfet_01v8      1.820 44.600  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
-device source_row          pfet_01v8      4.670 44.600  w 10  l 2   nf 10 topc 0 botc 1 viadrn +25 viagate 100
-device source_dummy_right  pfet_01v8     28.130 44.600  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
-device M5                  pfet_01v8_lvt 31.820 44.600  w 5   l 0.5 nf 6  topc 0 botc 1 viasrc +50 viadrn -30 viagate 100
-device M6                  pfet_01v8_lvt 38.320 44.600  w 5   l 0.5 nf 6  topc 0 botc 1 viasrc +50 viadrn -30 viagate 100
+# PMOS sources ABBAABBAAB.. between dummies
+device source_dummy_left   pfet_01v8      1.500 44.300  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
+device source_row          pfet_01v8      4.350 44.300  w 10  l 2   nf 20 topc 0 botc 1 viadrn 0 viasrc -20 viagate 100
+device source_dummy_right  pfet_01v8     50.710 44.300  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
 
-# NMOS cascodes
-device M7                  nfet_01v8     34.000 37.800  w 6   l 0.5 nf 1  topc 1 botc 0 viagate 100
-device M8                  nfet_01v8     40.500 37.800  w 6   l 0.5 nf 1  topc 1 botc 0 viagate 100
+# PMOS cascodes in a tab of the n-well, NMOS cascodes beside them
+device M5                  pfet_01v8_lvt 31.270 37.950  w 5   l 0.5 nf 11 topc 0 botc 1 viadrn 0 viasrc 0 viagate 100
+device M6                  pfet_01v8_lvt 40.520 37.950  w 5   l 0.5 nf 11 topc 0 botc 1 viadrn 0 viasrc 0 viagate 100
+device M7                  nfet_01v8     50.200 38.000  w 5.5 l 0.5 nf 2  topc 1 botc 0 viadrn 0 viasrc 0 viagate 100
+device M8                  nfet_01v8     52.600 38.000  w 5.5 l 0.5 nf 2  topc 1 botc 0 viadrn 0 viasrc 0 viagate 100
 
-# mirror ABBAABBA between dummies
-device mirror_dummy_left   nfet_01v8      1.845 30.280  w 6   l 4   nf 1  topc 1 botc 0 viagate 100
-device mirror_row          nfet_01v8      6.695 30.280  w 6   l 4   nf 8  topc 1 botc 0 viadrn 40 viagate 100
-device mirror_dummy_right  nfet_01v8     41.575 30.280  w 6   l 4   nf 1  topc 1 botc 0 viagate 100
+# mirror, ABBAABBA over BAABBAAB between dummies, gates facing the middle
+device mirror_dummy_ul     nfet_01v8      0.300 31.050  w 5.5 l 5   nf 1  topc 0 botc 1 viagate 100
+device mirror_upper        nfet_01v8      6.150 31.050  w 5.5 l 5   nf 8  topc 0 botc 1 viadrn 0 viasrc -20 viagate 100
+device mirror_dummy_ur     nfet_01v8     49.030 31.050  w 5.5 l 5   nf 1  topc 0 botc 1 viagate 100
+device mirror_dummy_ll     nfet_01v8      0.300 24.750  w 5.5 l 5   nf 1  topc 1 botc 0 viagate 100
+device mirror_lower        nfet_01v8      6.150 24.750  w 5.5 l 5   nf 8  topc 1 botc 0 viadrn 0 viasrc +20 viagate 100
+device mirror_dummy_lr     nfet_01v8     49.030 24.750  w 5.5 l 5   nf 1  topc 1 botc 0 viagate 100
 
-# input pair, ABBAABBAABBA over BAABBAABBAAB, gates facing the middle
-device pair_dummy_ul       nfet_01v8      7.265 18.800  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
-device pair_upper          nfet_01v8     10.115 18.800  w 10  l 2   nf 12 topc 0 botc 1 viadrn 25 viasrc 60 viagate 100
-device pair_dummy_ur       nfet_01v8     38.155 18.800  w 10  l 2   nf 1  topc 0 botc 1 viagate 100
-device pair_dummy_ll       nfet_01v8      7.265  6.250  w 10  l 2   nf 1  topc 1 botc 0 viagate 100
-device pair_lower          nfet_01v8     10.115  6.250  w 10  l 2   nf 12 topc 1 botc 0 viadrn 25 viasrc 60 viagate 100
-device pair_dummy_lr       nfet_01v8     38.155  6.250  w 10  l 2   nf 1  topc 1 botc 0 viagate 100
+# input pair, ABBA.. over BAAB.., gates facing the middle
+device pair_dummy_ul       nfet_01v8      1.065 13.300  w 10  l 1   nf 1  topc 0 botc 1 viagate 100
+device pair_upper          nfet_01v8      2.915 13.300  w 10  l 1   nf 24 topc 0 botc 1 viadrn 0 viasrc 0 viagate 100
+device pair_dummy_ur       nfet_01v8     34.435 13.300  w 10  l 1   nf 1  topc 0 botc 1 viagate 100
+device pair_dummy_ll       nfet_01v8      1.065  0.750  w 10  l 1   nf 1  topc 1 botc 0 viagate 100
+device pair_lower          nfet_01v8      2.915  0.750  w 10  l 1   nf 24 topc 1 botc 0 viadrn 0 viasrc 0 viagate 100
+device pair_dummy_lr       nfet_01v8     34.435  0.750  w 10  l 1   nf 1  topc 1 botc 0 viagate 100
 
-# tail
-device M0                  nfet_01v8     19.275  1.000  w 3.8 l 2   nf 4  topc 1 botc 0 viagate 100
+# tail in two parts beside the pair, gates facing each other
+device tail_upper          nfet_01v8     37.150 13.300  w 3.8 l 2   nf 4  topc 0 botc 1 viadrn -30 viasrc 0 viagate 100
+device tail_lower          nfet_01v8     37.150  6.950  w 3.8 l 2   nf 5  topc 1 botc 0 viadrn +30 viasrc 0 viagate 100
 
 # ----------------------------------------------------------------------------
 # Wells, taps and rails
 # ----------------------------------------------------------------------------
 
 select top cell
-rect nwell    0.000 44.600 48.000 56.600
+rect nwell    0.000 44.000 55.000 55.950
+rect nwell    0.000 37.950 49.860 44.000
 
 # vdd strap over the n-tap row, vss strap over the p-tap row
-rect metal1   0.000 55.400 48.000 56.400
-tap  nsd nsc  0.500 55.695 47.500 56.105
-rect metal1   0.000  0.000 48.000  0.800
-tap  psd psc  0.500  0.195 47.500  0.605
+rect metal1   0.000 55.000 55.000 55.800
+tap  nsd nsc  0.300 55.200 54.700 55.610
+rect metal1   0.000  0.000 55.000  0.600
+tap  psd psc  0.300  0.125 54.700  0.535
 
-# vss rails up the sides, p-tap rows under the mirror and the NMOS cascodes
-rect metal1   0.000  0.000  0.800 37.610
-rect metal1  47.200  0.000 48.000 37.610
-tap  psd psc  0.500 29.600 47.500 30.010
-tap  psd psc  0.500 37.200 47.500 37.610
+# vss rails up the sides, p-tap rows under and over the mirror
+rect metal1   0.000  0.000  0.600 37.770
+rect metal1  54.400  0.000 55.000 37.770
+tap  psd psc  0.300 24.100 54.700 24.510
+tap  psd psc  0.300 37.360 54.700 37.770
+tap  psd psc 54.450  0.125 54.860 24.510
 
-# guard ring of the pair, closed at the top by the mirror's tap row
-tap  psd psc  6.500  5.600 41.500  6.010
-tap  psd psc  6.500  5.600  6.910 30.010
-tap  psd psc 41.090  5.600 41.500 30.010
+# guard ring of the pair, closed by the bottom strap and the mirror's tap row
+tap  psd psc  0.300  0.125  0.710 24.510
+tap  psd psc 36.370  0.125 36.780 24.510
 
-# source and dummy strips onto the rails
-foreach x { 2.145  4.435 28.455 30.745}        {strip $x 55.000 55.500}
-foreach x { 7.285 11.865 16.445 21.025 25.605} {strip $x 55.000 55.500}
-foreach x { 1.990  6.280 41.720 46.010}        {strip $x 29.900 30.500}
-foreach x {11.130 19.710 28.290 36.870}        {strip $x 29.900 30.500}
-foreach x { 7.410  9.700 38.300 40.590}        {strip $x 29.100 29.700}
-foreach x { 7.410  9.700 38.300 40.590}        {strip $x  5.900  6.500}
-foreach x {19.420 24.000 28.580}               {strip $x  0.700  1.200}
+# n-taps beside the PMOS cascodes and at the right end of the sources, the
+# first up to vdd past the left source dummy
+tap  nsd nsc  1.000 40.000 30.900 40.410
+rect metal1   1.600 40.000  2.050 45.350
+tap  nsd nsc 53.740 44.800 54.150 55.610
 
-# dummy gates onto their outer strips
-rect metal1   2.030 44.665  2.700 45.300
-rect metal1  30.200 44.665 30.860 45.300
-rect metal1   1.875 36.200  2.500 36.800
-rect metal1  45.500 36.200 46.125 36.800
-rect metal1   7.295 18.850  7.900 19.400
-rect metal1  40.100 18.850 40.705 19.400
-rect metal1   7.295 16.200  7.900 16.770
-rect metal1  40.100 16.200 40.705 16.770
+# source strips and dummy strips onto the rails
+foreach x {1.825 4.115 51.035 53.325} {strip $x 54.550 55.150}
+for {set k 1} {$k < 20} {incr k 2} {strip [expr {4.675 + 2.29 * $k}] 54.550 55.150}
+for {set k 1} {$k < 8} {incr k 2} {
+    strip [expr {6.295 + 5.29 * $k}] 24.300 25.200
+    strip [expr {6.295 + 5.29 * $k}] 36.800 37.600
+}
+foreach x {37.295 41.875 46.455} {
+    strip $x  0.400  7.500
+    strip $x 17.200 24.300
+}
+
+# dummy gates onto their strips
+rect metal1   1.710 44.365  4.230 44.950
+rect metal1  50.920 44.365 53.440 44.950
+rect metal1   0.330 30.200  5.850 31.700
+rect metal1  49.060 30.200 54.580 31.700
+rect metal1   0.500 13.350  2.615 13.900
+rect metal1  34.465 13.350 36.600 13.900
+rect metal1   0.500 10.700  2.615 11.270
+rect metal1  34.465 10.700 36.600 11.270
 
 # ----------------------------------------------------------------------------
 # Gates
 # ----------------------------------------------------------------------------
 
-# vbp, vcp, and gp out to the edge
-rect metal1   5.160 44.565 27.730 44.895
-rect metal1  32.310 44.665 36.720 44.895
-rect metal1  38.810 44.665 48.000 44.895
+# vbp out to the left edge
+rect metal1   4.840 44.365 50.310 44.595
+via1          5.300 44.480
+rect metal2   0.000 44.320  5.460 44.640
 
-# gn out to the edge, vcn
-rect metal1  40.810 44.090 48.000 44.320
-rect metal1  34.310 44.090 34.770 44.320
+# vcp out to the left edge, gp out to the right edge, gn and vcn
+rect metal1   0.000 38.015 40.120 38.245
+rect metal1  41.010 38.015 55.000 38.245
+rect metal1  52.910 43.790 55.000 44.020
+rect metal1  50.510 43.790 51.760 44.020
 
-# dl over the mirror, vbn over the tail
-rect metal1   7.005 36.570 40.995 36.900
-rect metal1  19.585  5.090 28.415  5.420
+# dl across both mirror rows
+rect metal1   6.460 30.540 48.450 31.330
 
-# pair pads joined in groups of one net
-foreach {x1 x2} {12.715 16.965  17.295 21.545  21.875 26.125  26.455 30.705  31.035 35.285} {
-    rect metal1 $x1 18.850 $x2 19.080
-    rect metal1 $x1 16.540 $x2 16.770
+# vbn across both tail parts, out to the right edge
+rect metal1  37.460 11.040 49.500 13.580
+via1         49.200 12.300
+rect metal2  49.040 12.150 55.000 12.450
+
+# pair pads joined in groups of one net, the end groups single fingers
+set groups {3.225 4.185}
+for {set k 1} {$k < 12} {incr k} {
+    lappend groups [expr {3.225 + 1.29 * (2 * $k - 1)}] [expr {4.185 + 1.29 * 2 * $k}]
+}
+lappend groups 32.895 33.855
+foreach {x1 x2} $groups {
+    rect metal1 $x1 13.350 $x2 13.580
+    rect metal1 $x1 11.040 $x2 11.270
 }
 
-# inn above inp between the rows
-rect metal2   0.000 18.000 37.300 18.400
-rect metal2  10.700 17.200 48.000 17.600
+# inn above inp between the rows, both out to the left edge
+rect metal2   0.000 12.530 33.535 12.870
+rect metal2   0.000 11.730 33.535 12.070
 
-# pair gate stubs: row, x, net
-foreach {row x net} {
-    upper 10.955 inn    lower 11.855 inp
-    upper 14.390 inp    lower 15.290 inn
-    upper 18.970 inn    lower 19.870 inp
-    upper 23.550 inp    lower 24.450 inn
-    upper 28.130 inn    lower 29.030 inp
-    upper 32.710 inp    lower 33.610 inn
-    upper 36.145 inn    lower 37.045 inp
-} {
-    set y [expr {$net eq "inn" ? 18.2 : 17.4}]
-    if {$row eq "upper"} {
-        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 19.080
+# Group k of the upper row is inn for even k and inp for odd k, and the lower
+# row the other way round. Where the upper stub runs down to inp it stands
+# left of the lower one.
+set line {inn 12.700 inp 11.900}
+set k 0
+foreach {x1 x2} $groups {
+    set middle [expr {($x1 + $x2) / 2.0}]
+    if {$k % 2 == 0} {
+        set upper inn; set lower inp; set xu $middle; set xl $middle
     } else {
-        rect metal1 [expr {$x - 0.15}] 16.540 [expr {$x + 0.15}] $y
+        set upper inp; set lower inn
+        set xu [expr {$middle - 0.45}]; set xl [expr {$middle + 0.45}]
     }
-    via1 $x $y
+    set yu [dict get $line $upper]
+    set yl [dict get $line $lower]
+    rect metal1 [expr {$xu - 0.15}] $yu [expr {$xu + 0.15}] 13.580
+    via1 $xu $yu
+    rect metal1 [expr {$xl - 0.15}] 11.040 [expr {$xl + 0.15}] $yl
+    via1 $xl $yl
+    incr k
 }
-
-# bias gates out to the left edge
-via1          5.600 44.730
-rect metal2   0.000 44.600  5.780 44.860
-via1         20.000  5.255
-rect metal2   0.000  5.125 20.180  5.385
 
 # ----------------------------------------------------------------------------
 # Pair drains and tail
 # ----------------------------------------------------------------------------
 
-# buses over each row
+# buses over each row, the tail buses on to the tail parts
 array set bus {
-    upper,sp_l  25.02   upper,sp_r  23.47   upper,tail  21.82
-    lower,sp_l  12.15   lower,sp_r  10.60   lower,tail  13.80
+    upper,sp_l  21.50   upper,sp_r  22.50   upper,tail  15.00
+    lower,sp_l   2.30   lower,sp_r   3.30   lower,tail   9.30
 }
-foreach name [array names bus] {
-    rect metal2 10.000 [expr {$bus($name) - 0.2}] 38.000 [expr {$bus($name) + 0.2}]
+foreach row {upper lower} {
+    foreach net {sp_l sp_r} {
+        set y $bus($row,$net)
+        rect metal2 2.900 [expr {$y - 0.10}] 34.180 [expr {$y + 0.10}]
+    }
 }
+rect metal2   4.190 14.900 44.325 15.100
+rect metal2   4.190  9.200 48.905  9.400
 
+# contact from a strip onto its bus
 proc strap {row net x} {
+    mcon $x $::bus($row,$net) 0.23 0.29
     via1 $x $::bus($row,$net)
 }
 
 # drain straps of the pair, one finger strip a line
-strap upper sp_l 10.26
-strap upper sp_r 14.84
-strap upper sp_l 19.42
-strap upper sp_r 24.00
-strap upper sp_l 28.58
-strap upper sp_r 33.16
-strap upper sp_l 37.74
-strap lower sp_r 10.26
-strap lower sp_l 14.84
-strap lower sp_r 19.42
-strap lower sp_l 24.00
-strap lower sp_r 28.58
-strap lower sp_l 33.16
-strap lower sp_r 37.74
+strap upper sp_l  3.06
+strap upper sp_r  5.64
+strap upper sp_l  8.22
+strap upper sp_r 10.80
+strap upper sp_l 13.38
+strap upper sp_r 15.96
+strap upper sp_l 18.54
+strap upper sp_r 21.12
+strap upper sp_l 23.70
+strap upper sp_r 26.28
+strap upper sp_l 28.86
+strap upper sp_r 31.44
+strap upper sp_l 34.02
+strap lower sp_r  3.06
+strap lower sp_l  5.64
+strap lower sp_r  8.22
+strap lower sp_l 10.80
+strap lower sp_r 13.38
+strap lower sp_l 15.96
+strap lower sp_r 18.54
+strap lower sp_l 21.12
+strap lower sp_r 23.70
+strap lower sp_l 26.28
+strap lower sp_r 28.86
+strap lower sp_l 31.44
+strap lower sp_r 34.02
 
-# shared sources
-foreach x {12.55 17.13 21.71 26.29 30.87 35.45} {
-    strap upper tail $x
-    strap lower tail $x
+# shared sources, then the tail strips of both parts
+for {set k 1} {$k < 24} {incr k 2} {
+    strap upper tail [expr {3.06 + 1.29 * $k}]
+    strap lower tail [expr {3.06 + 1.29 * $k}]
 }
+foreach x {39.585 44.165}        {strap upper tail $x}
+foreach x {39.585 44.165 48.745} {strap lower tail $x}
 
-# tail drains, then the trunk up through both rows
-rect metal2  21.500  2.750 26.500  3.250
-via1         21.710  3.000
-via1         26.290  3.000
-rect metal3  23.800  2.750 24.200 22.070
-via2         24.000  3.000
-via2         24.000 13.800
-via2         24.000 21.820
+# link between the two tail buses
+rect metal3  43.965  9.300 44.365 15.000
+via2         44.165  9.300
+via2         44.165 15.000
 
 # ----------------------------------------------------------------------------
 # Fold nodes and PMOS side
 # ----------------------------------------------------------------------------
 
-# sp buses over the sources and both cascodes, drain buses over each cascode
-rect metal2   4.700 45.800 43.700 46.200
-rect metal2   4.700 47.200 43.700 47.600
-rect metal2  31.950 49.000 37.080 49.400
-rect metal2  38.450 49.000 43.580 49.400
+# sp_l on metal2 over the sources, sp_r on metal4 over the cascodes
+rect metal2   4.515 45.440 50.635 45.760
+rect metal4   9.000 42.950 49.785 43.250
+foreach x { 4.675 13.835 22.995 32.155 41.315 50.475} {
+    mcon $x 45.600 0.23 0.29
+    via1 $x 45.600
+}
+foreach x { 9.255 18.415 27.575 36.735 45.895} {
+    mcon $x 44.920 0.23 0.29
+    via1 $x 44.920
+    via2 $x 44.920
+    rect metal3 [expr {$x - 0.15}] 43.100 [expr {$x + 0.15}] 44.920
+    via3 $x 43.100
+}
 
-# sources M3 and M4
-foreach x { 4.995 14.155 23.315} {via1 $x 46.0}
-foreach x { 9.575 18.735 27.895} {via1 $x 47.4}
+# cascode sources onto the buses, M5 up two risers clear of the sp_r stacks
+for {set k 1} {$k < 12} {incr k 2} {
+    set x [expr {31.595 + 0.79 * $k}]
+    mcon $x 43.100 0.23 0.29
+    via1 $x 43.100
+    set x [expr {40.845 + 0.79 * $k}]
+    mcon $x 43.100 0.23 0.29
+    via1 $x 43.100
+    via2 $x 43.100
+    via3 $x 43.100
+}
+rect metal2  32.385 43.000 40.285 43.200
+rect metal2  32.225 43.000 32.545 45.600
+rect metal2  38.545 43.000 38.865 45.600
 
-# cascodes M5 and M6
-foreach x {32.935 34.515 36.095}        {via1 $x 46.0}
-foreach x {32.145 33.725 35.305 36.885} {via1 $x 49.2}
-foreach x {39.435 41.015 42.595}        {via1 $x 47.4}
-foreach x {38.645 40.225 41.805 43.385} {via1 $x 49.2}
-
-# sp trunks, the same length on both sides
-rect metal3  21.800 10.400 22.200 47.650
-rect metal3  25.800 10.400 26.200 47.650
-via2         22.000 12.150
-via2         22.000 25.020
-via2         22.000 46.000
-via2         26.000 10.600
-via2         26.000 23.470
-via2         26.000 47.400
+# sp trunks on metal4 from the lower row of the pair, sp_l down to metal3
+# under the sp_r bus
+rect metal4  17.250  2.300 17.550 42.400
+rect metal3  17.200 42.400 17.600 45.600
+rect metal4  19.050  3.300 19.350 43.100
+foreach y { 2.300 21.500} {via2 17.400 $y; via3 17.400 $y}
+foreach y { 3.300 22.500} {via2 19.200 $y; via3 19.200 $y}
+via3         17.400 42.400
+via2         17.400 45.600
 
 # ----------------------------------------------------------------------------
 # Cascode drains and mirror nodes
 # ----------------------------------------------------------------------------
 
-# sn buses over the mirror
-rect metal2   6.500 32.400 42.600 32.800
-rect metal2   6.500 34.000 42.600 34.400
-foreach x { 6.84 24.00 41.16} {via1 $x 32.6}
-foreach x {15.42 32.58}       {via1 $x 34.2}
+# dl from M5 and M7, out1 from M6 and M8 out to the right edge
+rect metal2  31.435 40.840 51.295 41.160
+rect metal2  40.685 41.840 55.000 42.160
+for {set k 0} {$k < 12} {incr k 2} {
+    foreach {x y} [list [expr {31.595 + 0.79 * $k}] 41.000 [expr {40.845 + 0.79 * $k}] 42.000] {
+        mcon $x $y 0.23 0.29
+        via1 $x $y
+    }
+}
+foreach {x y} {51.135 41.000 53.535 42.000} {
+    mcon $x $y 0.23 0.29
+    via1 $x $y
+}
 
-# stubs from the NMOS cascodes
-rect metal2  33.000 40.870 34.330 41.130
-rect metal2  34.750 39.370 36.000 39.630
-rect metal2  39.500 40.870 40.830 41.130
-rect metal2  41.250 39.370 42.500 39.630
-via1         34.145 41.000
-via1         34.935 39.500
-via1         40.645 41.000
-via1         41.435 39.500
+# dl down to the mirror gates
+rect metal3  31.395 30.935 31.795 41.000
+via2         31.595 41.000
+via1         31.595 30.935
+via2         31.595 30.935
 
-# dl from M5 and M7 down to the mirror gates
-rect metal3  33.000 36.540 33.400 49.390
-via2         33.200 49.200
-via2         33.200 41.000
-via2         33.200 36.735
-via1         33.200 36.735
+# sn buses over each mirror row
+array set mirror {
+    lower,sn_l  27.30   lower,sn_r  28.30
+    upper,sn_r  33.30   upper,sn_l  34.30
+}
+array set reach {sn_l 50.505 sn_r 52.905}
+foreach name [array names mirror] {
+    set net [lindex [split $name ,] 1]
+    rect metal2 6.135 [expr {$mirror($name) - 0.10}] $reach($net) [expr {$mirror($name) + 0.10}]
+}
+foreach {row net x} {
+    lower sn_l  6.295   lower sn_r 16.875   lower sn_l 27.455   lower sn_r 38.035   lower sn_l 48.615
+    upper sn_r  6.295   upper sn_l 16.875   upper sn_r 27.455   upper sn_l 38.035   upper sn_r 48.615
+} {
+    mcon $x $mirror($row,$net) 0.23 0.29
+    via1 $x $mirror($row,$net)
+}
 
-# out1 from M6 to M8
-rect metal3  39.500 40.810 39.900 49.390
-via2         39.700 49.200
-via2         39.700 41.000
-
-# sn trunks
-rect metal3  35.600 32.400 36.000 39.690
-rect metal3  42.100 32.400 42.500 39.690
-via2         35.800 39.500
-via2         35.800 32.600
-via2         42.300 39.500
-via2         42.300 34.200
+# NMOS cascode sources, then the sn trunks down both rows
+foreach {x1 x2} {50.345 51.925 52.745 54.325} {
+    foreach x [list $x1 $x2] {
+        mcon $x 38.700 0.23 0.29
+        via1 $x 38.700
+    }
+    rect metal2 [expr {$x1 - 0.16}] 38.540 [expr {$x2 + 0.16}] 38.860
+}
+rect metal3  50.145 27.300 50.545 38.700
+rect metal3  52.545 28.300 52.945 38.700
+foreach y {27.300 34.300 38.700} {via2 50.345 $y}
+foreach y {28.300 33.300 38.700} {via2 52.745 $y}
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-pin vdd   metal1   0.000 55.400  1.000 56.400
-pin vss   metal1   0.000  0.000  1.000  0.800
-pin inp   metal2  47.500 17.200 48.000 17.600
-pin inn   metal2   0.000 18.000  0.500 18.400
-pin out1  metal3  39.500 48.000 39.900 49.000
-pin vbn   metal2   0.000  5.125  0.500  5.385
-pin vbp   metal2   0.000 44.600  0.500 44.860
-pin vcp   metal1  32.310 44.665 33.000 44.895
-pin vcn   metal1  34.310 44.090 34.770 44.320
-pin gp    metal1  47.500 44.665 48.000 44.895
-pin gn    metal1  47.500 44.090 48.000 44.320
-pin sp_l  metal3  21.800 40.000 22.200 41.000
-pin sp_r  metal3  25.800 40.000 26.200 41.000
-pin sn_l  metal3  35.600 37.000 36.000 38.000
-pin sn_r  metal3  42.100 37.000 42.500 38.000
+pin vdd   metal1   0.000 55.000  1.000 55.800
+pin vss   metal1   0.000  0.000  1.000  0.600
+pin inp   metal2   0.000 11.730  0.500 12.070
+pin inn   metal2   0.000 12.530  0.500 12.870
+pin out1  metal2  54.500 41.840 55.000 42.160
+pin vbn   metal2  54.500 12.150 55.000 12.450
+pin vbp   metal2   0.000 44.320  0.500 44.640
+pin vcp   metal1   0.000 38.015  0.500 38.245
+pin vcn   metal1  50.510 43.790 51.000 44.020
+pin gp    metal1  54.500 38.015 55.000 38.245
+pin gn    metal1  54.500 43.790 55.000 44.020
+pin sp_l  metal4  17.200 38.500 17.600 39.500
+pin sp_r  metal4  19.000 38.500 19.400 39.500
+pin sn_l  metal3  50.145 35.500 50.545 36.500
+pin sn_r  metal3  52.545 35.500 52.945 36.500
 
 save towgain_fc
 gds write towgain_fc
