@@ -30,8 +30,12 @@ proc strip {x y1 y2} {
 # Contacts and vias
 # ----------------------------------------------------------------------------
 
-# centred on x y
-proc mcon {x y} {pad metal1 $x $y 0.29 0.23; pad mcon $x $y 0.17}
+# Centred on x y. The mcon pad is wider than tall by default, and a call on a
+# vertical strip gives 0.23 0.29 to keep it inside the strip.
+proc mcon {x y {width 0.29} {height 0.23}} {
+    pad metal1 $x $y $width $height
+    pad mcon   $x $y 0.17
+}
 proc via1 {x y} {pad metal1 $x $y 0.32; pad metal2 $x $y 0.32; pad via1 $x $y 0.26}
 proc via2 {x y} {pad metal2 $x $y 0.37; pad metal3 $x $y 0.50; pad via2 $x $y 0.28}
 proc via3 {x y} {pad metal3 $x $y 0.50; pad metal4 $x $y 0.50; pad via3 $x $y 0.32}

@@ -83,21 +83,21 @@ C {lab_pin.sym} -40 -30 0 0 {name=l15 lab=vbn}
 C {lab_pin.sym} 0 -30 0 1 {name=l16 lab=vss}
 C {lab_wire.sym} -360 -170 0 0 {name=l17 lab=dl}
 C {lab_wire.sym} 80 -90 0 0 {name=l18 lab=tail}
-T {M3 50/2, five fingers: 40 uA over the 32 uA tail,
-100 um2 for offset, gm/ID 8} -420 -400 0 1 0.15 0.15 {layer=13}
+T {M3 100/2, ten fingers: 80 uA, 1.1 times the 72 uA tail,
+200 um2 for offset and flicker noise, gm/ID 8} -420 -400 0 1 0.15 0.15 {layer=13}
 T {M4: matched to M3, VSD 0.3 V} 420 -400 0 0 0.15 0.15 {layer=13}
-T {M5 30/0.5 low Vt: headroom,
+T {M5 55/0.5 low Vt: headroom, 44 uA at
 0.8 uA/um as the bias replica} -420 -260 0 1 0.15 0.15 {layer=13}
 T {M6: boosted by towgain_boost_p through gp} 420 -260 0 0 0.15 0.15 {layer=13}
-T {M7 6/0.5: cascode gm/ID 14,
-vdsat 0.11 V above sn} -420 -140 0 1 0.15 0.15 {layer=13}
+T {M7 11/0.5, two fingers: cascode gm/ID 14,
+4 uA/um as before the re-split} -420 -140 0 1 0.15 0.15 {layer=13}
 T {M8: boosted by towgain_boost_n through gn} 420 -140 0 0 0.15 0.15 {layer=13}
-T {M9 24/4, four fingers: 96 um2 for flicker noise
-and offset, gm/ID 11 at VDS 0.27 V} -420 40 0 1 0.15 0.15 {layer=13}
+T {M9 44/5, eight fingers: 220 um2 for flicker noise,
+L = 5 for a lower gm at VDS 0.27 V} -420 40 0 1 0.15 0.15 {layer=13}
 T {M10: matched to M9} 420 40 0 0 0.15 0.15 {layer=13}
-T {M1 120/2, twelve fingers: 240 um2 a side
-for flicker noise, gm/ID 22 for GBW} -250 -230 0 0 0.15 0.15 {layer=13}
+T {M1 240/1, 24 fingers: 240 um2 a side for flicker noise,
+no more because its gate loads the sum node; gm/ID 22} -250 -230 0 0 0.15 0.15 {layer=13}
 T {M2: output side, driven by inp,
 so out1 falls when inp rises} 40 -230 0 0 0.15 0.15 {layer=13}
-T {M0 15.2/2: tail 32 uA, vdsat 0.14 V to 0.2 V
-under a tail node of 0.27 V or more} 40 -40 0 0 0.15 0.15 {layer=13}
+T {M0 34.2/2, nine fingers: tail 72 uA from vbo, so it waits for vbp;
+vdsat 0.14 V to 0.2 V under a tail node of 0.27 V or more} 40 -40 0 0 0.15 0.15 {layer=13}
