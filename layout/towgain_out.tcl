@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# towgain_out.tcl    PMOS second stage with Miller capacitor and nulling resistor
+# towgain_out.tcl    second stage, Miller capacitor, nulling resistor and latch
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] helpers.tcl]
@@ -11,117 +11,248 @@ load towgain_out -force
 # Devices
 # ----------------------------------------------------------------------------
 
-# M6 and M8 in the n-well under vdd, M7 over vss. The generator's source
-# strips carry out, and metal1 covers only the part of each that reaches its
-# bus (viasrc), which keeps out off the M6 gates and off vbn.
-device M6 pfet_01v8         2.200 15.500  w 10  l 0.25 nf 20 topc 0 botc 1 viasrc -40
-device M8 pfet_01v8         0.400 17.000  w 1   l 0.5  nf 1  topc 1 botc 0 viagate 100
-device M7 nfet_01v8         0.400  1.900  w 8.4 l 2    nf 10 topc 1 botc 0 viasrc 40 viagate 100
+# M6 and its copy M11 under vdd with the gates at the bottom; M8 beside the
+# left end of the M6 gate strap
+#      name  type            x       y       w     l     nf   contacts
+device M11   pfet_01v8       1.200  36.700  w 20   l 0.25 nf 2  topc 0 botc 1
+device M6    pfet_01v8       3.400  46.700  w 10   l 0.25 nf 30 topc 0 botc 1
+device M8    pfet_01v8       4.200  44.200  w 1    l 0.5  nf 1  topc 1 botc 0
 
-# Rz lies along the row under M6, its lower left corner kept by the turn
-device R1 res_high_po_1p41 12.470 12.000  l 6.085
-clockwise 90
+# Rz switch under the right end of M6, the two halves on one strip pitch so
+# that in and rz run straight through both; R1 beside them
+device M20   pfet_01v8_lvt  16.000  35.500  w 10   l 0.5  nf 4  topc 0 botc 1
+device M19   nfet_01v8_lvt  16.180  24.600  w 10   l 0.5  nf 2  topc 0 botc 1
+device R1    res_high_po_1p41 20.300 25.500 l 4.1
+device M21   nfet_01v8      20.400  23.200  w 1    l 0.15 nf 1  topc 0 botc 1
 
-# Cc as two units, bottom plates on out
-device C1 cap_mim_m3_1     24.100  0.000  w 28.5 l 28.5
-device C2 cap_mim_m3_1     55.660  0.000  w 28.5 l 28.5
+# latch: M14 over M13 on en, the inverter M15 over M16 on enb
+device M14   pfet_01v8       6.820  35.600  w 0.42 l 1    nf 1  topc 0 botc 1
+device M15   pfet_01v8      10.320  35.600  w 1    l 0.5  nf 1  topc 0 botc 1
+device M13   nfet_01v8       7.500  32.300  w 1    l 0.5  nf 1  topc 1 botc 0
+device M16   nfet_01v8      10.500  32.300  w 1    l 0.5  nf 1  topc 1 botc 0
+
+# sink M7 over vss, M10 on its last drain strip, M9 beside M10
+device M7    nfet_01v8       0.600   1.900  w 6.5  l 2    nf 9  topc 1 botc 0
+device M10   nfet_01v8      20.420  10.000  w 4    l 0.5  nf 1  topc 1 botc 0
+device M9    nfet_01v8      17.200  10.000  w 1.3  l 2    nf 1  topc 1 botc 0
+
+# Cc as four units in two rows, bottom plates on out
+device C1    cap_mim_m3_1   23.000   0.000  w 29.8 l 29.8
+device C2    cap_mim_m3_1   54.660   0.000  w 29.8 l 29.8
+device C3    cap_mim_m3_1   23.000  31.400  w 29.8 l 29.8
+device C4    cap_mim_m3_1   54.660  31.400  w 29.8 l 29.8
 
 # ----------------------------------------------------------------------------
 # Wells, taps and rails
 # ----------------------------------------------------------------------------
 
 select top cell
-rect nwell    0.000 15.000 14.400 30.400
+rect nwell    0.000 35.500 20.600 61.600
 
-# vdd strap over the n-tap row, vss strap over the p-tap row
-rect metal1   0.000 28.900 23.900 30.400
-tap  nsd nsc  0.500 29.445 14.000 29.855
-rect metal1   0.000  0.000 23.900  1.500
-tap  psd psc  0.500  0.545 23.400  0.955
+# vdd rail over the n-tap row, vss rail over the p-tap row
+rect metal1   0.000 60.100 20.600 61.600
+tap  nsd nsc  0.500 60.645 20.000 61.055
+rect metal1   0.000  0.000 22.000  1.500
+tap  psd psc  0.500  0.545 21.500  0.955
 
-# sources on the even strips, up to vdd and down to vss
-for {set k 0} {$k <= 20} {incr k 2} {strip [expr {2.525 + 0.54 * $k}] 25.900 28.900}
-for {set k 0} {$k <= 10} {incr k 2} {strip [expr {0.545 + 2.29 * $k}]  1.400  2.200}
+# second p-tap row over M7 for the small devices, and a third under the latch
+tap  psd psc  0.800  9.300 19.800  9.800
+rect metal1   0.600  9.200 20.000  9.900
+tap  psd psc  6.200 31.550 11.800 31.950
+rect metal1   5.600 31.500 12.000 32.000
+rect metal1   5.600  9.200  5.900 32.000
 
-# M8 source onto the first M6 source strip
-rect metal1   1.400 17.500  2.640 17.900
+# n-tap row over the latch, fed through the outer M11 source strip
+tap  nsd nsc  3.300 37.550 12.000 37.950
+rect metal1   2.490 37.500 12.000 38.000
+
+# M6 and M11 sources up to vdd, M11 also across to the latch row and M8
+foreach x {1.525 2.605} {strip $x 57.200 60.100}
+for {set k 0} {$k <= 30} {incr k 2} {strip [expr {3.725 + 0.54 * $k}] 57.200 60.100}
+rect metal1   2.490 44.600  4.640 45.000
+
+# M7 sources down to the rail and up to the second row
+for {set k 0} {$k <= 8} {incr k 2} {
+    set x [expr {0.745 + 2.29 * $k}]
+    strip $x 1.400 2.200
+    strip $x 8.400 9.300
+}
+
+# latch sources onto their rows
+foreach x {7.145 10.645} {strip $x 36.400 37.600}
+foreach x {7.645 10.645} {strip $x 31.900 32.600}
+
+# M9 source onto the second row
+strip        17.345  9.800 10.300
 
 # ----------------------------------------------------------------------------
-# Gates
+# in
 # ----------------------------------------------------------------------------
 
-# M6 gates at L = 0.25 take their contacts on alternate ends, so a poly bar
-# joins the upper ends and in is strapped along the lower end alone
-rect poly     2.630 26.100 13.220 26.490
-for {set j 0} {$j < 10} {incr j} {mcon [expr {2.795 + 1.08 * $j}] 15.685}
-rect metal1   0.000 15.540 13.100 15.830
+# M6 and M11 gates joined by a poly bar over the top ends, since the
+# generator contacts alternate ends at L = 0.25; in is strapped along the
+# bottom ends of M6
+rect poly     1.630 57.300 19.820 57.690
+for {set j 0} {$j < 15} {incr j} {mcon [expr {3.995 + 1.08 * $j}] 46.885}
+rect metal1   3.800 46.740 19.500 47.030
 
-# M8 drain onto in, gate out to pdb
-rect metal1   0.610 15.540  0.840 17.400
-rect metal1   0.000 18.515  1.350 18.745
+# strap out to the left edge over M11
+via1          4.000 46.885
+rect metal2   0.000 46.725  4.160 47.045
 
-# vbn over M7
-rect metal1   0.000 10.590 23.280 10.820
+# M8 drain and the in strips of M19 and M20 up to the strap
+strip         5.315 45.400 46.800
+strip        17.115 35.000 46.800
+strip        18.695 45.900 46.800
 
 # ----------------------------------------------------------------------------
-# Rz and the top plates
+# Rz
 # ----------------------------------------------------------------------------
 
-# in down to the left end of Rz
-rect metal1  12.600 13.200 13.100 15.830
+# rz: the outer strips of M19 and M20 straight through, the last M20 strip
+# down to a bar under the top head of R1
+foreach x {16.325 17.905} {strip $x 35.000 36.100}
+strip        19.485 33.340 36.100
+foreach x {16.325 17.905 19.485 21.005} {via1 $x 33.500}
+rect metal2  16.165 33.340 21.165 33.660
 
-# mid from the right end of Rz up to metal4 and over to C1
-via1         21.640 12.705
-via2         21.640 12.705
-via3         21.640 12.705
-rect metal4  21.390 12.455 24.800 12.955
+# mid: bottom head of R1 up to metal4 and across to C1
+vias         21.005 26.500 via1 via2 via3
+pad  metal3  21.005 26.500 0.600
+rect metal4  20.755 26.250 23.600 26.750
 
-# C1 and C2 top plates joined over the end of C1's bottom plate contact
-rect metal4  50.600 28.000 52.600 30.400
-rect metal4  56.100 28.000 58.100 30.400
-rect metal4  50.600 29.400 58.100 30.400
+# M21 from mid to out
+strip        20.545 24.500 25.600
+via1         20.985 24.140
+rect metal2  20.825 23.980 22.400 24.300
 
-# bottom plates joined in the gap
-rect metal3  54.460  0.000 55.660 28.900
+# ----------------------------------------------------------------------------
+# Cc plates
+# ----------------------------------------------------------------------------
+
+# bottom plates merged into one metal3 sheet
+rect metal3  23.000  0.000 86.320 61.600
+
+# top plates joined in each column, and across the columns between the ends
+# of the bottom plate contact strips
+rect metal4  23.395 29.805 52.805 31.795
+rect metal4  55.055 29.805 84.465 31.795
+rect metal4  52.700 30.440 55.160 31.160
 
 # ----------------------------------------------------------------------------
 # out
 # ----------------------------------------------------------------------------
 
 # M6 drains to a bus over the row
-for {set k 1} {$k < 20} {incr k 2} {
-    set x [expr {2.525 + 0.54 * $k}]
-    via1 $x 23.200
-    via1 $x 24.000
+for {set k 1} {$k < 30} {incr k 2} {
+    set x [expr {3.725 + 0.54 * $k}]
+    via1 $x 51.800
+    via1 $x 52.600
 }
-rect metal2   2.800 22.800 24.400 24.400
+rect metal2   4.100 51.400 22.500 53.000
 
-# M7 drains to a bus over the row
-for {set k 1} {$k < 10} {incr k 2} {
-    set x [expr {0.545 + 2.29 * $k}]
-    via1 $x  5.600
-    via1 $x  6.400
-}
-rect metal2   2.500  5.200 24.400  6.800
+# M9 and M10 drains to a bus beside them
+via1         19.635 10.900
+via1         20.565 10.900
+rect metal2  19.475 10.500 22.400 11.300
 
-# both buses onto the C1 bottom plate
-foreach y {5.600 6.400 23.200 24.000} {
-    via2 22.850 $y
-    via2 23.550 $y
+# each bus onto a bottom plate
+foreach {x y} {22.150 51.800  22.150 52.600  22.100 10.900  22.150 24.140} {via2 $x $y}
+rect metal3  21.900 51.400 23.100 53.000
+rect metal3  21.850 10.500 23.100 11.300
+rect metal3  21.900 23.890 23.100 24.390
+
+# ----------------------------------------------------------------------------
+# sk, vbn and vbo
+# ----------------------------------------------------------------------------
+
+# M7 drains to a bus, the last strip on up to the M10 source
+for {set k 1} {$k <= 9} {incr k 2} {
+    set x [expr {0.745 + 2.29 * $k}]
+    via1 $x 4.900
+    via1 $x 5.700
 }
-rect metal3  22.500 22.800 24.300 24.400
-rect metal3  22.500  5.200 24.300  6.800
+rect metal2   2.800  4.500 21.550  6.100
+strip        21.355  8.400 10.300
+
+# vbn on the M7 gates, out to the left edge
+rect locali   0.100  8.720 21.200  8.890
+mcon          0.300  8.805
+rect metal1   0.000  8.690  0.445  8.920
+
+# vbo from the M9 gate to the left edge
+mcon         17.900 11.705
+via1         17.900 11.705
+rect metal2   0.000 11.545 18.060 11.865
+
+# ----------------------------------------------------------------------------
+# en and enb
+# ----------------------------------------------------------------------------
+
+# inverter gates joined on li, drains on metal1
+rect locali  10.790 33.620 11.290 35.865
+rect locali   9.800 34.200 11.290 34.400
+strip        11.435 33.300 36.300
+strip         8.435 33.300 36.300
+
+# en: inverter input to the M13 and M14 drains, then on metal2 from the M11
+# drain down to the M19 and M10 gates
+mcon         10.000 34.300
+rect metal1   8.320 34.180 10.145 34.420
+via1          2.065 38.600
+via1          8.435 34.300
+rect metal2   1.905 38.440  8.600 38.760
+rect metal2   8.280 24.600  8.600 38.760
+rect locali  15.300 24.680 17.760 24.850
+mcon         15.500 24.765
+via1         15.500 24.765
+rect metal2   8.280 24.600 15.660 24.930
+rect metal2  15.340 14.640 15.660 24.930
+rect locali  20.710 14.320 21.210 15.000
+mcon         20.960 14.800
+via1         20.960 14.800
+rect metal2  15.340 14.640 21.120 14.960
+
+# enb: inverter output to the M14 and M20 gates
+rect locali   8.290 35.695  9.450 35.865
+mcon          9.300 35.780
+rect locali  15.300 35.595 19.340 35.765
+mcon         15.600 35.680
+rect metal1   9.155 35.600 15.745 35.900
+
+# ----------------------------------------------------------------------------
+# pd and pdb
+# ----------------------------------------------------------------------------
+
+# pd on the M13 gate, down on metal2 and across to the M21 gate
+rect locali   6.900 33.620  8.290 33.790
+mcon          7.000 33.705
+via1          7.000 33.705
+rect metal1   0.000 33.580  7.145 33.820
+rect metal2   6.840 23.180  7.160 33.865
+via1          7.000 23.340
+rect locali  19.900 23.280 20.930 23.450
+mcon         20.100 23.365
+rect metal1   6.840 23.200 20.245 23.480
+
+# pdb on the M8 gate, out to the left edge
+rect locali   3.250 45.745  5.170 45.915
+mcon          3.400 45.830
+via1          3.400 45.830
+rect metal2   0.000 45.670  3.560 45.990
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-pin vdd  metal1   0.000 28.900  1.000 30.400
+pin vdd  metal1   0.000 60.100  1.000 61.600
 pin vss  metal1   0.000  0.000  1.000  1.500
-pin in   metal1   0.000 15.540  0.500 15.830
-pin out  metal3  84.600 13.950 85.300 14.950
-pin vbn  metal1   0.000 10.590  0.500 10.820
-pin pdb  metal1   0.000 18.515  0.500 18.745
+pin in   metal2   0.000 46.725  0.500 47.045
+pin out  metal3  85.800 29.000 86.320 33.000
+pin vbn  metal1   0.000  8.690  0.445  8.920
+pin pdb  metal2   0.000 45.670  0.500 45.990
+pin pd   metal1   0.000 33.580  0.500 33.820
+pin vbo  metal2   0.000 11.545  0.500 11.865
 
 save towgain_out
 gds write towgain_out
