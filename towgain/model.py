@@ -124,27 +124,29 @@ write idle.raw i(vdd) v(vdd) v(bias)
 .endc
 """
 
-# the second stage alone, its gate at each rail and out held at vcm
+# the second stage alone, out held at vcm: its gate at vss, which also sets
+# the latch that releases the sink, then at vdd. The latch keeps its state
+# only through a transient, so both drives come from one.
 OUTPUT_STAGE = """\
 .param ripple=0
-{supply}xbias vdd 0 bias vbn vbp vcn vcp 0 pdb towgain_bias
-xout  vdd 0 gate out vbn pdb towgain_out
-vgate gate 0 {{vdd}}
+{supply}xbias vdd 0 bias vbn vbp vcn vcp 0 pdb vbo towgain_bias
+xout  vdd 0 gate out vbn pdb 0 vbo towgain_out
+vgate gate 0 pwl(0 0 1u 0 1.01u {{vdd}})
 vout  out 0 1.0
 
 .control
 op
 write op.raw v(vdd) i(vout)
-alter vgate dc=0
-op
+tran 5n 2u
 write drive.raw v(vdd) i(vout)
 .endc
 """
 
 # Cc and Rz of towgain_out and the feedback network, at this corner's passives
 PASSIVES = """\
-vin   pin 0 dc 0 ac 1
+vin   pin 0 dc {{vdd/2}} ac 1
 vout  pout 0 0
+von   pon 0 {{vdd}}
 {devices}
 xnet  fin fsum fout 0 towgain_fbnet
 vfin  fin 0 1
@@ -225,26 +227,46 @@ def upper_level_text(netlist):
 
 
 def passive_devices(netlist):
-    """The MIM and res_high_po lines of towgain_out, on nets of their own."""
+    """The MIM and res_high_po lines of towgain_out on nets of their own, with the switch in series with Rz closed."""
     found = subcircuits(Path(netlist).read_text())
     if "towgain_out" not in found:
         raise BenchError(f"{netlist} holds no .subckt towgain_out")
     head, *body = found["towgain_out"].replace("\n+", " ").split("\n")
     ports = head.split()[2:]
     rename = {"in": "pin", "out": "pout"}
-    lines = []
+
+    def net(name):
+        return rename.get(name, "0" if name in ports else f"p_{name}")
+
+    devices = []
     for line in body:
         words = line.split()
-        if not words or words[0][0] not in "xX":
+        if words and words[0][0] in "xX":
+            devices.append((words, next(word for word in reversed(words) if "=" not in word).lower()))
+    lines, resistor_nets = [], set()
+    for words, model in devices:
+        if not re.search(r"cap_mim|res_high_po", model):
             continue
-        model = next(word for word in reversed(words) if "=" not in word)
-        if not re.search(r"cap_mim|res_high_po", model, re.I):
+        count = 3 if "res_" in model else 2
+        if "res_" in model:
+            resistor_nets.update(words[1:3])
+        lines.append(" ".join([words[0], *map(net, words[1:1 + count]), *words[1 + count:]]))
+
+    # the Rz switch: channel from in to a net of Rz, gate at the level that closes it
+    switches = 0
+    for words, model in devices:
+        if not re.search(r"[np]fet", model):
             continue
-        count = 3 if "res_" in model.lower() else 2
-        nets = [rename.get(net, "0" if net in ports else f"p_{net}") for net in words[1:1 + count]]
-        lines.append(" ".join([words[0], *nets, *words[1 + count:]]))
+        drain, gate, source, _ = words[1:5]
+        if {drain, source} - {"in"} and "in" in (drain, source) and ({drain, source} - {"in"}) <= resistor_nets:
+            nfet = "nfet" in model
+            pins = [net(drain), "pon" if nfet else "0", net(source), "0" if nfet else "pon"]
+            lines.append(" ".join([words[0], *pins, *words[5:]]))
+            switches += 1
     if not any("cap_mim" in line.lower() for line in lines) or not any("res_high_po" in line.lower() for line in lines):
         raise BenchError("towgain_out holds no MIM capacitor and poly resistor for Cc and Rz")
+    if not switches:
+        raise BenchError("towgain_out holds no switch in series with Rz")
     return "\n".join(lines)
 
 
@@ -432,8 +454,10 @@ def run(bench, levels, vdd):
         raise fit.FitError(f"the transistors deliver {-ipd:g} A in power-down")
     work = bench.simulate("t_output", "second stage at full drive", circuit(OUTPUT_STAGE),
                           [bench.header, bench.netlist])
-    isink = -float(bench.plot(work, "op.raw")["i(vout)"][0].real)
-    isrc = float(bench.plot(work, "drive.raw")["i(vout)"][0].real)
+    drive = bench.plot(work, "drive.raw", "tran")
+    time, current = drive["time"].real, drive["i(vout)"].real
+    isrc = float(np.interp(0.9e-6, time, current))
+    isink = -float(current[-1])
     work = bench.simulate("t_passives", "Cc, Rz and the feedback network",
                           PASSIVES.format(devices=passive_devices(bench.netlist)), [bench.header, bench.netlist])
     impedance = -1 / complex(bench.plot(work, "passives.raw", "ac")["i(vin)"][0])
