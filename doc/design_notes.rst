@@ -309,3 +309,13 @@ With a sink of 0.19 uA on en from vbo (M12, 0.42/10) and a copy of M6 at 16/0.25
 =======================================
 
 The switch in series with Rz sits at out1, 0.55 V to 1.25 V. A transmission gate of regular devices (20/0.15 and 40/0.15) left so little gate drive at slow_hot (out1 0.81 V, vdd 1.62 V) that Rz rose and the unity-gain frequency went from 15.0 MHz to 20.7 MHz, which took the boost_p ratio to 4.59 there. Wider regular devices at L = 0.25 made it worse (24.2 MHz, ratio 3.91), and an nfet alone of 50/0.25 lost its gate drive at fast_hot to body effect and left a phase margin of 0.2 deg (``signoff sim signoff/towgain.toml openloop boost_p --corner tt,slow_cold,slow_hot,fast_hot --schematic``). Low-Vt devices at L = 0.15 and 0.35 worked but leaked 1814 nA at fast_hot in power-down (``signoff sim signoff/towgain.toml powerdown --corner fast_hot --schematic``). The switch is now nfet_01v8_lvt 20/0.5 with pfet_01v8_lvt 40/0.5: the unity-gain frequency is 14.9 MHz at slow_hot and the leakage 323 nA at fast_hot, under the 1000 nA of pd_current. R1 was shortened from 4.5 um to 4.1 um for the switch's resistance.
+
+40. Fold node wiring of the redrawn towgain_fc
+==============================================
+
+The re-split first stage has a source row of twenty 10/2 fingers and pair rows of 24 fingers of 10/1, so the fold nodes sp_l and sp_r run over more strips than in the cell of note 16. In the first redrawn cell sp_r carried 49.4 fF of extracted wiring, against 37 fF in the cell before, and boost_p's loop margin is the row that this load spends. As in note 16, the signal strips of the sources, the cascodes, the mirror and the pair now get no metal1 from the generator and take one contact where each meets its bus. The extracted cell gives 46.3 fF on sp_l and 44.8 fF on sp_r (the sum of the capacitors on each net in build/extracted/towgain_fc.spice, written by ``signoff extract signoff/towgain.toml`` in ``make records/powerdown_paths.txt``), and the smallest boost_p loop margin with the six leaves extracted is 55.2 deg at slow_cold (``signoff run signoff/towgain.toml --release``).
+
+41. Planted Cc fault caught at one corner
+=========================================
+
+With Cc at 7.2 pF, the planted fault that draws Cc at twice its area (eight 29.8 um units, tests/faults/cc_twice_area.patch) lowers the transistors' unity-gain bandwidth to 8.27 MHz at fast_hot and 9.71 MHz at slow_hot (``signoff sim signoff/towgain.toml openloop --corner fast_hot,slow_hot`` on a patched copy, not committed), and the refitted model's to 8.28 MHz at fast_hot and above 10 MHz at the other four corners. The fault is still aimed at model_ugbw, which it fails at fast_hot in the faults check of ``signoff run signoff/towgain.toml --release``. With the first plan's 3.3 pF the same slip failed model_ugbw at three corners, because the GBW of the re-split stage has more margin over the 10 MHz row.

@@ -5,7 +5,7 @@ towgain design review
 1. Findings
 ===========
 
-The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. DR19 concerns the drawn macro towgain_g4, which is not built yet, so it has no row here. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
+The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. The re-split first stage and the low-power mode were reviewed against the landed design before they were built, which gave DR21 to DR25. DR19 concerns the drawn macro towgain_g4, and DR22 to DR25 the low-power mode, none of which is built yet, so they have no row here. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -59,18 +59,18 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
    * - DR9
      - With the high-cap MIM corner and the second-pole term, the worst GBW was 10.4 MHz against the 10 MHz row.
      - serious
-     - Cc is 3.3 pF (raised from 2.7 pF with gm1, see note 5 of the design notes) and Rz puts the zero near the second pole.
-     - openloop at slow_hot and fast_cold. The worst GBW is 12.20 MHz at slow_hot and the least phase margin 62.6 deg at fast_hot. ``make headroom`` logs gm1 beside them on the schematic.
+     - Cc is 7.2 pF, scaled with gm1 as the first stage was re-split (notes 5 and 35 of the design notes), and Rz puts the zero near the second pole.
+     - openloop at every corner. The worst GBW is 13.81 MHz and the least phase margin 59.8 deg, both at fast_hot. ``make headroom`` logs gm1 beside them on the schematic.
    * - DR10
      - At gm/ID of 6 the vdsat of the sources and of the mirror exceeds their 0.30 V and 0.25 V, so both sat in triode.
      - serious
      - Sources near gm/ID 8 and the mirror near gm/ID 11, with sn near 0.27 V.
-     - ``make headroom`` logs the vds less vdsat margins of DR1 at every corner. noise gives 28.0 nV/rtHz at tt and 32.0 nV/rtHz at slow_hot, above the 20 nV/rtHz stretch goal after three attempts (see note 5 of the design notes).
+     - ``make headroom`` logs the vds less vdsat margins of DR1 at every corner. noise gives 19.17 nV/rtHz at tt and 21.58 nV/rtHz at slow_hot against the 20 nV/rtHz stretch goal, after the re-split of DR21 (note 35 of the design notes).
    * - DR11
      - Wiring on gp and gn inside the drawn cells takes the auxiliary ratio below 4: on the schematic at slow_cold 10 fF more on the auxiliary output lowers it from 4.98 to 4.57 (boost_n), and 30 fF to 3.92.
      - serious
      - Each auxiliary MIM sits between its two output drains and out stays short (7.8 fF extracted in towgain_boost_p, 6.7 fF in towgain_boost_n with the power-down switches, including the MIM's own fringe). Each MIM was then made smaller by the capacitance extracted on out and by the switch's drain (note 14 of the design notes, and section 7 of the datasheet).
-     - boost_p and boost_n at every corner with the cells extracted. ``make records``: records/aux_ratio.txt gives 5.29 (boost_p) and 5.77 (boost_n) at slow_cold with every leaf extracted, against the 4.5 that the drawn cells must keep.
+     - boost_p and boost_n at every corner with the cells extracted. ``make records``: records/aux_ratio.txt gives 5.22 (boost_p) and 5.39 (boost_n) at slow_cold with every leaf extracted, against the 4.5 that the drawn cells must keep.
    * - DR12
      - The matching patterns did not fit the fingers: M3 and M4 as ABABABABAB cannot share diffusion, a shorted end dummy beside a drain of the pair would short sp_l or sp_r to vss, and the single-finger auxiliary pair and mirrors cannot form ABBA.
      - serious
@@ -85,32 +85,37 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - With both stages of the planned model non-inverting, Cc closes a positive loop and a follower diverges, while the open-loop magnitude still falls at 20 dB per decade.
      - serious
      - Both stages of model/towgain_amp.va invert, and the model bench runs the model as a follower that must settle.
-     - The model follower settles a 0.2 V step to 0.01% in 83 ns to 136 ns over the five corners (doc/model_fit.rst).
+     - The model follower settles a 0.2 V step to 0.01% in 78 ns to 140 ns over the five corners (doc/model_fit.rst).
    * - DR15
      - Reading gm1 from the unity crossing counts the second pole twice and puts the model's GBW 10% or more low.
      - serious
      - gm1 is read at 1 MHz, gm2 and C1 are fitted to the phase margin and the crossing, and gm1 is corrected once against the model's own crossing.
-     - tests/test_fit.py (a known two-pole response with a zero, gm1 within 1%), and model_gbw at every corner, 2.56% at worst (fast_hot).
+     - tests/test_fit.py (a known two-pole response with a zero, gm1 within 1%), and model_gbw at every corner, 1.90% at worst (fast_hot).
    * - DR16
      - With the bias lines clamped and out1 pulled to vdd, the path from out1 through M8 of towgain_fc and the mirror M10 to vss has two gates that only leakage holds. Operating points with pd high read 168 uA to 536 uA.
      - serious
      - towgain_boost_p parks gp at vdd and towgain_boost_n parks gn at vss in power-down (M11 of each, one switch and one port), so both output-side cascodes of towgain_fc are off. Every path from vdd or the ibias pin to vss passes a device whose gate a switch holds (note 31 of the design notes).
-     - pd_current at every corner, 0.07 nA (slow_cold) to 0.54 nA (fast_hot), with the check that gp, gn, out1 and the bias lines sit within 50 mV of their rails. tests/test_paths.py finds a held device on each of the 38 paths of the built sheets. ``make records``: records/powerdown_paths.txt lists the paths of the sheets and of the six extracted leaves.
+     - pd_current at every corner, 0.12 nA (slow_cold) to 329.5 nA (fast_hot, the leakage of the low-Vt Rz switch that the wake-up repair added), with the check that gp, gn, out1 and the five bias lines sit within 50 mV of their rails. tests/test_paths.py finds a held device on each of the 70 paths of the built sheets. ``make records``: records/powerdown_paths.txt lists the paths of the sheets and of the six extracted leaves.
    * - DR17
      - With pd high at slow_cold, changing gmin alone moved gn from 1.09 V to 0.10 V and the supply current from 168 uA to 6.3 uA, so a wake-up timed from that operating point measures the simulator's state.
      - serious
-     - The switches define gp, gn, out1 and the four bias lines, and the power-down benches print no figure unless each sits within 50 mV of its rail. wakeup takes the slower of two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state.
-     - wakeup at every corner, 0.60 us (fast_cold) to 0.74 us (slow_hot), the two starts within 0.03 us of each other. tests/test_post.py with a node that the switches lost, a start that ends away from vcm, and unequal starts in both orders.
+     - The switches define gp, gn, out1 and the five bias lines, and the power-down benches print no figure unless each sits within 50 mV of its rail. wakeup takes the slower of two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state.
+     - wakeup at every corner, 0.69 us (fast_cold) to 0.82 us (slow_cold), the two starts within 0.05 us of each other. tests/test_post.py with a node that the switches lost, a start that ends away from vcm, and unequal starts in both orders.
    * - DR18
      - With pd appended to towgain_amp, the split cell of the boost benches would pass the auxiliary output to pd and ground the cascode gate, and the model bench's six-port wrapper would not fit a seven-port towgain_g4.
      - serious
      - towgain/split.py keeps towgain_amp's ports in order, pd included, ahead of the broken nets. Both boost benches, every bench of towgain_amp or towgain_g4, the model bench's wrapper and decks and the filter deck give pd its place, tied to vss.
-     - tests/test_split.py with pd present, and a test that maps each boost bench's instance onto the built split cell (pd at 0, its own gate broken, the other joined). boost_p and boost_n at every corner (ratios 5.29 and 5.77 at slow_cold), model_gbw (2.56% at worst) and model_ugbw (12.11 MHz at worst).
+     - tests/test_split.py with pd present, and a test that maps each boost bench's instance onto the built split cell (pd at 0, its own gate broken, the other joined). boost_p and boost_n at every corner (ratios 5.22 and 5.39 at slow_cold), model_gbw (1.90% at worst) and model_ugbw (13.55 MHz at worst).
    * - DR20
      - The first plan sent the reference's 10 uA through R1 and the vbn clamp to vss in power-down and left it out of the figure, so four powered-down amplifiers would still take 40 uA.
      - serious
      - A series switch M11 of towgain_bias (nfet_01v8_lvt 4/0.5, note 26 of the design notes) opens the ibias pin in power-down, and pd_current counts the current from vdd and through the pin together. The power-down benches feed the pin from a PMOS mirror of their own on its own supply.
-     - pd_current at every corner (the pin's part 0.002 nA to 0.15 nA). The planted fault tests/faults/reference_switch_left_out.patch leaves M11 out of the sheet and the layout, and fails pd_current at every corner with 9993 nA to 10060 nA in the faults check.
+     - pd_current at every corner (the pin's part 0.002 nA to 0.15 nA). The planted fault tests/faults/reference_switch_left_out.patch leaves M11 out of the sheet and the layout, and fails pd_current at every corner with 9993 nA to 10389 nA in the faults check.
+   * - DR21
+     - The noise plan scaled every other group as one over gm1 squared. The sources must carry at least 1.1 times the tail, so the cascode branch and the mirror carry their share of it, and their gm grows with the tail as gm1 does: each group's noise power falls only as one over the tail current, and within the supply row with the output stage untouched the noise stays near 20.3 nV/rtHz at tt. Wider cascodes add gate capacitance on gp and gn, which would take boost_p's ratio at slow_cold toward 4.3.
+     - serious
+     - The first stage was re-split with the currents that the row needs: tail 72 uA on vbo, sources 100/2 at 80 uA, cascodes 55/0.5 and 11/0.5 at 44 uA, pair 240/1, mirror 44/5, the output stage with M6 300/0.25 and Cc 7.2 pF, and the auxiliary MIMs trimmed by the cascodes' gate capacitance (5.40 um and 5.14 um). Three attempts are in note 35 of the design notes.
+     - noise at every corner, 19.17 nV/rtHz at tt, met at both cold corners and missed at slow_hot (21.58) and fast_hot (21.31), listed in signoff/pending. ``make noise``: records/noise_budget.txt gives each device group's thermal and flicker part at every corner on the schematic with the extracted total beside it, and records/noise_budget_first_plan.txt the same before the change (28.01 nV/rtHz at tt). The supply row gives 367.8 uA at tt, records/aux_ratio.txt 5.22 and 5.39 at slow_cold, and ``make headroom`` margins of 71 mV or more (records/headroom.txt).
 
 2. Repairs after the first cut
 ==============================
