@@ -236,34 +236,34 @@ towgain_g4 connects towgain_amp as an inverting stage. Rin is one res_high_po un
 
 Four instances of the macromodel form a fourth-order Butterworth low-pass of 1 MHz, with the kit's res_high_po and MIM devices and no ideal amplifier. filter/ holds its decks and its design equations, and ``make filter`` records its response and a two-tone transient on the model alone at tt and at the corner with the lowest fitted GBW.
 
-The records at the two corners are summarised in the following table, from ``make filter`` (records/filter_ac_CORNER.csv and records/filter_two_tone_CORNER.csv). The two tones are 400 kHz and 500 kHz at 250 mV each, over 200 periods of their difference with a coherent FFT.
+The records at the two corners are summarised in the following table, from ``make filter`` (records/filter_ac_CORNER.csv and records/filter_two_tone_CORNER.csv). The two tones are 400 kHz and 500 kHz at 250 mV each, over 200 periods of their difference with a coherent FFT. The corner with the lowest fitted GBW is now fast_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
-     - slow_hot
+     - fast_hot
    * - model GBW fitted at the corner
-     - 14.96 MHz
-     - 12.11 MHz
+     - 16.22 MHz
+     - 13.55 MHz
    * - largest error against the ideal response, 0 to 0.5 MHz
-     - 0.064 dB
-     - 0.042 dB
+     - 0.030 dB
+     - 0.207 dB
    * - -3 dB frequency
-     - 1.007 MHz
-     - 0.767 MHz
+     - 1.005 MHz
+     - 1.296 MHz
    * - attenuation at 4 MHz (ideal 48.2 dB)
      - 49.4 dB
-     - 59.9 dB
+     - 41.5 dB
    * - IM3, worse product
-     - -73.9 dBc
-     - -68.1 dBc
+     - -73.2 dBc
+     - -72.5 dBc
    * - floor of the same run with a linear amplifier
-     - -130.7 dBc
-     - -122.9 dBc
+     - -128.9 dBc
+     - -124.4 dBc
 
-The -3 dB frequency follows the RC product of the kit's resistors and capacitors. At slow_hot the resistors are 16% and the MIM capacitors 12% above tt (Rz and Cc as the model bench reads them in ``make filter``), so the RC product is 30% higher, which accounts for the fall from 1.007 MHz to 0.767 MHz. A channel filter of this kind therefore needs its RC product trimmed on the chip. The resistor and capacitor values are predistorted for an amplifier GBW of 17.5 MHz (filter/ gives the equations). The IM3 comes from the tanh of the model's input stage, so it estimates the transistors' distortion only as far as that element does.
+The -3 dB frequency follows the RC product of the kit's resistors and capacitors. At fast_hot the MIM capacitors are 10.8% below tt (Cc as the model bench reads it in ``make filter``, 6.64 pF against 7.45 pF) and the resistors are at the kit's low corner too, so the RC product falls, which accounts for the rise from 1.005 MHz to 1.296 MHz. A channel filter of this kind therefore needs its RC product trimmed on the chip. The resistor and capacitor values are predistorted for an amplifier GBW of 17.5 MHz (filter/ gives the equations). The IM3 comes from the tanh of the model's input stage, so it estimates the transistors' distortion only as far as that element does.
 
 6.3 Power-down
 --------------
@@ -400,7 +400,7 @@ Every figure comes from ngspice with the kit's combined models. The configuratio
      - analog
      - DRC, LVS, extraction and the settling of the gain-of-4 stage on towgain_fbnet extracted
 
-The offset row is a fixed-seed mismatch run of 30 samples at tt. ``make records`` repeats it with 300 samples (1.03 mV from ``signoff sim signoff/towgain.toml offset --corner tt --samples 300``, records/offset_300.txt). ``make crossings`` runs the shortest bench of each block, the power-down and wake-up benches among them, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner), with every leaf extracted. Every block works there and every row holds (records/crossings.txt). ``make records`` also writes records/powerdown_paths.txt, the supply paths of the stage with pd high on the sheets and on the extracted leaves (note 31 of the design notes).
+The offset row is a fixed-seed mismatch run of 30 samples at tt. ``make records`` repeats it with 300 samples (0.65 mV from ``signoff sim signoff/towgain.toml offset --corner tt --samples 300``, records/offset_300.txt). ``make crossings`` runs the shortest bench of each block, the power-down and wake-up benches among them, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner), with every leaf extracted. Every block works there and every row of the specification holds (records/crossings.txt), the least boost_p loop margin being 53.9 deg with slow transistors at -40 C and low resistors and capacitors. The project's wake_swing row is missed at four of the five crossings, and by 816 mV with fast transistors at 85 C on 1.62 V, where the latch of towgain_out sets before the first stage is biased (note 42 of the design notes). ``make records`` also writes records/powerdown_paths.txt, the supply paths of the stage with pd high on the sheets and on the extracted leaves (note 31 of the design notes).
 
 The planted faults are patches that signoff applies to a copy of the project. Each must turn a passing check into a failing one. The figures are those of the faults check of ``signoff run signoff/towgain.toml --release``.
 
@@ -444,22 +444,22 @@ The following table compares towgain with the high-speed mode of the amplifier i
      - 1.8 V
      - 3.0 V
    * - supply current
-     - 345.6 uA (bias and network included)
+     - 367.8 uA (bias and network included)
      - 210 uA
    * - DC gain
-     - 148.6 dB (143.9 dB at the worst corner)
+     - 148.9 dB (143.2 dB at the worst corner)
      - 143 dB
    * - GBW into 10 pF
-     - 15.2 MHz (12.2 MHz at the worst corner)
+     - 16.4 MHz (13.8 MHz at the worst corner)
      - 7.98 MHz
    * - phase margin
-     - 71.8 deg (62.6 deg at the worst corner)
+     - 73.0 deg (59.8 deg at the worst corner)
      - 41 deg
    * - noise at 100 kHz
-     - 28.0 nV/rtHz
+     - 19.2 nV/rtHz (21.6 nV/rtHz at the worst corner)
      - 15.2 nV/rtHz
    * - offset sigma
-     - 1.05 mV (30 seeds), 1.03 mV (300 seeds)
+     - 0.57 mV (30 seeds), 0.65 mV (300 seeds)
      - 1.95 mV (100 runs)
 
-towgain has about twice the bandwidth into the same load at a lower supply and a larger phase margin, for 65% more supply current. Its input noise is higher than the reference's.
+towgain has about twice the bandwidth into the same load at a lower supply and a larger phase margin, for 75% more supply current. Its input noise is higher than the reference's.

@@ -319,3 +319,8 @@ The re-split first stage has a source row of twenty 10/2 fingers and pair rows o
 =========================================
 
 With Cc at 7.2 pF, the planted fault that draws Cc at twice its area (eight 29.8 um units, tests/faults/cc_twice_area.patch) lowers the transistors' unity-gain bandwidth to 8.27 MHz at fast_hot and 9.71 MHz at slow_hot (``signoff sim signoff/towgain.toml openloop --corner fast_hot,slow_hot`` on a patched copy, not committed), and the refitted model's to 8.28 MHz at fast_hot and above 10 MHz at the other four corners. The fault is still aimed at model_ugbw, which it fails at fast_hot in the faults check of ``signoff run signoff/towgain.toml --release``. With the first plan's 3.3 pF the same slip failed model_ugbw at three corners, because the GBW of the re-split stage has more margin over the 10 MHz row.
+
+42. Wake-up latch set early with fast transistors at 1.62 V
+===========================================================
+
+``make crossings`` gives wake_swing 816 mV with fast transistors at 85 C on 1.62 V (records/crossings.txt), with out down to 0.25 V about 0.3 us after pd falls (``signoff sim bench/crossings.toml wakeup --corner ff_hot_low``, read from its wakeup.raw). When pd falls, gp and vcp fall from vdd to their working levels within 0.1 us, and through the gate capacitance of the wide low-Vt PMOS cascodes they pull out1 from 1.62 V to about 1.0 V while vbo, and with it the tail, is still at vss. At 1.62 V with fast transistors that is enough for M6 and its copy M11 to conduct, so the latch releases M7 and joins Cc before the first stage is biased. The PMOS sources then pull out1 back up, M6 turns off and M7 pulls out down until vbo has come up. The release is ordered by out1's level alone, and out1's level does not show that the first stage is biased. A fix needs the latch to wait for vbo as well, for example through a pair of inverters from vbo that gate the set path or the pull-up M8; it was not made here, because wake_swing is already missed at two corners for the reason of note 36 and stands in signoff/pending. The pending row gives this figure.

@@ -19,28 +19,28 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
    * - DR1
      - A low-Vt second-stage device (100/0.35) has only 0.30 V of VSG at fast_hot, so out1 rises to the fold node, the boosted PMOS cascode enters triode and the gain falls to about 60 dB.
      - serious
-     - M6 is a regular pfet_01v8 of 200/0.25, which keeps out1 between 0.51 V (slow_cold) and 1.20 V (fast_hot).
-     - openloop at every corner logs cascode_p_v (sp_r less out1, at least 0.43 V at fast_hot) and cascode_n_v (out1 less sn_r, at least 0.26 V at slow_cold) from node voltages. ``make headroom``: records/headroom.txt gives vds less vdsat on the schematic of at least 76 mV on the sources, 100 mV on the mirror and 172 mV on the boosted NMOS cascode.
+     - M6 is a regular pfet_01v8, now 300/0.25, which keeps out1 between 0.56 V (slow_cold) and 1.26 V (fast_hot).
+     - openloop at every corner logs cascode_p_v (sp_r less out1, at least 0.37 V at fast_hot) and cascode_n_v (out1 less sn_r, at least 0.31 V at slow_cold) from node voltages. ``make headroom``: records/headroom.txt gives vds less vdsat on the schematic of at least 71 mV on the sources, 86 mV on the mirror and 218 mV on the boosted NMOS cascode.
    * - DR2
      - With the network returned to the vcm source that also feeds inp, a share Rv/(Rv + Rf) of the output reaches inp and the probe reads a positive loop of about 60 dB.
      - serious
      - The network returns to a 1.0 V source of its own in openloop, both boost benches and noise.
-     - ``make records``: records/openloop_return.txt gives 148.6 dB at -0.10 deg with the own return, and 62.0 dB at -180 deg (no figure printed) with the shared return, at tt.
+     - ``make records``: records/openloop_return.txt gives 148.9 dB at -0.10 deg with the own return, and 62.0 dB at -180 deg (no figure printed) with the shared return, at tt.
    * - DR3
      - If an auxiliary amplifier takes the regulated node on its non-inverting input, the boosting loop is positive and latches with the cascode off.
      - serious
      - Auxiliary ports are named by role (reg, ref), and out falls when reg rises. The planted fault swaps reg and ref of towgain_boost_p in towgain_amp.
-     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.54 mV, sn_r less sn_l 0.09 mV to 1.20 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch) is aimed at dc_gain, which it fails at every corner (69.7 dB to 73.7 dB, or no figure at slow_cold), and is caught by the faults check of ``signoff run`` (note 18 of the design notes).
+     - boost_p and boost_n log the source difference: sp_r less sp_l is 0.07 mV to 0.54 mV, sn_r less sn_l 0.09 mV to 1.20 mV (see note 4 of the design notes). The planted fault (tests/faults/boost_p_inputs_swapped.patch) is aimed at dc_gain, which it fails at tt, fast_cold and fast_hot (69.5 dB to 72.9 dB) and leaves with no figure at slow_hot, while slow_cold still gives 100.0 dB, and is caught by the faults check of ``signoff run`` (note 18 of the design notes).
    * - DR4
      - A probe at the cascode gate measures the auxiliary gain times the 0.7 to 0.8 gate-to-source gain of the cascode, so an amplifier of exactly 4 GBW reads 2.8 to 3.3.
      - serious
      - ugf_mhz is read from the amplifier's own transfer v(out) / (v(ref) - v(reg)) in the same runs. Each amplifier is designed near 6 GBW at tt with MIM compensation.
-     - tests/test_loop.py and tests/test_post.py with a one-pole amplifier behind a gain of 0.8. boost_p and boost_n at every corner give ratios of 5.29 to 7.92.
+     - tests/test_loop.py and tests/test_post.py with a one-pole amplifier behind a gain of 0.8. boost_p and boost_n at every corner give ratios of 5.22 to 8.51.
    * - DR5
      - A gain reference of -Rf/(Rin + Rs) with a fixed 100 ohm source moves by 0.04% to 0.08% with the resistor corner.
      - serious
      - The gain is taken from the in pin of towgain_g4, behind the source resistance, against exactly -4. Rin and Rf are units of one geometry.
-     - step at every corner gives 1.7e-5 % to 3.3e-5 % as the worse of its falling and rising edge, which is 1/(0.2 A) for the gains of openloop at the same corners.
+     - step at every corner gives 1.7e-5 % to 3.6e-5 % as the worse of its falling and rising edge, which is 1/(0.2 A) for the gains of openloop at the same corners.
    * - DR6
      - A settling time taken against the run's own final value reads about zero when a boosting loop latches and out sits at a rail.
      - serious
@@ -49,13 +49,13 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
    * - DR7
      - A tail above the current of the PMOS sources collapses a fold node when the whole tail is steered to one side.
      - serious
-     - Tail 32 uA under sources of 40 uA, so each cascode branch keeps 8 uA at full steering.
-     - step logs sp_min_v, at least 1.26 V at every corner (slow_hot). ``make records``: records/overload_step.txt gives 1.28 V at slow_cold and 1.41 V at tt for a 300 mV input step. Its rising 1.2 V edge at slow_cold runs out into the 1.62 V rail, so the settling and gain figures of that record are not those of the 0.5 V row.
+     - Tail 72 uA under sources of 80 uA, so each cascode branch keeps 8 uA at full steering.
+     - step logs sp_min_v, at least 1.25 V at every corner (slow_hot). ``make records``: records/overload_step.txt gives 1.28 V at slow_cold and 1.39 V at tt for a 300 mV input step. Its rising 1.2 V edge at slow_cold runs out into the 1.62 V rail, so the settling and gain figures of that record are not those of the 0.5 V row.
    * - DR8
      - The planned device areas gave 1.9 mV to 2.1 mV of offset sigma with the kit's matching constants.
      - serious
-     - An nfet_01v8 pair of 240 um2 a side (grown for noise from the 40 um2 of the first cut), pfet_01v8 sources of 100 um2 a side and an nfet_01v8 mirror of 96 um2 a side, each matched device one instance with nf fingers in the schematic.
-     - offset with 30 seeds in CI gives 1.05 mV. ``make records``: records/offset_300.txt gives 1.03 mV from 300 seeds.
+     - An nfet_01v8 pair of 240 um2 a side (grown for noise from the 40 um2 of the first cut), pfet_01v8 sources of 200 um2 a side and an nfet_01v8 mirror of 220 um2 a side, each matched device one instance with nf fingers in the schematic.
+     - offset with 30 seeds in CI gives 0.57 mV. ``make records``: records/offset_300.txt gives 0.65 mV from 300 seeds.
    * - DR9
      - With the high-cap MIM corner and the second-pole term, the worst GBW was 10.4 MHz against the 10 MHz row.
      - serious

@@ -35,7 +35,7 @@ The amplifier cell towgain_amp has the seven pins below, in this order. The gain
 | out | output | 0.75 V to 1.25 V with every device saturated, 10 pF ADC load, high impedance in power-down |
 | pd | input | power-down, active high, CMOS levels between vss and vdd, tied to vss where the amplifier stays on |
 
-With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.07 nA to 0.54 nA from vdd and through the ibias pin together, and it wakes up in 0.60 us to 0.74 us after pd falls (`signoff run signoff/towgain.toml --release`, rows pd_current and wakeup). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does. Section 6.3 of the datasheet gives the switches, and doc/curves/wakeup.png the wake-up at tt.
+With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.12 nA to 329.5 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switch in series with Rz, and it wakes up in 0.69 us to 0.82 us after pd falls (`signoff run signoff/towgain.toml --release`, rows pd_current and wakeup). A latch releases the output stage's sink and joins Cc only once M6 conducts. Out then moves from vcm by 65 mV to 165 mV at tt, slow_hot and fast_cold, and by 335 mV at slow_cold and 273 mV at fast_hot, over the 250 mV of the project's wake_swing row (section 2). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
 
 ## 2. Results
 
@@ -84,9 +84,11 @@ Each drawn cell also has a configuration of kind analog, whose run simulates its
 | `signoff run signoff/towgain_fbnet.toml --release` | towgain_fbnet | `settling` | at most 1000 ns | 377.2 ns | slow_cold | extracted cell | met | PASS |
 <!-- results: end -->
 
-In these six configurations only the named cell is extracted. `make crossings` runs the shortest bench of each block, the power-down and wake-up benches among them, with every leaf extracted, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner). Every block works there and every row holds, as records/crossings.txt shows. The thinnest figure there is the boost_p loop margin, 54.3 deg with slow transistors at -40 C and low resistors and capacitors.
+In these six configurations only the named cell is extracted. `make crossings` runs the shortest bench of each block, the power-down and wake-up benches among them, with every leaf extracted, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner). Every block works there and every row of the specification holds, as records/crossings.txt shows; the thinnest figure is the boost_p loop margin, 53.9 deg with slow transistors at -40 C and low resistors and capacitors. The project's wake_swing row is missed at four of the five crossings, and at fast and hot transistors on 1.62 V by 816 mV, because the latch sets before the first stage is biased there (note 42 of the design notes).
 
-The open items, with their reasons, are listed in signoff/pending, which CI prints. The limits are an unchanged copy of the locked file in signoff/towgain.limits.toml. The rows pd_current and wakeup, like model_ugbw, are the project's own, beyond the specification.
+The open items, with their reasons, are listed in signoff/pending, which CI prints. The limits are an unchanged copy of the locked file in signoff/towgain.limits.toml. The rows pd_current, wakeup and wake_swing, like model_ugbw, are the project's own, beyond the specification.
+
+Two figures are missed, each after three recorded attempts. The noise stretch row is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot (21.58 nV/rtHz) and fast_hot (21.31 nV/rtHz); it gates nothing, and doc/noise_budget.rst gives its budget by device from records/noise_budget.txt. wake_swing is missed at slow_cold and fast_hot: when the latch joins Cc, out1 moves from out's level, where Cc rests in power-down, to its working level, and Cc carries part of that step to out (note 36 of the design notes). It stands in signoff/pending and in its row's out_of_reach list with records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt, so `signoff run signoff/towgain.toml --release` ends in SIGNOFF OPEN, not SIGNOFF PASS, and that configuration is not signed off. The six cell configurations end in SIGNOFF PASS.
 
 ## 3. Drawn cells
 
@@ -101,7 +103,7 @@ Each leaf is drawn by a short Magic script in layout/ that places the kit's devi
 | towgain_out | 86.3 um | 61.6 um | 5317.3 um2 | doc/layout/towgain_out.png |
 | towgain_fbnet | 115.4 um | 16.0 um | 1849.9 um2 | doc/layout/towgain_fbnet.png |
 
-The macro that joins the six cells is not drawn yet, so the wires between them carry the estimated loads of the towgain_amp sheet.
+The procedures that every cell script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which draws no device and routes nothing. The macro that joins the six cells is not drawn yet, so the wires between them carry the estimated loads of the towgain_amp sheet.
 
 ## 4. Tools
 
@@ -142,6 +144,9 @@ make signoff
 | records/crossings.txt | the shortest bench of each block at the five crossings of bench/crossings.toml (`make crossings`) |
 | records/pair_dummies.txt | LVS of towgain_fc as drawn and with end dummies that share a drain strip |
 | records/aux_ratio.txt | the auxiliary ratios at slow_cold with every leaf extracted |
+| records/noise_budget.txt | the input noise at 100 kHz by device group, thermal and flicker parts apart, at the five corners on the schematic, with the extracted total beside each (`make noise`, which also writes doc/noise_budget.rst) |
+| records/noise_budget_first_plan.txt | the same record for the currents of the first plan, before the first stage was re-split |
+| records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt | the wakeup bench on the schematic for each of the three attempts of note 36 of the design notes (at tt for the first, at tt, slow_cold and fast_hot for the second, at the five corners for the third), the records behind the out_of_reach list of wake_swing |
 | records/powerdown_paths.txt | every supply path of the stage with pd high and the devices held off on it, on the sheets and with the leaves extracted (`python3 -m towgain.paths`) |
 
 `make filter` fits the model at every corner and records the channel filter on the model alone at tt and at the corner with the lowest fitted GBW, in records/filter_*.csv and records/filter_*.png. `make tables` writes the results tables of the datasheet and of this file from the runs that `make signoff` leaves, and `make curves` the typical curves of the datasheet from fresh runs at tt, with the filter curve drawn from the record of `make filter`.
