@@ -133,7 +133,7 @@ make signoff
 
 `bash .ci/run` does the same, and first installs any missing tool from Debian's packages (signoff and openvaf come with the machine, because Debian carries neither). CI runs `signoff run --release` on every configuration. While a block is designed, one bench runs at one corner with `signoff sim signoff/towgain.toml BENCH --corner tt`.
 
-`make records` runs the sweeps that are too long for CI and writes their whole output, failures too, to records/.
+`make records` runs the sweeps that are too long for CI and writes their whole output, failures too, to records/. `make noise` writes the noise budget alone, records/noise_budget.txt and the table doc/noise_budget.rst of the datasheet.
 
 | record | run |
 |---|---|
@@ -158,7 +158,7 @@ make signoff
 | folder | contents |
 |---|---|
 | xschem/ | one hand-drawn schematic and symbol for each block |
-| layout/ | one Magic script for each leaf, and the picture script |
+| layout/ | one Magic script for each leaf, the helper procedures that each sources (helpers.tcl), and the picture script |
 | bench/ | the ngspice decks, one for each bench of signoff/towgain.toml, and the crossings configuration |
 | model/ | the Verilog-A macromodel of towgain_amp |
 | filter/ | the fourth-order channel filter made of four model instances, with its design equations |
