@@ -67,7 +67,8 @@ def test_strap_is_the_macro_less_the_leaves(tmp_path, capsys):
     rows = {line.split()[0]: line.split() for line in out.out.splitlines()[1:-2]}
     assert float(rows["xamp/gp"][3]) == pytest.approx(4.0)
     assert float(rows["sum"][3]) == pytest.approx(10.0)
-    assert figure(out.out) == pytest.approx(0.0, abs=1e-9)
+    assert figure(out.out) == 0.0
+    assert "least margin on" in out.out
     assert "xamp/pdb" not in rows
 
 

@@ -177,13 +177,16 @@ def straps(sheet, macro, leaves, extra=("sum",)):
 
 
 def report(rows):
-    lines = [f"{'net':10} {'macro':>9} {'leaves':>9} {'strap':>9} {'sheet':>9} {'excess':>9}   fF"]
+    lines = [f"{'net':10} {'macro':>9} {'leaves':>9} {'strap':>9} {'sheet':>9} {'over':>9}   fF"]
     for net, total, parts, strap, load in rows:
         lines.append(f"{net:10} {total * 1e15:9.2f} {parts * 1e15:9.2f} {strap * 1e15:9.2f} "
                      f"{load * 1e15:9.2f} {(strap - load) * 1e15:9.2f}")
     worst = max(rows, key=lambda row: row[3] - row[4])
-    lines.append(f"largest excess on {worst[0]}")
-    lines.append(f"wiring_excess_ff = {(worst[3] - worst[4]) * 1e15:.3f}")
+    lines.append(f"least margin on {worst[0]}, {(worst[4] - worst[3]) * 1e15:.2f} fF under its load"
+                 if worst[3] <= worst[4] else f"largest excess on {worst[0]}")
+
+    # an excess is what a strap carries over its load, never below zero
+    lines.append(f"wiring_excess_ff = {max(worst[3] - worst[4], 0.0) * 1e15:.3f}")
     return "\n".join(lines)
 
 
