@@ -105,7 +105,7 @@ signoff: all
 # Each record holds the command, everything it printed and its exit status.
 
 RECORDS   := records/openloop_return.txt records/offset_300.txt records/overload_step.txt records/headroom.txt \
-             records/pair_dummies.txt records/aux_ratio.txt records/powerdown_paths.txt
+             records/pair_dummies.txt records/aux_ratio.txt records/powerdown_paths.txt records/two_tone_g4.txt
 SIM       := signoff sim signoff/towgain.toml
 CORNERS   := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_high ss_passives_low ff_passives_high
@@ -207,6 +207,24 @@ records/powerdown_paths.txt: all
 	$(call record,$(PYTHON) -m towgain.paths build/xschem/towgain_g4.spice,/dev/null)
 	$(call record,signoff extract signoff/towgain.toml $(LEAVES),/dev/null)
 	$(call record,$(PYTHON) -m towgain.paths $(LEAVES:%=build/extracted/%.spice) build/xschem/towgain_g4.spice,/dev/null)
+	@mv $@.new $@
+
+# two tones through the gain-of-4 stage at tt: the transistors at the deck's
+# step bound and at half of it, then the model fitted at tt in the same deck,
+# as fitted and with a linear amplifier for the floor. About four minutes on
+# one core.
+TWO_TONE       := build/two_tone
+TWO_TONE_FIT   := $(TWO_TONE)/fit/spec/model/tt
+TWO_TONE_RUN   := $(TWO_TONE)/transistors/spec/two_tone/tt
+TWO_TONE_FINER := $(TWO_TONE)/finer/spec/two_tone/tt_timestep_2.5n
+TWO_TONE_ARGS  := --fit $(TWO_TONE_FIT) --run $(TWO_TONE_RUN) --finer $(TWO_TONE_FINER) --build $(TWO_TONE)/model
+
+records/two_tone_g4.txt: all
+	@rm -rf $@.new $(TWO_TONE)
+	$(call record,$(SIM) model --corner tt -j 1 --out $(TWO_TONE)/fit,/dev/null)
+	$(call record,$(SIM) two_tone --corner tt -j 1 --out $(TWO_TONE)/transistors,$(TWO_TONE_RUN)/post.log)
+	$(call record,$(SIM) two_tone --corner tt -j 1 --at timestep=2.5n --out $(TWO_TONE)/finer,$(TWO_TONE_FINER)/post.log)
+	$(call record,$(PYTHON) -m towgain.twotone model $(TWO_TONE_ARGS),/dev/null)
 	@mv $@.new $@
 
 # ----------------------------------------------------------------------------

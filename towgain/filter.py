@@ -173,12 +173,14 @@ def linearized(card):
     return "\n".join(lines)
 
 
-def prepare(folder, fit, osdi, linear=False):
-    """A fresh run folder holding the decks, the filter, the corner and the model."""
+def prepare(folder, fit, osdi, linear=False, decks=None):
+    """A fresh run folder holding the decks (the filter's by default), the corner and the model."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for path in sorted(DECKS.glob("*.sp")) + sorted(DECKS.glob("*.spice")):
+    if decks is None:
+        decks = sorted(DECKS.glob("*.sp")) + sorted(DECKS.glob("*.spice"))
+    for path in decks:
         shutil.copy(path, folder)
     shutil.copy(fit / "header.spice", folder)
     card = (fit / "towgain_amp_fit.spice").read_text()
