@@ -231,6 +231,29 @@ The model bench is the command bench ``model`` of signoff/towgain.toml (towgain/
 
 towgain_g4 connects towgain_amp as an inverting stage. Rin is one res_high_po unit (W = 1.41 um, L = 107.63 um) and Rf four units of the same geometry in series, so the gain of -4 follows the unit ratio at every corner. The five units measure 125.3 kOhm at tt in the model bench of ``signoff run signoff/towgain.toml --release``. inp is held at vcm (1.0 V), and in and out rest at vcm, so the network draws no current at idle. The noise gain is 5, so the finite-gain error is 1 / (0.2 A), 0.0089% at 95 dB. The stage settles a 0.5 V step to 0.01% in 393 ns at slow_cold, its slowest corner (``signoff run signoff/towgain.toml --release``).
 
+Its linearity is given in the following table for two tones in the channel, 400 kHz and 500 kHz at 31.25 mV each on the in pin, which give 0.5 V peak-to-peak at out together. The stage is simulated at tt on the transistors with every leaf extracted, and with the model fitted at tt in its place in the same deck, and the spectrum is taken by a coherent FFT over 200 us (``make records/two_tone_g4.txt``, which names its commands in records/two_tone_g4.txt). The floor is the same deck with the model's amplifier made linear.
+
+.. list-table::
+   :header-rows: 1
+
+   * - product
+     - transistors
+     - model
+   * - IM3, worse of 300 kHz and 600 kHz
+     - -83.0 dBc
+     - -84.9 dBc
+   * - IM2 at 900 kHz
+     - -75.8 dBc
+     - -95.2 dBc
+   * - HD2 of the 500 kHz tone
+     - -79.9 dBc
+     - -98.1 dBc
+   * - floor, model with a linear amplifier
+     -
+     - -246.5 dBc
+
+The model's IM3 comes from the tanh of its input stage and lies within 2 dB of the transistors'. The stage is single-ended, so the transistors also give second-order products, and IM2 at 900 kHz, inside the channel, is their largest. The model gives it about 20 dB too low, so its second-order distortion is not a figure to design with.
+
 6.2 Channel filter
 ------------------
 
@@ -423,7 +446,7 @@ The planted faults are patches that signoff applies to a copy of the project. Ea
      - one drain strap of the common-centroid pair landed on the other side's net
      - lvs of signoff/towgain_fc.toml
 
-The following were not run. The noise figures come from .noise, not from a transient. The extraction is capacitance only. The leaves are drawn, but the macro that joins them is not, so the wires between the cells carry the estimated loads of the towgain_amp sheet. No periodic steady-state or large-signal distortion run was made on the transistors, and the filter's two-tone record uses the model alone. The model's power-down is a supply current and a released output, with no wake-up transient of its own.
+The following were not run. The noise figures come from .noise, not from a transient. The extraction is capacitance only. The leaves are drawn, but the macro that joins them is not, so the wires between the cells carry the estimated loads of the towgain_amp sheet. The only distortion run on the transistors is the two-tone record of section 6.1 at tt; the filter's two-tone record uses the model alone, and no periodic steady-state analysis was run. The model's power-down is a supply current and a released output, with no wake-up transient of its own.
 
 Two figures are missed and listed in signoff/pending, each after three recorded attempts. The input noise stretch row (at most 20 nV/rtHz at 100 kHz) is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot with 21.58 nV/rtHz and at fast_hot with 21.31 nV/rtHz (``signoff run signoff/towgain.toml --release``); section 3.1 gives its budget by device. The project's wake_swing row is missed at slow_cold with 334.9 mV and at fast_hot with 272.7 mV (section 6.3). signoff/towgain.toml therefore ends in SIGNOFF OPEN under ``--release``, with wake_swing listed as out of reach with its three records.
 

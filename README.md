@@ -144,6 +144,7 @@ make signoff
 | records/crossings.txt | the shortest bench of each block at the five crossings of bench/crossings.toml (`make crossings`) |
 | records/pair_dummies.txt | LVS of towgain_fc as drawn and with end dummies that share a drain strip |
 | records/aux_ratio.txt | the auxiliary ratios at slow_cold with every leaf extracted |
+| records/two_tone_g4.txt | two tones of 400 kHz and 500 kHz through the gain-of-4 stage at tt, 0.5 V peak-to-peak at out together, on the transistors with every leaf extracted and on the model fitted at tt in the same deck, with a coherent FFT (IM3 -83.0 dBc and -84.9 dBc) |
 | records/noise_budget.txt | the input noise at 100 kHz by device group, thermal and flicker parts apart, at the five corners on the schematic, with the extracted total beside each (`make noise`, which also writes doc/noise_budget.rst) |
 | records/noise_budget_first_plan.txt | the same record for the currents of the first plan, before the first stage was re-split |
 | records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt | the wakeup bench on the schematic for each of the three attempts of note 36 of the design notes (at tt for the first, at tt, slow_cold and fast_hot for the second, at the five corners for the third), the records behind the out_of_reach list of wake_swing |
