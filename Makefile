@@ -15,8 +15,9 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 SCRIPTS  := $(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(SCRIPTS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES   := towgain_bias towgain_fc towgain_boost_p towgain_boost_n towgain_out towgain_fbnet
 
-all: venv netlists layouts model build/bench/towgain_amp_split.spice
+all: venv netlists lvs-netlists layouts model build/bench/towgain_amp_split.spice
 
 # ----------------------------------------------------------------------------
 # Python
@@ -46,6 +47,16 @@ build/xschem/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 build/xschem/towgain_amp.spice: $(CELLS:%=xschem/%.sch)
 build/xschem/towgain_g4.spice: $(CELLS:%=xschem/%.sch)
 
+# The macro's LVS reference leaves out the ideal wire loads (lvs_ignore=open),
+# which the simulation netlists keep.
+.PHONY: lvs-netlists
+lvs-netlists: build/xschem/lvs/towgain_g4.spice
+
+build/xschem/lvs/towgain_g4.spice: $(CELLS:%=xschem/%.sch) xschem/*.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set lvs_ignore 1' -o $(@D) -N $(@F) xschem/towgain_g4.sch
+	@test -s $@
+
 # ----------------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------------
@@ -71,6 +82,9 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 	cd build/layout/$*.run && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< </dev/null > magic.log 2>&1
 	@test -s build/layout/$*.run/$*.gds || { tail -20 build/layout/$*.run/magic.log; exit 1; }
 	mv build/layout/$*.run/$*.gds $@
+
+# the macro reads the six leaves' GDS and places them
+build/layout/towgain_g4.gds: $(LEAVES:%=build/layout/%.gds)
 
 # one small picture of each drawn cell for the documents (make pictures), with
 # KLayout's Python module
@@ -105,7 +119,7 @@ signoff: all
 # Each record holds the command, everything it printed and its exit status.
 
 RECORDS   := records/openloop_return.txt records/offset_300.txt records/overload_step.txt records/headroom.txt \
-             records/pair_dummies.txt records/aux_ratio.txt records/powerdown_paths.txt
+             records/pair_dummies.txt records/aux_ratio.txt records/powerdown_paths.txt records/wire_loads.txt
 SIM       := signoff sim signoff/towgain.toml
 CORNERS   := tt slow_cold slow_hot fast_cold fast_hot
 CROSSINGS := ss_cold_low ff_hot_low ss_cold_high ss_passives_low ff_passives_high
@@ -200,13 +214,21 @@ records/aux_ratio.txt: all
 
 # every supply path of the stage with pd high and the devices held off on it,
 # on the sheets, then with the six leaves extracted
-LEAVES := towgain_bias towgain_fc towgain_boost_p towgain_boost_n towgain_out towgain_fbnet
-
 records/powerdown_paths.txt: all
 	@rm -f $@.new
 	$(call record,$(PYTHON) -m towgain.paths build/xschem/towgain_g4.spice,/dev/null)
 	$(call record,signoff extract signoff/towgain.toml $(LEAVES),/dev/null)
 	$(call record,$(PYTHON) -m towgain.paths $(LEAVES:%=build/extracted/%.spice) build/xschem/towgain_g4.spice,/dev/null)
+	@mv $@.new $@
+
+# DR19: the capacitance that the macro's straps add to each net between its
+# leaves, against the wire loads of the sheets
+records/wire_loads.txt: all
+	@rm -f $@.new
+	$(call record,signoff extract signoff/towgain_g4.toml towgain_g4,/dev/null)
+	$(call record,signoff extract signoff/towgain.toml $(LEAVES),/dev/null)
+	$(call record,$(PYTHON) -m towgain.wireloads build/xschem/towgain_g4.spice build/extracted/towgain_g4.spice \
+	    $(LEAVES:%=build/extracted/%.spice),/dev/null)
 	@mv $@.new $@
 
 # ----------------------------------------------------------------------------

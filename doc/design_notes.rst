@@ -324,3 +324,23 @@ With Cc at 7.2 pF, the planted fault that draws Cc at twice its area (eight 29.8
 ===========================================================
 
 ``make crossings`` gives wake_swing 816 mV with fast transistors at 85 C on 1.62 V (records/crossings.txt), with out down to 0.25 V about 0.3 us after pd falls (``signoff sim bench/crossings.toml wakeup --corner ff_hot_low``, read from its wakeup.raw). When pd falls, gp and vcp fall from vdd to their working levels within 0.1 us, and through the gate capacitance of the wide low-Vt PMOS cascodes they pull out1 from 1.62 V to about 1.0 V while vbo, and with it the tail, is still at vss. At 1.62 V with fast transistors that is enough for M6 and its copy M11 to conduct, so the latch releases M7 and joins Cc before the first stage is biased. The PMOS sources then pull out1 back up, M6 turns off and M7 pulls out down until vbo has come up. The release is ordered by out1's level alone, and out1's level does not show that the first stage is biased. A fix needs the latch to wait for vbo as well, for example through a pair of inverters from vbo that gate the set path or the pull-up M8; it was not made here, because wake_swing is already missed at two corners for the reason of note 36 and stands in signoff/pending. The pending row gives this figure.
+
+43. Leaf devices of one name read twice into the macro
+======================================================
+
+The macro reads the six leaf GDS files into one Magic session. Read plainly, four device cells came in twice (``Warning: cell ... already existed before reading GDS``): sky130_fd_pr__nfet_01v8_KPH668 and sky130_fd_pr__pfet_01v8_LE7UR5 in towgain_bias and towgain_out, sky130_fd_pr__pfet_01v8_57NY7H in towgain_bias and towgain_boost_p, and sky130_fd_pr__nfet_01v8_3MWVXL in towgain_boost_p and towgain_boost_n. The kit names a generated device after a hash of its parameter values alone, so the cells of one name hold the same shapes today, but two different devices can hash alike and the later leaf would then be drawn with the first leaf's device. Flattening the devices on read (``gds flatglob sky130_fd_pr__*``) was not enough by itself: the four cells already in memory stayed instances of the first copy, and each flattened MIM left its boundary behind as the leaf's FIXED_BBOX, so that a placement by the cell's lower left corner put towgain_boost_n 8.66 um left of and 3.63 um below its origin. layout/towgain_g4.tcl now reads each leaf with its devices flattened, deletes the emptied device cells before the next leaf is read and clears FIXED_BBOX, so every leaf is one flat cell of its own shapes.
+
+44. Metal1 spacing at the macro's supply joins
+==============================================
+
+The first macro failed DRC with one m1.2 and three m1.3ab errors in KLayout's deck and five met1.2 and twelve met1.3b errors in Magic (``signoff run signoff/towgain_g4.toml --only drc``). The vss trunk beside towgain_boost_n started 0.1 um right of the end of its vss rail, next to the source strip of the pd pull-down, which is vss too but still needs 0.14 um. The vdd joins of towgain_boost_p and towgain_bias were bars as wide as the cells, which merged with the top rail into metal1 over 3 um wide, and such metal needs 0.28 um to other metal1, while the gate pads of towgain_boost_p sit 0.17 um under its vdd strap. The trunk now overlaps the whole rail and each cell reaches the rail on three narrow stubs.
+
+45. Fold node probes of the step bench on the flat macro
+========================================================
+
+The first ``signoff run signoff/towgain_g4.toml`` gave no settling figure at any corner: ``plot 'Transient Analysis' has no vector v(xdut.xamp.sp_l); it has ... v(xdut.xamp_sp_l), v(xdut.xamp_sp_r)``. The flat extraction names the nets of towgain_amp xamp_sp_l and so on, and the deck's probes of the fold nodes come back under those names, while the post script looks for the hierarchical ones. The macro's configuration passes the flat names to the post script (``--fold-l xdut.xamp_sp_l --fold-r xdut.xamp_sp_r``), and the deck is unchanged for the other configurations.
+
+46. Leaves listed beside the macro broke the step bench
+=======================================================
+
+DR19 needs a command bench that reads each inter-cell net from the macro's flat extraction and from the leaves' own. With the six leaves listed as further cells of signoff/towgain_g4.toml, each with build/xschem/CELL.spice as its schematic, drc, lvs and pex passed on all seven cells, and a command bench whose ``cell`` lists all seven found the macro's flat extraction and the six leaves' own in $SIGNOFF_NETLIST (one with ``cell = "towgain_g4"`` alone found the macro only). The step deck then failed at every corner (``step: cannot read the run: the netlist has no subcircuit towgain_bias``): signoff drops the deck's copies of listed cells but hands a bench of towgain_g4 the macro alone, and the post script checks that every leaf is present and made of kit devices. A deck bench whose ``cell`` lists the leaves is refused (``the deck of bench step does not instantiate towgain_bias ...``). The leaves are not listed, and ``make records/wire_loads.txt`` records the comparison with towgain/wireloads.py instead.

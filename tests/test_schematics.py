@@ -98,3 +98,14 @@ def test_passives_have_sizes_that_the_kit_draws():
                 assert max(sizes["w"], sizes["l"]) <= KIT_MIM_SIDE, f"{leaf} {name}: a MIM over {KIT_MIM_SIDE} um"
                 found += 1
     assert found == 17, f"{found} resistors and MIMs, not the 17 of the design"
+
+
+def test_lvs_netlist_leaves_out_the_wire_loads():
+    simulated, lvs = BUILT / "towgain_g4.spice", BUILT / "lvs" / "towgain_g4.spice"
+    assert lvs.is_file(), f"{lvs} is missing: run make first"
+    def lines(path, kind):
+        return [line for line in path.read_text().splitlines() if line.lower().startswith(kind)]
+
+    assert len(lines(simulated, "c")) == 14
+    assert not lines(lvs, "c")
+    assert lines(simulated, "x") == lines(lvs, "x")

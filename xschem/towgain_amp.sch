@@ -6,8 +6,8 @@ S {}
 E {}
 T {towgain_amp} -760 -520 0 0 0.5 0.5 {}
 T {gain-boosted two-stage amplifier: bias, first stage with its two auxiliary amplifiers, second stage} -760 -480 0 0 0.25 0.25 {}
-T {C1 to C12 are the estimated loads of the wires between blocks. The wiring inside
-the drawn cells (towgain_fc, towgain_boost_p, towgain_boost_n) comes from their extraction.} -760 -450 0 0 0.2 0.2 {}
+T {C1 to C13 are the loads of the wires between blocks, each at least the wiring that the macro's
+extraction gives its net outside the leaves (records/wire_loads.txt). The LVS netlist leaves them out.} -760 -450 0 0 0.2 0.2 {}
 N -760 0 -600 0 {lab=ibias}
 N -300 -60 -140 -60 {lab=inp}
 N -300 -20 -140 -20 {lab=inn}
@@ -71,41 +71,41 @@ C {lab_pin.sym} 400 -80 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 400 100 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 300 40 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 300 60 0 0 {name=l59 lab=vbo}
-C {capa.sym} 220 60 0 0 {name=C1 m=1 value=30f}
+C {capa.sym} 220 60 0 0 {name=C1 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} 220 90 0 0 {name=l28 lab=vss}
 T {C1: out1 to M6 and Cc, 150 um of metal 2} 240 50 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 120 -140 0 0 {name=C2 m=1 value=8f}
+C {capa.sym} 120 -140 0 0 {name=C2 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 120 -110 0 0 {name=l29 lab=vss}
-C {capa.sym} 120 140 2 0 {name=C3 m=1 value=8f}
+C {capa.sym} 120 140 2 0 {name=C3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 120 110 0 0 {name=l30 lab=vss}
 T {C2, C3: gp and gn, 40 um from each auxiliary amplifier to the cascode gates} 200 -260 0 0 0.15 0.15 {layer=13}
-C {capa.sym} -100 -160 0 0 {name=C4 m=1 value=6f}
+C {capa.sym} -100 -160 0 0 {name=C4 m=1 value=6f lvs_ignore=open}
 C {lab_pin.sym} -100 -130 0 0 {name=l31 lab=vss}
-C {capa.sym} 160 -170 0 0 {name=C5 m=1 value=6f}
+C {capa.sym} 160 -170 0 0 {name=C5 m=1 value=6f lvs_ignore=open}
 C {lab_pin.sym} 160 -140 0 0 {name=l32 lab=vss}
-C {capa.sym} -100 160 2 0 {name=C6 m=1 value=6f}
+C {capa.sym} -100 160 2 0 {name=C6 m=1 value=6f lvs_ignore=open}
 C {lab_pin.sym} -100 130 0 0 {name=l33 lab=vss}
-C {capa.sym} 160 170 2 0 {name=C7 m=1 value=6f}
+C {capa.sym} 160 170 2 0 {name=C7 m=1 value=6f lvs_ignore=open}
 C {lab_pin.sym} 160 140 0 0 {name=l34 lab=vss}
 T {C4 to C7: cascode sources to the auxiliary input gates} 200 -240 0 0 0.15 0.15 {layer=13}
-C {capa.sym} -640 240 0 0 {name=C8 m=1 value=40f}
+C {capa.sym} -640 240 0 0 {name=C8 m=1 value=40f lvs_ignore=open}
 C {lab_pin.sym} -640 210 0 0 {name=l35 lab=vbn}
 C {lab_pin.sym} -640 270 0 0 {name=l36 lab=vss}
-C {capa.sym} -560 240 0 0 {name=C9 m=1 value=30f}
+C {capa.sym} -560 240 0 0 {name=C9 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} -560 210 0 0 {name=l37 lab=vbp}
 C {lab_pin.sym} -560 270 0 0 {name=l38 lab=vss}
-C {capa.sym} -480 240 0 0 {name=C10 m=1 value=30f}
+C {capa.sym} -480 240 0 0 {name=C10 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} -480 210 0 0 {name=l39 lab=vcn}
 C {lab_pin.sym} -480 270 0 0 {name=l40 lab=vss}
-C {capa.sym} -400 240 0 0 {name=C11 m=1 value=30f}
+C {capa.sym} -400 240 0 0 {name=C11 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} -400 210 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} -400 270 0 0 {name=l42 lab=vss}
-C {capa.sym} -320 240 0 0 {name=C13 m=1 value=30f}
+C {capa.sym} -320 240 0 0 {name=C13 m=1 value=30f lvs_ignore=open}
 C {lab_pin.sym} -320 210 0 0 {name=l57 lab=vbo}
 C {lab_pin.sym} -320 270 0 0 {name=l58 lab=vss}
 T {C8 to C13: bias rails to every block,
 vbn 200 um, the others 150 um} -660 300 0 0 0.15 0.15 {layer=13}
-C {capa.sym} 580 60 0 0 {name=C12 m=1 value=50f}
+C {capa.sym} 580 60 0 0 {name=C12 m=1 value=50f lvs_ignore=open}
 C {lab_pin.sym} 580 90 0 0 {name=l43 lab=vss}
 T {C12: out to the pin, wide metal for 200 uA} 600 50 0 0 0.15 0.15 {layer=13}
 C {lab_wire.sym} -20 -150 0 0 {name=l44 lab=sp_l}

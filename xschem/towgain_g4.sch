@@ -13,6 +13,7 @@ N 160 140 160 100 {lab=sum}
 N 160 100 60 100 {lab=sum}
 N 60 100 60 0 {lab=sum}
 N 60 0 100 0 {lab=sum}
+N 20 100 60 100 {lab=sum}
 N 300 -10 360 -10 {lab=out}
 N 360 -10 440 -10 {lab=out}
 N 300 200 360 200 {lab=out}
@@ -31,3 +32,7 @@ C {lab_pin.sym} 200 260 0 0 {name=l3 lab=vss}
 C {lab_wire.sym} 100 100 0 0 {name=l4 lab=sum}
 C {iopin.sym} -100 80 0 1 {name=p7 lab=pd}
 C {lab_pin.sym} 100 20 0 0 {name=l5 lab=pd}
+C {capa.sym} 20 130 0 0 {name=C1 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 20 160 0 0 {name=l6 lab=vss}
+T {C1: sum, from the network's head to the pair's inn, at least
+the macro's extracted wiring (records/wire_loads.txt)} -100 230 0 0 0.15 0.15 {layer=13}
