@@ -72,6 +72,20 @@ def test_leaves_left_in_the_deck_are_read_too(tmp_path):
         transistor_cells(netlist, LEAVES, also=deck)
 
 
+def test_the_extracted_macro_stands_for_its_leaves(tmp_path):
+    netlist, deck = tmp_path / "cells.spice", tmp_path / "run.sp"
+    wired = "XM1 a b a b sky130_fd_pr__nfet_01v8 L=1 W=1\nCw0 a b 1.2e-16"
+    netlist.write_text(leaf_text("towgain_g4", True, wired))
+    deck.write_text("* deck\n")
+    transistor_cells(netlist, LEAVES, also=deck)
+    netlist.write_text(leaf_text("towgain_g4", True, wired + "\nR1 a b 1k"))
+    with pytest.raises(RunError, match="towgain_g4 holds 'R1'"):
+        transistor_cells(netlist, LEAVES, also=deck)
+    netlist.write_text(leaf_text("towgain_g4", False, wired))
+    with pytest.raises(RunError, match="no subcircuit towgain_bias"):
+        transistor_cells(netlist, LEAVES, also=deck)
+
+
 KIT_RESISTOR_WIDTHS = {0.35, 0.69, 1.41, 2.85, 5.73}
 KIT_MIM_SIDE = 30.0
 
@@ -98,3 +112,14 @@ def test_passives_have_sizes_that_the_kit_draws():
                 assert max(sizes["w"], sizes["l"]) <= KIT_MIM_SIDE, f"{leaf} {name}: a MIM over {KIT_MIM_SIDE} um"
                 found += 1
     assert found == 17, f"{found} resistors and MIMs, not the 17 of the design"
+
+
+def test_lvs_netlist_leaves_out_the_wire_loads():
+    simulated, lvs = BUILT / "towgain_g4.spice", BUILT / "lvs" / "towgain_g4.spice"
+    assert lvs.is_file(), f"{lvs} is missing: run make first"
+    def lines(path, kind):
+        return [line for line in path.read_text().splitlines() if line.lower().startswith(kind)]
+
+    assert len(lines(simulated, "c")) == 14
+    assert not lines(lvs, "c")
+    assert lines(simulated, "x") == lines(lvs, "x")

@@ -84,6 +84,11 @@ def transistor_cells(netlist, leaves, also=None):
         for match in re.finditer(r"(?ims)^(\*[^\n]*\n)?\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text):
             extracted = bool(match[1]) and "extracted by magic" in match[1].lower()
             bodies.setdefault(match[2].lower(), (match[3], extracted))
+    # the drawn macro, extracted flat, holds every leaf, and signoff gives its
+    # benches the macro alone
+    macro = bodies.get("towgain_g4")
+    if macro and macro[1]:
+        leaves = ["towgain_g4"] + [leaf for leaf in leaves if leaf in bodies]
     for leaf in leaves:
         if leaf not in bodies:
             raise RunError(f"the netlist has no subcircuit {leaf}")

@@ -85,7 +85,7 @@ def net_capacitance(lines):
     """Total capacitance on each net from its C elements, couplings counted on both nets."""
     total = {}
     for words in lines:
-        if words[0][0].lower() != "c":
+        if words[0][0].lower() != "c" or words[1] == words[2]:
             continue
         farads = capacitor_value(words)
         for net in set(words[1:3]):
