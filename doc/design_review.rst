@@ -5,7 +5,7 @@ towgain design review
 1. Findings
 ===========
 
-The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. The re-split first stage and the low-power mode were reviewed against the landed design before they were built, which gave DR21 to DR25. DR19 concerns the drawn macro towgain_g4, and DR22 to DR25 the low-power mode, none of which is built yet, so they have no row here. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
+The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. The re-split first stage and the low-power mode were reviewed against the landed design before they were built, which gave DR21 to DR25. DR22 to DR25 concern the low-power mode, which is not built yet, so they have no row here. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +106,11 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - serious
      - towgain/split.py keeps towgain_amp's ports in order, pd included, ahead of the broken nets. Both boost benches, every bench of towgain_amp or towgain_g4, the model bench's wrapper and decks and the filter deck give pd its place, tied to vss.
      - tests/test_split.py with pd present, and a test that maps each boost bench's instance onto the built split cell (pd at 0, its own gate broken, the other joined). boost_p and boost_n at every corner (ratios 5.22 and 5.39 at slow_cold), model_gbw (1.90% at worst) and model_ugbw (13.55 MHz at worst).
+   * - DR19
+     - The auxiliary ratios were judged against the sheet's 8 fF on gp and gn, while the macro's own configuration would carry only the settling row, which a strap on gp or gn that lowers a ratio cannot move. The sum node, which sets the feedback pole, had no wire load at all.
+     - serious
+     - The towgain_g4 sheet has a wire load of 10 fF on the sum node. signoff/towgain_g4.toml lists the macro and the six leaves, and its wiring bench (towgain/wireloads.py) reads each inter-cell net from the macro's flat extraction and from the leaves' own, and prints the largest excess of a strap over the load that signoff/towgain.toml simulates on its net.
+     - wiring_excess of ``signoff run signoff/towgain_g4.toml --release``, 0 fF: every strap is under its load, sp_l the closest with 3.54 fF against 6 fF, gp 2.95 fF and gn 1.76 fF against 8 fF, sum 1.81 fF against 10 fF. ``make records/wire_loads.txt`` records the same from ``signoff extract``. tests/test_wireloads.py checks the arithmetic on a small netlist, a strap over its load and a missing leaf or net.
    * - DR20
      - The first plan sent the reference's 10 uA through R1 and the vbn clamp to vss in power-down and left it out of the figure, so four powered-down amplifiers would still take 40 uA.
      - serious

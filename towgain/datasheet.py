@@ -22,6 +22,7 @@ from pathlib import Path
 
 MARKERS = ("<!-- results: begin -->", "<!-- results: end -->")
 MODEL_BENCH = "model"
+MACRO = "towgain_g4"
 LIST_KEYS = ("corner", "spec", "bench", "cell", "fault", "goal")
 LOCKED = "_locked"
 
@@ -93,7 +94,7 @@ class Configuration:
         # kind analog extracts its own cell, and one of kind models extracts
         # the cells that have a layout key and takes the rest as schematics.
         if self.kind == "analog":
-            return "extracted cell"
+            return "extracted macro" if MACRO in self.cells else "extracted cell"
         if not self.extracted:
             return "schematic"
         if set(self.extracted) == set(self.cells):
@@ -420,7 +421,9 @@ def main_notes(run):
 
 def drawn_introduction():
     return ("Each drawn cell also has a configuration of kind analog, whose run simulates its row with that cell "
-            "extracted from its layout and every other cell of the bench from its schematic (extracted cell).")
+            "extracted from its layout and every other cell of the bench from its schematic (extracted cell). The "
+            f"macro {MACRO} has one too, whose benches simulate its whole flat extraction, every leaf and strap "
+            "included (extracted macro).")
 
 
 def banner(runs):
@@ -502,8 +505,9 @@ def build(root, runs, paths):
     if not main_runs:
         raise DatasheetError("no configuration of kind models is given")
 
-    drawn_runs.sort(key=lambda run: min([order.index(cell) for cell in run.configuration.cells if cell in order],
-                                        default=len(order)))
+    # the macro after its leaves
+    drawn_runs.sort(key=lambda run: len(order) if MACRO in run.configuration.cells else
+                    min([order.index(cell) for cell in run.configuration.cells if cell in order], default=len(order)))
     return main_runs, drawn_runs
 
 
