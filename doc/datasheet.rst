@@ -365,7 +365,7 @@ pd high turns the amplifier off. towgain_bias makes pdb with one inverter, and t
 
 The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. The latch en of towgain_out sets when M11, a copy of M6 at 2/15 of its width with its gate on out1, conducts. Until then M7 is held off by M10 and Cc by the Rz switch (nfet_01v8_lvt 20/0.5 beside pfet_01v8_lvt 40/0.5), so out1 falls from vdd without dragging out through Cc. Once set, en holds until pd rises, so a falling slew that turns M6 off keeps M7 and the Miller path.
 
-The current into the stage from vdd and through the ibias pin together is 0.12 nA (slow_cold) to 329.5 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switch. Out stays within 1 mV of a final value within 10 mV of vcm 0.69 us (fast_cold) to 0.82 us (slow_cold) after pd falls. In that time out moves from vcm by at most 71.2 mV at tt, 164.9 mV at slow_hot and 64.8 mV at fast_cold, against the 250 mV of the project's wake_swing row, and by 334.9 mV at slow_cold and 272.7 mV at fast_hot, where the row is missed (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing). When the latch joins Cc, out1 moves from out's level, where Cc was cleared, to its working level, 0.55 V at slow_cold and 1.25 V at fast_hot, and Cc carries about 0.42 of that step to out. Three attempts are recorded in note 36 of the design notes, and the row stands in signoff/pending. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
+The current into the stage from vdd and through the ibias pin together is 0.12 nA (slow_cold) to 329.5 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switch. Out stays within 1 mV of a final value within 10 mV of vcm 0.69 us (fast_cold) to 0.82 us (slow_cold) after pd falls. In that time out moves from vcm by at most 71.0 mV at tt, 164.9 mV at slow_hot and 65.3 mV at fast_cold, against the 250 mV of the project's wake_swing row, and by 334.7 mV at slow_cold and 272.7 mV at fast_hot, where the row is missed (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing). When the latch joins Cc, out1 moves from out's level, where Cc was cleared, to its working level, 0.55 V at slow_cold and 1.25 V at fast_hot, and Cc carries about 0.42 of that step to out. Three attempts are recorded in note 36 of the design notes, and the row stands in signoff/pending. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
 
 In power-down out is high impedance, and in the gain-of-4 stage the feedback network holds it at the voltage of the in pin. The ibias pin takes no current, so the reference that feeds it must saturate against vdd. A PMOS mirror does, and the power-down benches feed the pin from one on a supply of its own. The series switches add about 0.07 V to the pin's voltage when active (note 26 of the design notes).
 
@@ -547,7 +547,7 @@ The planted faults are patches that signoff applies to a copy of the project. Ea
 
 The following were not run. The noise figures come from .noise, not from a transient. The extraction is capacitance only. signoff/towgain.toml simulates the six leaves extracted with the sheet's wire loads between them, and only the settling row is simulated on the macro's whole extraction. The only distortion run on the transistors is the two-tone record of section 6.1 at tt; the filter's two-tone record uses the model alone, and no periodic steady-state analysis was run. The model's power-down is a supply current and a released output, with no wake-up transient of its own.
 
-Two figures are missed and listed in signoff/pending, each after three recorded attempts. The input noise stretch row (at most 20 nV/rtHz at 100 kHz) is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot with 21.58 nV/rtHz and at fast_hot with 21.31 nV/rtHz (``signoff run signoff/towgain.toml --release``); section 3.1 gives its budget by device. The project's wake_swing row is missed at slow_cold with 334.9 mV and at fast_hot with 272.7 mV (section 6.3). signoff/towgain.toml therefore ends in SIGNOFF OPEN under ``--release``, with wake_swing listed as out of reach with its three records.
+Two figures are missed and listed in signoff/pending, each after three recorded attempts. The input noise stretch row (at most 20 nV/rtHz at 100 kHz) is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot with 21.58 nV/rtHz and at fast_hot with 21.31 nV/rtHz (``signoff run signoff/towgain.toml --release``); section 3.1 gives its budget by device. The project's wake_swing row is missed at slow_cold with 334.7 mV and at fast_hot with 272.7 mV (section 6.3). signoff/towgain.toml therefore ends in SIGNOFF OPEN under ``--release``, with wake_swing listed as out of reach with its three records.
 
 The start-up row is met with 0.13 us (fast_hot) to 0.29 us (slow_cold), 0.21 us at tt. With pd at vss, M18 of towgain_bias conducts from the start of the supply ramp, so the reference no longer waits for the pdb inverter and the series switch M11, and the bench's ideal 10 uA source no longer drives the ibias pin far above the rail (4.7 V at tt before M18): the startup bench prints the pin's highest voltage during the ramp, 1.14 V at tt and at most 1.28 V at slow_cold (``signoff run signoff/towgain.toml --release``, startup, pin_max_v).
 
