@@ -107,7 +107,7 @@ T {C8 to C13: bias rails to every block,
 vbn 200 um, the others 150 um} -660 300 0 0 0.15 0.15 {layer=13}
 C {capa.sym} 580 60 0 0 {name=C12 m=1 value=50f lvs_ignore=open}
 C {lab_pin.sym} 580 90 0 0 {name=l43 lab=vss}
-T {C12: out to the pin, wide metal for 200 uA} 600 50 0 0 0.15 0.15 {layer=13}
+T {C12: out to the pin and the network, wide metal for the output current} 600 50 0 0 0.15 0.15 {layer=13}
 C {lab_wire.sym} -20 -150 0 0 {name=l44 lab=sp_l}
 C {lab_wire.sym} 20 -150 0 0 {name=l45 lab=sp_r}
 C {lab_wire.sym} 60 -140 0 0 {name=l46 lab=gp}
