@@ -157,10 +157,6 @@ proc down {x y1 y2} {rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
 
 # Down the gap beside the bias cell, one line a track, ordered by the height
 # of its pin so that no stub crosses a track of its own layer
-rect metal2    42.890  92.250  43.780  92.550
-via2           43.600  92.400
-down           43.600  $channel(vcn)  92.400
-
 rect metal1    42.890  91.850  44.630  92.150
 via1           44.450  92.000
 via2           44.450  92.000
@@ -169,21 +165,19 @@ down           44.450  $channel(pd)  92.000
 rect metal3    42.890  93.000  45.350  93.300
 down           45.200  $channel(pdb) 102.780
 
-rect metal2    42.890  93.700  46.180  94.000
-via2           46.000  93.850
-down           46.000  $channel(vbn)  93.850
-
-rect metal2    42.890  94.700  46.980  95.000
-via2           46.800  94.850
-down           46.800  $channel(vbp)  99.335
-
-rect metal2    42.890  97.000  47.780  97.300
-via2           47.600  97.150
-down           47.600  $channel(vcp)  97.150
-
-rect metal2    42.890  98.000  48.580  98.300
-via2           48.400  98.150
-down           48.400  $channel(vbo)  98.150
+# metal2 stubs from the bias cell's edge
+#    net   pin y    track x  top of the drop
+foreach {net y x top} {
+    vcn   92.400   43.600   92.400
+    vbn   93.850   46.000   93.850
+    vbp   94.850   46.800   99.335
+    vcp   97.150   47.600   97.150
+    vbo   98.150   48.400   98.150
+} {
+    rect metal2 42.890 [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
+    via2 $x $y
+    down $x $channel($net) $top
+}
 
 foreach {net x} {vcn 43.600 pd 44.450 pdb 45.200 vbn 46.000 vbp 46.800 vcp 47.600 vbo 48.400} {
     via2 $x $channel($net)

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from conftest import printed_figures
 from cases.loops import auxiliary_runs, frequencies, one_pole, probe_runs, two_pole, two_pole_answer
 from cases.runs import make_run
 from cases import rawfile
@@ -21,12 +22,7 @@ def corner(monkeypatch):
 def figures(capsys, arguments):
     status = post.main(arguments)
     printed = capsys.readouterr()
-    values = {}
-    for line in printed.out.split("\n"):
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return status, values, printed.out + printed.err
+    return status, printed_figures(printed.out), printed.out + printed.err
 
 
 def loop_raws(stem, node, probe, response):

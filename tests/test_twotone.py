@@ -4,6 +4,7 @@
 
 import pytest
 
+from conftest import printed_figures
 from cases.filter_runs import write_fit
 from cases.two_tone_runs import DECK, HEADER, transistor_run, write_simulator
 from towgain import twotone
@@ -18,12 +19,7 @@ def corner(monkeypatch):
 
 def printed(capsys, status):
     output = capsys.readouterr()
-    values = {}
-    for line in output.out.split("\n"):
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name] = float(value)
-    return status, values, output.out + output.err
+    return status, printed_figures(output.out), output.out + output.err
 
 
 # transistor run

@@ -332,6 +332,16 @@ def ac_plot(path, corner, plot):
     plt.close(figure)
 
 
+def spectrum_axes(axes, floor_dbc):
+    """Axes of a two-tone spectrum up to 2 MHz, in dBc at out."""
+    axes.set_ylim(floor_dbc, 10)
+    axes.set_xlim(0, 2)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("level at out (dBc)")
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(True, alpha=0.3)
+
+
 def two_tone_plot(path, corner, found, floor):
     plt = pyplot()
     shown = np.flatnonzero(found["frequency"] <= 2e6)
@@ -344,12 +354,7 @@ def two_tone_plot(path, corner, found, floor):
         where, _, level = found["levels"][name]
         axes.annotate(f"{level:.1f} dBc", (where / 1e6, level), textcoords="offset points", xytext=(0, 6),
                       ha="center", fontsize=8)
-    axes.set_ylim(-180, 10)
-    axes.set_xlim(0, 2)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("level at out (dBc)")
-    axes.legend(loc="upper right", fontsize=8)
-    axes.grid(True, alpha=0.3)
+    spectrum_axes(axes, -180)
     low, high = TONES_HZ
     axes.set_title(f"channel_filter, {low / 1e3:g} kHz and {high / 1e3:g} kHz at {found['source_v'] * 1e3:.0f} mV each, "
                    f"model alone, fitted at {corner}", fontsize=10)

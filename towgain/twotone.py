@@ -240,12 +240,7 @@ def plot_spectra(path, found):
         shown = np.flatnonzero(found[run]["frequency"] <= 2e6)
         axes.plot(found[run]["frequency"][shown] / 1e6, channel.dbc(found[run], shown), color=f"C{index}",
                   linewidth=0.8, marker=".", markersize=3, label=labels[run])
-    axes.set_ylim(-200, 10)
-    axes.set_xlim(0, 2)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("level at out (dBc)")
-    axes.legend(loc="upper right", fontsize=8)
-    axes.grid(True, alpha=0.3)
+    channel.spectrum_axes(axes, -200)
     axes.set_title(f"towgain_g4, {TONES_HZ[0] / 1e3:g} kHz and {TONES_HZ[1] / 1e3:g} kHz, 125 mV each at out",
                    fontsize=10)
     figure.tight_layout()

@@ -157,12 +157,9 @@ def macro_name(net, capacitance):
 # Comparison
 # ----------------------------------------------------------------------------
 
-def straps(sheet, macro, leaves, extra=("sum",)):
+def straps(sheet, macro, leaves):
     placed, loads = flatten(sheet, leaves)
     nets = shared_nets(placed)
-    for net in extra:
-        nets.setdefault(net, [(path, leaf, port) for path, leaf, ports in placed
-                              for port, joined in ports.items() if joined == net])
     in_macro = net_capacitance(macro[1])
     in_leaf = {leaf: net_capacitance(lines) for leaf, (_, lines) in leaves.items()}
     rows = []

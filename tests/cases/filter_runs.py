@@ -72,16 +72,21 @@ def simulate(deck, mode):
     return 0
 
 
-def write_simulator(path, mode="good"):
-    """An executable that stands in for ngspice -b DECK."""
+def stand_in(path, module, call):
+    """An executable that stands in for ngspice -b DECK by calling simulate of a module of cases."""
     path = Path(path)
     path.write_text(f"#!{sys.executable}\n"
                     "import sys\n"
                     f"sys.path.insert(0, {str(TESTS)!r})\n"
-                    "from cases.filter_runs import simulate\n"
-                    f"sys.exit(simulate(sys.argv[-1], {mode!r}))\n")
+                    f"from cases.{module} import simulate\n"
+                    f"sys.exit({call})\n")
     os.chmod(path, 0o755)
     return path
+
+
+def write_simulator(path, mode="good"):
+    """An executable that stands in for ngspice -b DECK."""
+    return stand_in(path, "filter_runs", f"simulate(sys.argv[-1], {mode!r})")
 
 
 def write_fit(folder):

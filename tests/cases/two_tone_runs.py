@@ -4,16 +4,13 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import rawfile
-from .filter_runs import uneven_time
+from .filter_runs import stand_in, uneven_time
 from .runs import make_run
-
-TESTS = Path(__file__).resolve().parents[1]
 
 # as bench/two_tone.sp
 LEVEL = 31.25e-3
@@ -101,11 +98,4 @@ def simulate(mode):
 
 def write_simulator(path, mode="good"):
     """An executable that stands in for ngspice -b DECK."""
-    path = Path(path)
-    path.write_text(f"#!{sys.executable}\n"
-                    "import sys\n"
-                    f"sys.path.insert(0, {str(TESTS)!r})\n"
-                    "from cases.two_tone_runs import simulate\n"
-                    f"sys.exit(simulate({mode!r}))\n")
-    os.chmod(path, 0o755)
-    return path
+    return stand_in(path, "two_tone_runs", f"simulate({mode!r})")
