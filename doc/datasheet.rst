@@ -9,7 +9,7 @@ towgain is a two-stage, Miller-compensated operational amplifier for the baseban
 
 The first stage is an NMOS-input folded cascode. Each output-side cascode is regulated by an auxiliary amplifier (gain boosting), which multiplies the output resistance at out1 from both the PMOS and the NMOS side. The auxiliary amplifiers compare the source of the regulated cascode with the same node of the diode branch, so they also force equal drain voltages in both halves of the current sources and the mirror. A PMOS common-source second stage with a MIM Miller capacitor and a poly nulling resistor drives the load.
 
-A receiver turns its baseband off between bursts, so the amplifier has a power-down pin pd (active high, CMOS levels). With pd high the ibias pin opens, every bias line and both boosted cascode gates are held at the rail that turns their devices off, and the stage takes at most 0.33 uA, the leakage of its low-Vt Rz switch at fast_hot. It wakes up within 0.82 us of pd falling, and a level, not a delay, orders the release of its output stage (section 6.3).
+A receiver turns its baseband off between bursts, so the amplifier has a power-down pin pd (active high, CMOS levels). With pd high the ibias pin opens, every bias line and both boosted cascode gates are held at the rail that turns their devices off, and the stage takes at most 0.33 uA, the leakage of its low-Vt Rz switch at fast_hot. It wakes up within 0.82 us of pd falling (slow_cold; ``signoff run signoff/towgain.toml --release``, rows pd_current and wakeup), and a level, not a delay, orders the release of its output stage (section 6.3).
 
 ::
 
@@ -199,7 +199,7 @@ PSRR is input-referred in the gain-of-4 stage, the ratio of the signal gain to t
 
 .. image:: curves/noise.png
 
-The input noise density is that of towgain_amp as a follower into 10 pF, from .noise. The kit's poly resistors are noisy in ngspice, so R1 of towgain_bias and Rz of towgain_out are inside the figure. The stretch goal of 20 nV/rtHz at 100 kHz is met at tt (19.17 nV/rtHz) and missed at both hot corners (section 3.1 and section 8).
+The input noise density is that of towgain_amp as a follower into 10 pF, from .noise. The kit's poly resistors are noisy in ngspice, so R1 of towgain_bias and Rz of towgain_out are inside the figure. The stretch goal of 20 nV/rtHz at 100 kHz is met at tt (19.17 nV/rtHz) and missed at both hot corners (``signoff run signoff/towgain.toml --release``; section 3.1 and section 8).
 
 .. image:: curves/wakeup.png
 
@@ -365,7 +365,7 @@ pd high turns the amplifier off. towgain_bias makes pdb with one inverter, and t
 
 The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. The latch en of towgain_out sets when M11, a copy of M6 at 2/15 of its width with its gate on out1, conducts. Until then M7 is held off by M10 and Cc by the Rz switch (nfet_01v8_lvt 20/0.5 beside pfet_01v8_lvt 40/0.5), so out1 falls from vdd without dragging out through Cc. Once set, en holds until pd rises, so a falling slew that turns M6 off keeps M7 and the Miller path.
 
-The current into the stage from vdd and through the ibias pin together is 0.12 nA (slow_cold) to 329.5 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switch. Out stays within 1 mV of a final value within 10 mV of vcm 0.69 us (fast_cold) to 0.82 us (slow_cold) after pd falls. In that time out moves from vcm by at most 71.0 mV at tt, 164.9 mV at slow_hot and 65.3 mV at fast_cold, against the 250 mV of the project's wake_swing row, and by 334.7 mV at slow_cold and 272.7 mV at fast_hot, where the row is missed (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing). When the latch joins Cc, out1 moves from out's level, where Cc was cleared, to its working level, 0.55 V at slow_cold and 1.25 V at fast_hot, and Cc carries about 0.42 of that step to out. Three attempts are recorded in note 36 of the design notes, and the row stands in signoff/pending. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
+The current into the stage from vdd and through the ibias pin together is 0.12 nA (slow_cold) to 329.5 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switch (note 39 of the design notes). Out stays within 1 mV of a final value within 10 mV of vcm 0.69 us (fast_cold) to 0.82 us (slow_cold) after pd falls. In that time out moves from vcm by at most 71.0 mV at tt, 164.9 mV at slow_hot and 65.3 mV at fast_cold, against the 250 mV of the project's wake_swing row, and by 334.7 mV at slow_cold and 272.7 mV at fast_hot, where the row is missed (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing). When the latch joins Cc, out1 moves from out's level, where Cc was cleared, to its working level, 0.55 V at slow_cold and 1.25 V at fast_hot, and Cc carries about 0.42 of that step to out. Three attempts are recorded in note 36 of the design notes, and the row stands in signoff/pending. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
 
 In power-down out is high impedance, and in the gain-of-4 stage the feedback network holds it at the voltage of the in pin. The ibias pin takes no current, so the reference that feeds it must saturate against vdd. A PMOS mirror does, and the power-down benches feed the pin from one on a supply of its own. The series switches add about 0.07 V to the pin's voltage when active (note 26 of the design notes).
 
@@ -451,7 +451,7 @@ The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl p
      - 50.3, 89.0
      - none
 
-towgain_fc sits about 33 um from towgain_out and its vdd drop, with towgain_boost_n and the column of bias lines between them. The sum node runs about 16 um straight up from the head of the network to the pair's inn. The bias lines run in a channel over towgain_fc on tracks 1.1 um apart, because at 0.8 um vbp took 29.1 fF of strap, most of it to vcp. The pins lie as follows: vdd on the top rail, vss on the bottom rail, ibias, pd and vcm on the left edge, in and out on the right edge. The leaves fill 58% of the macro's area. Each leaf is read with its devices flattened into it (note 43 of the design notes).
+towgain_fc sits about 33 um from towgain_out and its vdd drop, with towgain_boost_n and the column of bias lines between them. The sum node runs about 16 um straight up from the head of the network to the pair's inn. The bias lines run in a channel over towgain_fc on tracks 1.1 um apart, because at 0.8 um vbp took 29.1 fF of strap, most of it to vcp (towgain/wireloads.py on ``signoff extract`` of that first drawing, not committed). The pins lie as follows: vdd on the top rail, vss on the bottom rail, ibias, pd and vcm on the left edge, in and out on the right edge. The leaves fill 58% of the macro's area. Each leaf is read with its devices flattened into it (note 43 of the design notes).
 
 Every strap between two leaves is compared with the wire load that the sheets give its net and that signoff/towgain.toml simulates. A strap's capacitance is the net's total in the macro's flat extraction less its parts in the leaves' own extractions, with couplings counted on both nets. The wiring row of signoff/towgain_g4.toml holds the largest excess at 0 fF, and the comparison is given in the following table (records/wire_loads.txt, from ``make records/wire_loads.txt``, the same figures as the wiring bench of ``signoff run signoff/towgain_g4.toml --release``). pd and pdb carry no signal at idle and have no load.
 

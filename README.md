@@ -35,7 +35,7 @@ The amplifier cell towgain_amp has the seven pins below, in this order. The gain
 | out | output | 0.75 V to 1.25 V with every device saturated, 10 pF ADC load, high impedance in power-down |
 | pd | input | power-down, active high, CMOS levels between vss and vdd, tied to vss where the amplifier stays on |
 
-With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.12 nA to 329.5 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switch in series with Rz, and it wakes up in 0.69 us to 0.82 us after pd falls (`signoff run signoff/towgain.toml --release`, rows pd_current and wakeup). A latch releases the output stage's sink and joins Cc only once M6 conducts. Out then moves from vcm by 65 mV to 165 mV at tt, slow_hot and fast_cold, and by 335 mV at slow_cold and 273 mV at fast_hot, over the 250 mV of the project's wake_swing row (section 2). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
+With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.12 nA to 329.5 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switch in series with Rz, and it wakes up in 0.69 us to 0.82 us after pd falls (`signoff run signoff/towgain.toml --release`, rows pd_current and wakeup, at its five corners). A latch releases the output stage's sink and joins Cc only once M6 conducts. Out then moves from vcm by 65 mV to 165 mV at tt, slow_hot and fast_cold, and by 335 mV at slow_cold and 273 mV at fast_hot, over the 250 mV of the project's wake_swing row (the same run, row wake_swing; section 2). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
 
 ## 2. Results
 
@@ -90,7 +90,7 @@ In these six configurations only the named cell is extracted. `make crossings` r
 
 The open items, with their reasons, are listed in signoff/pending, which CI prints. The limits are an unchanged copy of the locked file in signoff/towgain.limits.toml. The rows pd_current, wakeup and wake_swing, like model_ugbw, are the project's own, beyond the specification.
 
-Two figures are missed, each after three recorded attempts. The noise stretch row is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot (21.58 nV/rtHz) and fast_hot (21.31 nV/rtHz); it gates nothing, and doc/noise_budget.rst gives its budget by device from records/noise_budget.txt. wake_swing is missed at slow_cold and fast_hot: when the latch joins Cc, out1 moves from out's level, where Cc rests in power-down, to its working level, and Cc carries part of that step to out (note 36 of the design notes). It stands in signoff/pending and in its row's out_of_reach list with records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt, so `signoff run signoff/towgain.toml --release` ends in SIGNOFF OPEN, not SIGNOFF PASS, and that configuration is not signed off. The six cell configurations end in SIGNOFF PASS.
+Two figures are missed, each after three recorded attempts. The noise stretch row is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot (21.58 nV/rtHz) and fast_hot (21.31 nV/rtHz) in `signoff run signoff/towgain.toml --release`; it gates nothing, and doc/noise_budget.rst gives its budget by device from records/noise_budget.txt. wake_swing is missed at slow_cold and fast_hot: when the latch joins Cc, out1 moves from out's level, where Cc rests in power-down, to its working level, and Cc carries part of that step to out (note 36 of the design notes). It stands in signoff/pending and in its row's out_of_reach list with records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt, so `signoff run signoff/towgain.toml --release` ends in SIGNOFF OPEN, not SIGNOFF PASS, and that configuration is not signed off. The six cell configurations end in SIGNOFF PASS.
 
 ## 3. Drawn cells
 
@@ -108,7 +108,7 @@ Each leaf is drawn by a short Magic script in layout/ that places the kit's devi
 
 The procedures that every cell script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which draws no device and routes nothing.
 
-The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the seven pins on metal: vdd and vss on the rails, ibias, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 363.6 ns to 393.6 ns over the five corners, beside 365.9 ns to 394.9 ns for the six leaves extracted with the sheet's wire loads between them. Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.54 fF against 6 fF, and gp and gn carry 2.95 fF and 1.76 fF against 8 fF (records/wire_loads.txt, from `make records/wire_loads.txt`).
+The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the seven pins on metal: vdd and vss on the rails, ibias, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 363.6 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 365.9 ns to 394.9 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.54 fF against 6 fF, and gp and gn carry 2.95 fF and 1.76 fF against 8 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner).
 
 ## 4. Tools
 
