@@ -313,7 +313,7 @@ The switch in series with Rz sits at out1, 0.55 V to 1.25 V. A transmission gate
 40. Fold node wiring of the redrawn towgain_fc
 ==============================================
 
-The re-split first stage has a source row of twenty 10/2 fingers and pair rows of 24 fingers of 10/1, so the fold nodes sp_l and sp_r run over more strips than in the cell of note 16. In the first redrawn cell sp_r carried 49.4 fF of extracted wiring, against 37 fF in the cell before, and boost_p's loop margin is the row that this load spends. As in note 16, the signal strips of the sources, the cascodes, the mirror and the pair now get no metal1 from the generator and take one contact where each meets its bus. The extracted cell gives 46.3 fF on sp_l and 44.8 fF on sp_r (the sum of the capacitors on each net in build/extracted/towgain_fc.spice, written by ``signoff extract signoff/towgain.toml`` in ``make records/powerdown_paths.txt``), and the smallest boost_p loop margin with the six leaves extracted is 55.2 deg at slow_cold (``signoff run signoff/towgain.toml --release``).
+The re-split first stage has a source row of twenty 10/2 fingers and pair rows of 24 fingers of 10/1, so the fold nodes sp_l and sp_r run over more strips than in the cell of note 16. In the first redrawn cell sp_r carried 49.4 fF of extracted wiring (``signoff extract signoff/towgain_fc.toml towgain_fc`` on that drawing, not committed), against 37 fF in the cell before, and boost_p's loop margin is the row that this load spends. As in note 16, the signal strips of the sources, the cascodes, the mirror and the pair now get no metal1 from the generator and take one contact where each meets its bus. The extracted cell gives 46.3 fF on sp_l and 44.8 fF on sp_r (the sum of the capacitors on each net in build/extracted/towgain_fc.spice, written by ``signoff extract signoff/towgain.toml`` in ``make records/powerdown_paths.txt``), and the smallest boost_p loop margin with the six leaves extracted is 55.2 deg at slow_cold (``signoff run signoff/towgain.toml --release``).
 
 41. Planted Cc fault caught at one corner
 =========================================
