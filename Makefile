@@ -214,12 +214,14 @@ records/aux_ratio.txt: all
 	@mv $@.new $@
 
 # every supply path of the stage with pd high and the devices held off on it,
-# on the sheets, then with the six leaves extracted
+# on the sheets, then with the six leaves extracted, with lp low and high
 records/powerdown_paths.txt: all
 	@rm -f $@.new
 	$(call record,$(PYTHON) -m towgain.paths build/xschem/towgain_g4.spice,/dev/null)
+	$(call record,$(PYTHON) -m towgain.paths build/xschem/towgain_g4.spice --lp high,/dev/null)
 	$(call record,signoff extract signoff/towgain.toml $(LEAVES),/dev/null)
 	$(call record,$(PYTHON) -m towgain.paths $(LEAVES:%=build/extracted/%.spice) build/xschem/towgain_g4.spice,/dev/null)
+	$(call record,$(PYTHON) -m towgain.paths $(LEAVES:%=build/extracted/%.spice) build/xschem/towgain_g4.spice --lp high,/dev/null)
 	@mv $@.new $@
 
 # two tones through the gain-of-4 stage at tt: the transistors at the deck's

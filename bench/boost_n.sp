@@ -16,8 +16,12 @@ rbias vdd bias 10meg noisy=0
 vcm   cm 0 1.0
 rcm   cm inp 100
 
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
 * amplifier with the main probe from out to inn and the second from aux to gn_cascode
-xdut   vdd 0 bias inp inn out 0 gp gp aux cascode towgain_amp_split
+xdut   vdd 0 bias inp inn out 0 lp gp gp aux cascode towgain_amp_split
 vprobe inn out dc 0 ac {probe_v}
 iprobe 0 out dc 0 ac {probe_i}
 vaux   cascode aux dc 0 ac {aux_v}

@@ -15,8 +15,12 @@ rbias vdd bias 10meg noisy=0
 vcm   cm 0 dc 1.0 ac 1
 rcm   cm inp 100 noisy=0
 
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
 * follower loaded by 10 pF and the network on its own 1.0 V return
-xdut  vdd 0 bias inp out out 0 towgain_amp
+xdut  vdd 0 bias inp out out 0 lp towgain_amp
 cload out 0 10p
 xnet  ret sum out 0 towgain_fbnet
 vret  ret 0 1.0

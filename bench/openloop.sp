@@ -15,8 +15,12 @@ rbias vdd bias 10meg noisy=0
 vcm   cm 0 1.0
 rcm   cm inp 100
 
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
 * amplifier with the probe from out to inn
-xdut   vdd 0 bias inp inn out 0 towgain_amp
+xdut   vdd 0 bias inp inn out 0 lp towgain_amp
 vprobe inn out dc 0 ac {probe_v}
 iprobe 0 out dc 0 ac {probe_i}
 

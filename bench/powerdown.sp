@@ -30,7 +30,11 @@ rsig  src in 100
 vpd   pdsrc 0 {vdd}
 rpd   pdsrc pd 100
 
-xdut  vdd 0 bias vcm in out pd towgain_g4
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
+xdut  vdd 0 bias vcm in out pd lp towgain_g4
 cload out 0 10p
 
 * the current comes from a transient, because a failed operating point

@@ -18,7 +18,11 @@ rcm   cm vcm 100
 vsig src 0 dc 1.0 ac {signal}
 rsig src in 100
 
-xdut  vdd 0 bias vcm in out 0 towgain_g4
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
+xdut  vdd 0 bias vcm in out 0 lp towgain_g4
 cload out 0 10p
 
 .control

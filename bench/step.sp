@@ -23,7 +23,11 @@ vsig  src 0 pwl(0 {1 - step / 2} 1u {1 - step / 2} 1.005u {1 + step / 2}
 +               2.5u {1 + step / 2} 2.505u {1 - step / 2})
 rsig  src in 100
 
-xdut  vdd 0 bias vcm in out 0 towgain_g4
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
+xdut  vdd 0 bias vcm in out 0 lp towgain_g4
 cload out 0 10p
 
 .control

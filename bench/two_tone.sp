@@ -27,7 +27,11 @@ rcm   cm vcm 100
 vtone1 tone 0 sin(1.0 {level} 400k)
 vtone2 in tone sin(0 {level} 500k)
 
-xdut  vdd 0 bias vcm in out 0 towgain_g4
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
+xdut  vdd 0 bias vcm in out 0 lp towgain_g4
 cload out 0 10p
 
 * 20 us to settle, then 20 periods of the 100 kHz difference. Saving starts

@@ -34,7 +34,11 @@ rsig  src in 100
 vpd   pdsrc 0 pwl(0 {vdd} 0.5u {vdd} 0.505u 0 6u 0 6.005u {vdd} 8.005u {vdd} 8.01u 0)
 rpd   pdsrc pd 100
 
-xdut  vdd 0 bias vcm in out pd towgain_g4
+* low-power mode, lp high for the lp rows
+.param lp = 0
+vlp   lp 0 {lp*vdd}
+
+xdut  vdd 0 bias vcm in out pd lp towgain_g4
 cload out 0 10p
 
 .control

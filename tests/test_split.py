@@ -36,13 +36,13 @@ def test_missing_or_doubled_first_stage_fails():
         split(doubled)
 
 
-def test_pd_stays_among_the_amplifier_ports_ahead_of_the_broken_nets():
-    text = split(NETLIST.replace("inp inn out\nxfc", "inp inn out pd\nxfc"))
-    assert ".subckt towgain_amp_split vdd vss ibias inp inn out pd gp gp_cascode gn gn_cascode" in text
+def test_pd_and_lp_stay_among_the_amplifier_ports_ahead_of_the_broken_nets():
+    text = split(NETLIST.replace("inp inn out\nxfc", "inp inn out pd lp\nxfc"))
+    assert ".subckt towgain_amp_split vdd vss ibias inp inn out pd lp gp gp_cascode gn gn_cascode" in text
 
 
 @pytest.mark.parametrize("bench, broken, whole", [("boost_p", "gp", "gn"), ("boost_n", "gn", "gp")])
-def test_boost_benches_tie_pd_low_and_break_their_own_gate(bench, broken, whole):
+def test_boost_benches_tie_pd_low_lp_to_its_source_and_break_their_own_gate(bench, broken, whole):
     built = ROOT / "build" / "bench" / "towgain_amp_split.spice"
     assert built.is_file(), f"{built} is missing: run make first"
     head = next(line for line in built.read_text().splitlines() if line.lower().startswith(".subckt"))
@@ -51,5 +51,7 @@ def test_boost_benches_tie_pd_low_and_break_their_own_gate(bench, broken, whole)
     nets = dict(zip(ports, line.split()[1:-1]))
     assert len(line.split()) - 2 == len(ports)
     assert nets["pd"] == "0"
+    assert nets["lp"] == "lp"
+    assert "vlp   lp 0 {lp*vdd}" in (ROOT / "bench" / f"{bench}.sp").read_text()
     assert (nets[broken], nets[f"{broken}_cascode"]) == ("aux", "cascode")
     assert nets[whole] == nets[f"{whole}_cascode"]

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # paths.py    supply paths of a powered-down stage
 # ----------------------------------------------------------------------------
-"""python3 -m towgain.paths NETLIST [NETLIST ...] [--cell towgain_g4]
+"""python3 -m towgain.paths NETLIST [NETLIST ...] [--cell towgain_g4] [--lp low|high]
 
 Lists every DC path through transistor channels and resistors from vdd or the
 ibias pin to vss or an input pin of the stage, with the devices on it whose
-gates the power-down switches hold off. Exits 1 when a path has none, 2 when a
+gates the power-down switches hold off, with lp at the level given (low by
+default), since pd overrides either. Exits 1 when a path has none, 2 when a
 netlist can't be read.
 """
 
@@ -15,7 +16,7 @@ import sys
 from pathlib import Path
 
 CELL = "towgain_g4"
-PORTS = "vdd vss ibias vcm in out pd"
+PORTS = "vdd vss ibias vcm in out pd lp"
 SOURCES = ("vdd", "ibias")
 SINKS = ("vss", "vcm", "in")
 
@@ -23,6 +24,9 @@ SINKS = ("vss", "vcm", "in")
 LOW = ("vss", "pdb", "vbn", "vcn", "gn", "vbo", "xout.en")
 HIGH = ("vdd", "pd", "vbp", "vcp", "gp", "out1", "xout.enb")
 AMP = "xamp."
+
+# lp and its inverse in towgain_out, by the level of lp
+MODE = {"low": (("lp",), ("xout.lpb",)), "high": (("xout.lpb",), ("lp",))}
 
 
 class NetlistError(ValueError):
@@ -78,8 +82,8 @@ def devices(texts, cell=CELL, ports=PORTS.split()):
     return flat
 
 
-def held(device, low=LOW, high=HIGH):
-    """True where the switches hold the device's gate at the rail that turns it off."""
+def held(device, low=LOW + MODE["low"][0], high=HIGH + MODE["low"][1]):
+    """True where the switches hold the device's gate at the rail that turns it off, lp low by default."""
     _, kind, _, gate, _ = device
     levels = {net: level for level, nets in (("low", low), ("high", high)) for name in nets
               for net in (name, AMP + name)}
@@ -132,7 +136,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m towgain.paths")
     parser.add_argument("netlists", nargs="+", type=Path)
     parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--lp", choices=sorted(MODE), default="low", help="level of the lp pin")
     arguments = parser.parse_args(argv)
+    low, high = (LOW + MODE[arguments.lp][0], HIGH + MODE[arguments.lp][1])
     try:
         flat = devices([path.read_text() for path in arguments.netlists], arguments.cell)
     except (OSError, NetlistError) as error:
@@ -144,7 +150,7 @@ def main(argv=None):
         return 2
     open_paths = 0
     for trail in found:
-        off = [device[0] for device in trail if held(device)]
+        off = [device[0] for device in trail if held(device, low, high)]
         open_paths += not off
         route = " - ".join(device[0] for device in trail)
         print(f"{'held by ' + ', '.join(off) if off else 'OPEN':<40} {route}")

@@ -19,8 +19,8 @@ MACRO = "towgain_g4"
 LEVELS = ("towgain_g4", "towgain_amp")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
-# pd and pdb carry no signal at idle, so the sheets give them no load
-STATIC = ("pd", "pdb")
+# pd, pdb and lp carry no signal at idle, so the sheets give them no load
+STATIC = ("pd", "pdb", "lp")
 RAILS = ("vdd", "vss")
 
 

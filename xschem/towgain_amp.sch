@@ -31,6 +31,9 @@ N 500 0 580 0 {lab=out}
 N 580 0 640 0 {lab=out}
 N 580 0 580 30 {lab=out}
 N -760 40 -600 40 {lab=pd}
+N -760 80 -620 80 {lab=lp}
+N -620 80 -620 60 {lab=lp}
+N -620 60 -600 60 {lab=lp}
 C {iopin.sym} -760 -400 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -760 -360 0 1 {name=p2 lab=vss}
 C {iopin.sym} -760 0 0 1 {name=p3 lab=ibias}
@@ -116,10 +119,13 @@ C {lab_wire.sym} 20 150 0 0 {name=l48 lab=sn_r}
 C {lab_wire.sym} 60 140 0 0 {name=l49 lab=gn}
 C {lab_wire.sym} 180 0 0 0 {name=l50 lab=out1}
 C {iopin.sym} -760 40 0 1 {name=p7 lab=pd}
+C {iopin.sym} -760 80 0 1 {name=p8 lab=lp}
+C {lab_pin.sym} 300 -40 0 0 {name=l60 lab=lp}
 C {lab_pin.sym} -400 60 0 1 {name=l51 lab=pdb}
 C {lab_pin.sym} 120 -330 0 1 {name=l52 lab=pdb}
 C {lab_pin.sym} 120 270 0 1 {name=l53 lab=pd}
 C {lab_pin.sym} 300 20 0 0 {name=l54 lab=pdb}
 C {lab_pin.sym} 300 0 0 0 {name=l55 lab=pd}
-T {pd to the bias cell, boost_n and towgain_out, pdb from the bias cell to boost_p and towgain_out.
+T {pd to the bias cell, boost_n and towgain_out, pdb from the bias cell to boost_p and towgain_out,
+lp to the bias cell and towgain_out.
 Both are static in either state, so they carry no wire load.} -760 130 0 0 0.2 0.2 {}

@@ -209,3 +209,23 @@ conduct only once the PMOS sources do} 1820 -280 0 0 0.15 0.15 {layer=13}
 T {M21 2.5/2: diode at the density of M1,
 so vbo sits at vbn once vbp has settled} 1660 250 0 1 0.15 0.15 {layer=13}
 T {M22 1/0.5: vbo to vss in power-down} 1940 240 0 0 0.15 0.15 {layer=13}
+T {low-power mode: second diode} -420 -360 0 0 0.2 0.2 {}
+N -160 40 0 40 {lab=ref}
+N -160 40 -160 70 {lab=ref}
+N -160 130 -160 180 {lab=ref2}
+N -160 240 -160 280 {lab=vss}
+N -120 100 -60 100 {lab=lp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 100 0 1 {name=M24 L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -160 100 0 0 {name=l44 lab=vss}
+C {iopin.sym} -60 100 0 0 {name=p11 lab=lp}
+C {lab_wire.sym} -160 160 0 0 {name=l45 lab=ref2}
+C {sky130_fd_pr/nfet_01v8.sym} -140 210 0 1 {name=M23 L=2 W=5 nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -120 210 0 1 {name=l46 lab=vbn}
+C {lab_pin.sym} -160 210 0 0 {name=l47 lab=vss}
+T {M23 5/2, two fingers: equal to M1;
+with lp the reference splits over two
+diodes, so vbn sets 5 uA a finger and
+every copy runs at half its current} -420 230 0 0 0.15 0.15 {layer=13}
+T {M24 lvt 4/0.5: mode switch in the
+drain, a few mV at 5 uA, so M23
+stays saturated at slow_cold} -420 20 0 0 0.15 0.15 {layer=13}

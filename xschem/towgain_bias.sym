@@ -19,6 +19,7 @@ B 5 97.5 -22.5 102.5 -17.5 {name=vbp dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=vcn dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=vcp dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=pd dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=lp dir=inout}
 B 5 97.5 57.5 102.5 62.5 {name=pdb dir=inout}
 B 5 97.5 -62.5 102.5 -57.5 {name=vbo dir=inout}
 L 4 0 -100 0 -80 {}
@@ -29,6 +30,7 @@ L 4 80 -20 100 -20 {}
 L 4 80 20 100 20 {}
 L 4 80 40 100 40 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
 L 4 80 60 100 60 {}
 L 4 80 -60 100 -60 {}
 T {vdd} -10 -75 0 0 0.12 0.12 {}
@@ -39,6 +41,7 @@ T {vbp} 75 -26 0 1 0.12 0.12 {}
 T {vcn} 75 14 0 1 0.12 0.12 {}
 T {vcp} 75 34 0 1 0.12 0.12 {}
 T {pd} -75 34 0 0 0.12 0.12 {}
+T {lp} -75 54 0 0 0.12 0.12 {}
 T {pdb} 75 54 0 1 0.12 0.12 {}
 T {vbo} 75 -66 0 1 0.12 0.12 {}
 T {@symname} -50 20 0 0 0.2 0.2 {}

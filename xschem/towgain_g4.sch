@@ -31,6 +31,8 @@ C {towgain_fbnet.sym} 200 200 0 0 {name=xnet}
 C {lab_pin.sym} 200 260 0 0 {name=l3 lab=vss}
 C {lab_wire.sym} 100 100 0 0 {name=l4 lab=sum}
 C {iopin.sym} -100 80 0 1 {name=p7 lab=pd}
+C {iopin.sym} -100 120 0 1 {name=p8 lab=lp}
+C {lab_pin.sym} 100 -40 0 0 {name=l7 lab=lp}
 C {lab_pin.sym} 100 20 0 0 {name=l5 lab=pd}
 C {capa.sym} 20 130 0 0 {name=C1 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 20 160 0 0 {name=l6 lab=vss}

@@ -18,9 +18,11 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vcm dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=out dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=inout}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=lp dir=inout}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 -40 -80 -40 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 -20 -80 -20 {}
 L 4 80 0 100 0 {}
@@ -31,6 +33,7 @@ T {ibias} -75 34 0 0 0.12 0.12 {}
 T {vcm} -75 14 0 0 0.12 0.12 {}
 T {in} -75 -26 0 0 0.12 0.12 {}
 T {out} 75 -6 0 1 0.12 0.12 {}
+T {lp} -75 -46 0 0 0.12 0.12 {}
 T {pd} -75 -6 0 0 0.12 0.12 {}
 T {@symname} -50 -5 0 0 0.2 0.2 {}
 T {@name} 85 -85 0 0 0.2 0.2 {}

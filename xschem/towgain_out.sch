@@ -14,7 +14,7 @@ N 220 -200 220 -150 {lab=vdd}
 N 220 150 220 210 {lab=sk}
 N 220 270 220 300 {lab=vss}
 N -120 -120 180 -120 {lab=in}
-N 0 -100 0 -80 {lab=rz}
+N 0 -100 0 -80 {lab=rs}
 N 0 -20 0 80 {lab=mid}
 N 0 80 0 130 {lab=mid}
 N 0 130 70 130 {lab=mid}
@@ -100,7 +100,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad=0.29
 C {lab_pin.sym} 800 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 860 -60 0 1 {name=l20 lab=enb}
 C {lab_wire.sym} 600 -10 0 0 {name=l21 lab=en}
-C {lab_pin.sym} 0 -100 0 1 {name=l30 lab=rz}
+C {lab_pin.sym} 0 -100 0 1 {name=l30 lab=rs}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 -60 0 0 {name=M19 L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -240 -90 0 1 {name=l31 lab=in}
 C {lab_pin.sym} -240 -30 0 1 {name=l32 lab=rz}
@@ -125,3 +125,40 @@ T {M19 lvt 20/0.5, M20 lvt 40/0.5: Rz switch, open until M6 conducts,
 so out1 leaves vdd without dragging out through Cc; 100 Ohm counted in Rz} -380 -160 0 0 0.15 0.15 {layer=13}
 T {M21 1/0.15: Cc discharged to out in power-down} -380 110 0 0 0.15 0.15 {layer=13}
 T {release of M7 and of the Miller path: set when M6 conducts, cleared by pd} 440 -320 0 0 0.2 0.2 {}
+T {low-power mode: Rz segment and its short} -880 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -800 -60 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -800 -90 0 0 {name=l44 lab=rz}
+C {lab_pin.sym} -800 -30 0 0 {name=l45 lab=rs}
+C {lab_pin.sym} -820 -60 0 0 {name=l46 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -680 -60 0 0 {name=M22 L=0.5 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -660 -90 0 1 {name=l47 lab=rz}
+C {lab_pin.sym} -660 -30 0 1 {name=l48 lab=rs}
+C {lab_pin.sym} -700 -60 0 0 {name=l49 lab=lpb}
+C {lab_pin.sym} -660 -60 0 1 {name=l50 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -580 -60 0 0 {name=M23 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -560 -90 0 1 {name=l51 lab=rz}
+C {lab_pin.sym} -560 -30 0 1 {name=l52 lab=rs}
+C {lab_pin.sym} -600 -60 0 0 {name=l53 lab=lp}
+C {lab_pin.sym} -560 -60 0 1 {name=l54 lab=vdd}
+T {R2 1.41/3.5: 1.06 kOhm in Rz with lp, about 0.75 of it,
+for the zero of the half-current gm6 (0.55 Rz left
+lp_phase_margin 1.2 deg over its limit at fast_hot)} -880 -270 0 0 0.15 0.15 {layer=13}
+T {M22 lvt 20/0.5, M23 lvt 40/0.5: short R2 at full
+power, as the Rz switch, their 100 Ohm counted in Rz} -880 -200 0 0 0.15 0.15 {layer=13}
+N -640 100 -640 130 {lab=vdd}
+N -640 190 -640 210 {lab=lpb}
+N -640 270 -640 300 {lab=vss}
+N -680 160 -700 160 {lab=lp}
+N -700 160 -700 240 {lab=lp}
+N -700 240 -680 240 {lab=lp}
+N -760 200 -700 200 {lab=lp}
+N -640 200 -580 200 {lab=lpb}
+C {sky130_fd_pr/pfet_01v8.sym} -660 160 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -640 160 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} -640 100 0 0 {name=l56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -660 240 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -640 240 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} -640 300 0 0 {name=l58 lab=vss}
+C {iopin.sym} -760 200 0 1 {name=p9 lab=lp}
+C {lab_pin.sym} -580 200 0 1 {name=l59 lab=lpb}
+T {M24, M25 1/0.5: lpb inverter} -600 250 0 0 0.15 0.15 {layer=13}
