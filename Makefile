@@ -163,12 +163,16 @@ records/overload_step.txt: all
 	$(call record,$(SIM) step --corner tt --at step=0.3,build/signoff/towgain.sim.step/spec/step/*/post.log)
 	@mv $@.new $@
 
-# vds less vdsat of every first-stage device; devices keep their names only
-# in the schematic
+# vds less vdsat of every first-stage device at full power and with lp high;
+# devices keep their names only in the schematic. A margin under 50 mV fails
+# the target once the record is written.
 records/headroom.txt: all
 	@rm -f $@.new
 	@for corner in $(CORNERS); do $(call each,$(SIM) headroom --schematic --corner $$corner); done
+	@for corner in $(CORNERS); do $(call each,$(SIM) headroom --schematic --corner $$corner --at lp=1); done
+	@$(call each,$(PYTHON) -m towgain.headroom $@.new)
 	@mv $@.new $@
+	@$(PYTHON) -m towgain.headroom $@
 
 # input noise at 100 kHz by device on the schematic, where the devices keep
 # their names, and the extracted total beside it, at every corner

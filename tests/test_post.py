@@ -240,3 +240,34 @@ def test_wakeup_that_ends_away_from_vcm_prints_no_figure(tmp_path, capsys, corne
     rawfile.write(tmp_path / "op.raw", "Operating Point", {"v(vdd)": [1.8], **point})
     status, values, text = figures(capsys, ["--folder", str(tmp_path), *WAKE])
     assert status == 0 and "wakeup_us" not in values and "wake-up second" in text and "from vcm" in text
+
+
+def mode_switch_trace(tau_rise, tau_fall, depths=(0.04, 0.03), stop=8.5e-6, step=5e-9):
+    """out after lp rises at 0.5 us and falls at 4.5 us, each recovery an exponential from depth off vcm."""
+    time = np.arange(0, stop + step / 2, step)
+    out = np.full_like(time, 1.0)
+    for at, until, tau, depth in ((0.5e-6, 4.5e-6, tau_rise, depths[0]), (4.5e-6, stop + step, tau_fall, -depths[1])):
+        after = (time >= at) & (time < until)
+        out[after] = 1.0 - depth * np.exp(-(time[after] - at) / tau)
+    return {"time": time, "v(out)": out, "v(xdut.xamp.gp)": np.full_like(time, 0.95),
+            "v(xdut.xamp.gn)": np.full_like(time, 1.08)}
+
+
+@pytest.mark.parametrize("rise, fall", [(80e-9, 60e-9), (60e-9, 80e-9)])
+def test_mode_switch_prints_the_slower_recovery_and_the_excursion(tmp_path, capsys, corner, rise, fall):
+    make_run(tmp_path, raws=[("mode_switch.raw", "Transient Analysis", mode_switch_trace(rise, fall))])
+    status, values, _ = figures(capsys, ["mode_switch", "--folder", str(tmp_path)])
+    assert status == 0
+    assert values["recovery_rise_us"] == pytest.approx(rise * np.log(40) * 1e6, rel=5e-3)
+    assert values["recovery_fall_us"] == pytest.approx(fall * np.log(30) * 1e6, rel=5e-3)
+    assert values["recovery_us"] == pytest.approx(max(rise * np.log(40), fall * np.log(30)) * 1e6, rel=5e-3)
+    assert values["excursion_mv"] == pytest.approx(40, rel=1e-3)
+
+
+def test_mode_switch_with_a_railed_auxiliary_amplifier_prints_no_figure(tmp_path, capsys, corner):
+    trace = mode_switch_trace(80e-9, 60e-9)
+    trace["v(xdut.xamp.gn)"] = np.where(trace["time"] > 0.6e-6, 0.05, trace["v(xdut.xamp.gn)"])
+    make_run(tmp_path, raws=[("mode_switch.raw", "Transient Analysis", trace)])
+    status, values, text = figures(capsys, ["mode_switch", "--folder", str(tmp_path)])
+    assert status == 0 and "recovery_us" not in values
+    assert "lp rise" in text and "gn ends at 0.050 V" in text

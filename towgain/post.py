@@ -31,6 +31,9 @@ SPOT = 1e5
 WAKE_FALLS = (0.5e-6, 8.005e-6)
 WAKE_SLEEP = 6e-6
 
+# the mode-switch deck's edges of lp, rising then falling
+MODE_EDGES = (0.5e-6, 4.5e-6)
+
 # nodes that the power-down switches hold, and the rail of each
 CLAMPS = (("gp", "vdd"), ("gn", "vss"), ("out1", "vdd"), ("vbn", "vss"), ("vbo", "vss"), ("vbp", "vdd"), ("vcn", "vss"), ("vcp", "vdd"))
 CLAMP_BAND = 50e-3
@@ -265,6 +268,28 @@ def wakeup(run, arguments):
     say("wake_swing_mv", wake_swing(time, out, starts) * 1e3)
 
 
+def mode_switch(run, arguments):
+    trace = run.plot("mode_switch.raw", "tran")
+    time, out = trace["time"].real, trace["v(out)"].real
+    gp, gn = trace[f"v({arguments.prefix}gp)"].real, trace[f"v({arguments.prefix}gn)"].real
+    edges = arguments.lp_edges
+    if len(edges) != 2 or not time[0] < edges[0] < edges[1] < time[-1]:
+        raise RunError(f"the edges {edges} of lp are not two inside the run")
+    rails = (RANGE_FROM_RAILS, run.vdd - RANGE_FROM_RAILS)
+    recoveries = []
+    for name, at, window in (("rise", edges[0], time < edges[1]), ("fall", edges[1], time >= edges[0])):
+        try:
+            recovery = transient.startup_time(time[window], out[window], gp[window], gn[window], ramp_end=at, vcm=VCM,
+                                              gp_range=rails, gn_range=rails)
+        except transient.TransientError as error:
+            raise NoFigure(f"lp {name}: {error}") from None
+        say(f"recovery_{name}_us", recovery * 1e6)
+        recoveries.append(recovery)
+    say("out_final_v", out[-1])
+    say("excursion_mv", float(np.max(np.abs(out[time >= edges[0]] - VCM))) * 1e3)
+    say("recovery_us", max(recoveries) * 1e6)
+
+
 def noise(run, arguments):
     spectrum = run.plot("noise.raw", "noise")
     density = loop.value_at(spectrum["frequency"].real, spectrum["inoise_spectrum"].real, arguments.at)
@@ -279,7 +304,8 @@ def offset(run, arguments):
 
 
 BENCHES = {"openloop": openloop, "boost": boost, "psrr": psrr, "step": step, "supply": supply,
-           "startup": startup, "noise": noise, "offset": offset, "powerdown": powerdown, "wakeup": wakeup}
+           "startup": startup, "noise": noise, "offset": offset, "powerdown": powerdown, "wakeup": wakeup,
+           "mode_switch": mode_switch}
 
 
 def main(argv=None):
@@ -300,6 +326,8 @@ def main(argv=None):
     parser.add_argument("--ramp", type=float, default=1e-6, help="end of the supply ramp, s")
     parser.add_argument("--falls", type=lambda text: [float(word) for word in text.split(",")], default=list(WAKE_FALLS),
                         help="times at which pd falls, s")
+    parser.add_argument("--lp-edges", type=lambda text: [float(word) for word in text.split(",")],
+                        default=list(MODE_EDGES), help="times at which lp rises and falls, s")
     parser.add_argument("--sleep", type=float, default=WAKE_SLEEP, help="time at which pd rises again, s")
     parser.add_argument("--prefix", default="xdut.xamp.", help="hierarchy of the held nodes")
     arguments = parser.parse_args(argv)
