@@ -284,7 +284,7 @@ filter: all
 # ----------------------------------------------------------------------------
 # The tables come from the runs that `make signoff` leaves in build/signoff,
 # and the curves from fresh tt runs of five benches, two at a time whatever
-# make -j is, each in a folder of its own.
+# make -j is, each in a folder of its own, and of openloop with lp high.
 
 CURVES := openloop step psrr noise wakeup
 
@@ -299,6 +299,8 @@ curves: all doc/curves/filter.png
 	@mkdir -p build/curves
 	printf '%s\n' $(CURVES) | xargs -P 2 -I BENCH sh -c \
 	    '$(SIM) BENCH --corner tt -j 1 --out build/curves/BENCH > build/curves/BENCH.log 2>&1 || { cat build/curves/BENCH.log; exit 1; }'
+	$(SIM) openloop --corner tt --at lp=1 -j 1 --out build/curves/openloop_lp > build/curves/openloop_lp.log 2>&1 \
+	    || { cat build/curves/openloop_lp.log; exit 1; }
 	$(PYTHON) -m towgain.curves --no-filter --corner tt --runs build/curves --out doc/curves
 
 doc/curves/filter.png: records/filter_ac_tt.csv towgain/curves.py $(VENV)/ready

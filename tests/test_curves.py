@@ -58,3 +58,25 @@ def test_missing_filter_record_fails(tmp_path, capsys):
     status = curves.main(["filter", "--records", str(tmp_path), "--out", str(tmp_path / "png")])
     assert status == 1
     assert "filter_ac_tt.csv: no filter record" in capsys.readouterr().err
+
+
+def test_openloop_lp_plot_draws_both_modes(tmp_path, runs, capsys):
+    lp = runs[0] / "openloop_lp" / "spec" / "openloop" / "tt_lp_1.0"
+    lp.mkdir(parents=True)
+    frequency = frequencies()
+    voltage, current = probe_runs(two_pole(frequency, 1e7, 1.0, 5e6))
+    make_run(lp, raws=[
+        ("loop_v.raw", "AC Analysis", {"frequency": frequency + 0j, "v(out)": voltage, "i(vprobe)": 0 * voltage}),
+        ("loop_i.raw", "AC Analysis", {"frequency": frequency + 0j, "v(out)": 0 * current, "i(vprobe)": current})])
+    deck = lp / "run.sp"
+    deck.write_text("* run at tt, 1.8 V, 27 C\n" + deck.read_text())
+    status = curves.main(["openloop_lp", "--runs", str(runs[0]), "--out", str(tmp_path / "png")])
+    assert status == 0 and (tmp_path / "png" / "openloop_lp.png").stat().st_size < 150_000
+    printed = re.findall(r"(full power|lp high) GBW (\S+) MHz", capsys.readouterr().out)
+    assert [mode for mode, _ in printed] == ["full power", "lp high"]
+    assert float(printed[1][1]) == pytest.approx(two_pole_answer(1e7, 1.0, 5e6)[0] / 1e6, rel=5e-3)
+
+
+def test_openloop_lp_plot_without_its_lp_run_fails(tmp_path, runs, capsys):
+    assert curves.main(["openloop_lp", "--runs", str(runs[0]), "--out", str(tmp_path / "png")]) == 1
+    assert "openloop_lp/spec/openloop: no run at tt" in capsys.readouterr().err

@@ -41,13 +41,13 @@ class CurveError(RuntimeError):
 # Runs and limits
 # ----------------------------------------------------------------------------
 
-def run_folder(runs, bench, corner):
-    """The one corner folder that signoff sim left under RUNS/BENCH, its name maybe suffixed."""
-    top = Path(runs) / bench / "spec" / bench
+def run_folder(runs, bench, corner, out=None):
+    """The one corner folder that signoff sim left under RUNS/OUT (OUT the bench by default), its name maybe suffixed."""
+    top = Path(runs) / (out or bench) / "spec" / bench
     found = sorted(path for path in top.glob(f"{corner}*") if path.is_dir()
                    and (path.name == corner or path.name.startswith(f"{corner}_")))
     if not found:
-        raise CurveError(f"{top}: no run at {corner}; run signoff sim with --out {Path(runs) / bench}")
+        raise CurveError(f"{top}: no run at {corner}; run signoff sim with --out {Path(runs) / (out or bench)}")
     if len(found) > 1:
         raise CurveError(f"{top}: {len(found)} runs at {corner} ({', '.join(path.name for path in found)})")
     return found[0]
@@ -177,6 +177,43 @@ def plot_openloop(folder, path):
     titled(figure, "Open-loop gain and phase into 10 pF and the feedback network", caption)
     size = save(figure, path)
     return size, f"GBW {unity / 1e6:.3f} MHz, PM {margin:.2f} deg, DC gain {found['gain_db']:.1f} dB"
+
+
+def plot_modes(folders, path):
+    """Open-loop gain and phase at full power and with lp high, from two openloop runs."""
+    figure = new_figure()
+    gain_axes, phase_axes = figure.subplots(2, 1, sharex=True, height_ratios=(3, 2))
+    figures, captions = [], []
+    for (mode, folder), color in zip(folders, ("C0", "C1")):
+        run, caption = open_run(folder)
+        frequency, response, _ = post.probe_loop(run, "loop", "v(out)", "i(vprobe)")
+        found = figure_of(f"open loop, {mode}", lambda: post.read_margins(frequency, response, "main loop"))
+        unity, margin = found["unity_hz"], found["pm_deg"]
+        reference = -180 + 360 * round(found["dc_phase_deg"] / 360)
+        label = f"{mode}: GBW {unity / 1e6:.1f} MHz, PM {margin:.1f}°"
+        gain_axes.semilogx(frequency, 20 * np.log10(np.abs(response)), color=color, label=label)
+        gain_axes.plot(unity, 0, "o", color=color, markersize=4)
+        phase_axes.semilogx(frequency, loop.phase_deg(response) - reference - 180, color=color)
+        for axes in (gain_axes, phase_axes):
+            axes.axvline(unity, color=color, linestyle=":", linewidth=0.8)
+        figures.append(f"{mode} GBW {unity / 1e6:.3f} MHz, PM {margin:.2f} deg, DC gain {found['gain_db']:.1f} dB")
+        captions.append(caption)
+
+    gain_axes.axhline(0, color="0.4", linewidth=0.8)
+    gain_axes.set_ylabel("gain (dB)")
+    gain_axes.legend(fontsize=8, loc="upper right")
+    phase_axes.axhline(-180, color="0.4", linewidth=0.8)
+    phase_axes.set_ylim(-280, 10)
+    phase_axes.yaxis.set_major_locator(MultipleLocator(90))
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    for axes in (gain_axes, phase_axes):
+        axes.xaxis.set_major_locator(LogLocator(base=10, numticks=20))
+        log_grid(axes)
+    phase_axes.set_xlim(frequency[0], frequency[-1])
+    titled(figure, "Open-loop gain and phase at full power and with lp high", f"{captions[0]}, and --at lp=1 for lp high")
+    size = save(figure, path)
+    return size, "; ".join(figures)
 
 
 def plot_step(folder, path):
@@ -384,7 +421,7 @@ def plot_filter(record, path, corner):
 
 
 BENCHES = {"openloop": plot_openloop, "step": plot_step, "psrr": plot_psrr, "noise": plot_noise, "wakeup": plot_wakeup}
-PLOTS   = (*BENCHES, "filter")
+PLOTS   = (*BENCHES, "openloop_lp", "filter")
 
 
 def main(argv=None):
@@ -408,6 +445,10 @@ def main(argv=None):
             if name == "filter":
                 record = Path(arguments.records) / f"filter_ac_{arguments.corner}.csv"
                 size, figures = plot_filter(record, path, arguments.corner)
+            elif name == "openloop_lp":
+                folders = [(mode, run_folder(arguments.runs, "openloop", arguments.corner, out))
+                           for mode, out in (("full power", "openloop"), ("lp high", "openloop_lp"))]
+                size, figures = plot_modes(folders, path)
             else:
                 folder = run_folder(arguments.runs, name, arguments.corner)
                 size, figures = BENCHES[name](folder, path)

@@ -26,6 +26,10 @@ MACRO = "towgain_g4"
 LIST_KEYS = ("corner", "spec", "bench", "cell", "fault", "goal")
 LOCKED = "_locked"
 
+# rows of the low-power mode: lp_ROW beside ROW, and the mode change alone
+MODE_PREFIX = "lp_"
+MODE_ROWS = ("mode_switch",)
+
 
 class DatasheetError(Exception):
     """A run, a configuration or a target file that the tables can't be made from."""
@@ -370,7 +374,26 @@ def cells(result):
             result.source, result.status]
 
 
+def in_mode(result):
+    return result.name.startswith(MODE_PREFIX) or result.name in MODE_ROWS
+
+
+def mode_cells(result, full):
+    """Row, limit, full power typ and worst, lp min, typ, max, worst at, status."""
+    unit = result.row["unit"]
+    full_typical = full_worst = ""
+    if full is not None and full.measured:
+        if full.typical:
+            full_typical = quantity(full.typical.value, unit)
+        if not (full.corners and len(full.corners) == 1):
+            full_worst = quantity(full.worst.value, unit)
+    least, typical, greatest, worst, *_ = cells(result)[3:]
+    return [result.name, limit(result.row), full_typical, full_worst, least, typical, greatest, worst, result.status]
+
+
 MAIN_HEADER = ["row", "parameter", "limit", "min", "typ (tt)", "max", "worst at", "source", "status"]
+MODE_HEADER = ["row", "limit", "full power, typ (tt)", "full power, worst", "lp, min", "lp, typ (tt)", "lp, max",
+               "lp, worst at", "status"]
 DRAWN_HEADER = ["run", "cell", "row", "limit", "worst", "corner", "source", "status", "verdict"]
 
 
@@ -410,13 +433,19 @@ def main_notes(run):
     if any(result.corners and len(result.corners) == 1 for result in run.results):
         notes.append("A row that the specification sets at one corner gives its value under typ alone, and a mismatch "
                      "row gives the statistic of its samples.")
-    own = [result.name for result in run.results if result.project]
+    own = [result.name for result in run.results if result.project and not in_mode(result)]
     if own:
         notes.append(f"A project row ({series(own)}) is the project's own and goes beyond the specification, whose "
                      f"locked limits hold the other rows.")
     notes.append("A row is met when every value holds its limit. Stretch rows gate nothing, and a row is not measured "
                  "when the run left no value for it.")
     return " ".join(notes)
+
+
+def mode_introduction(run, code):
+    return (f"Each row of the low-power mode, run by {code(run.command)} with lp high, is listed below beside the "
+            f"full-power row of the same figure in the same run. Every row of the mode is the project's own, and its "
+            f"source is that of the table above.")
 
 
 def drawn_introduction():
@@ -463,10 +492,18 @@ MARKDOWN = Style(comment="<!-- {} -->", code="`", table=markdown_table)
 
 def document(style, main_runs, drawn_runs):
     parts = [style.comment.format(banner([*main_runs, *drawn_runs]))]
+    code = lambda text: f"{style.code}{text}{style.code}"
     for run in main_runs:
-        parts.append(main_introduction(run, lambda text: f"{style.code}{text}{style.code}"))
-        parts.append(style.table(MAIN_HEADER, [style.literal(cells(result), {0}) for result in run.results]))
+        full = [result for result in run.results if not in_mode(result)]
+        mode = [result for result in run.results if in_mode(result)]
+        parts.append(main_introduction(run, code))
+        parts.append(style.table(MAIN_HEADER, [style.literal(cells(result), {0}) for result in full]))
         parts.append(main_notes(run))
+        if mode:
+            by_name = {result.name: result for result in full}
+            parts.append(mode_introduction(run, code))
+            lines = [mode_cells(result, by_name.get(result.name.removeprefix(MODE_PREFIX))) for result in mode]
+            parts.append(style.table(MODE_HEADER, [style.literal(line, {0}) for line in lines]))
     if drawn_runs:
         parts.append(drawn_introduction())
         lines = [style.literal(drawn_cells(run, result), {0, 2}) for run in drawn_runs for result in run.results]
