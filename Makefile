@@ -11,13 +11,14 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 .PHONY: all netlists layouts test signoff records clean
 .DELETE_ON_ERROR:
 
-# every script in layout/ but the shared procedures draws one cell
-SCRIPTS  := $(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl))
+# every script in layout/ but the shared procedures and the abstract writer
+# draws one cell
+SCRIPTS  := $(filter-out layout/helpers.tcl layout/abstract.tcl,$(wildcard layout/*.tcl))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(SCRIPTS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := towgain_bias towgain_fc towgain_boost_p towgain_boost_n towgain_out towgain_fbnet
 
-all: venv netlists lvs-netlists layouts model build/bench/towgain_amp_split.spice
+all: venv netlists lvs-netlists layouts lef model build/bench/towgain_amp_split.spice
 
 # ----------------------------------------------------------------------------
 # Python
@@ -85,6 +86,17 @@ build/layout/%.gds: layout/%.tcl layout/helpers.tcl
 
 # the macro reads the six leaves' GDS and places them
 build/layout/towgain_g4.gds: $(LEAVES:%=build/layout/%.gds)
+
+# the macro's abstract for the level above, written by Magic from its GDS
+.PHONY: lef
+lef: build/lef/towgain_g4.lef
+
+build/lef/%.lef: build/layout/%.gds layout/abstract.tcl
+	@rm -rf $@ build/lef/$*.run
+	@mkdir -p build/lef/$*.run
+	cd build/lef/$*.run && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/abstract.tcl </dev/null > magic.log 2>&1
+	@test -s build/lef/$*.run/$*.lef || { tail -20 build/lef/$*.run/magic.log; exit 1; }
+	{ echo "# $*.lef, written by Magic with layout/abstract.tcl"; cat build/lef/$*.run/$*.lef; } > $@
 
 # one small picture of each drawn cell for the documents (make pictures), with
 # KLayout's Python module

@@ -486,6 +486,8 @@ Every strap between two leaves is compared with the wire load that the sheets gi
 The macro's LVS reference is a netlist of the same sheets without their ideal wire loads, which carry lvs_ignore and are left out when xschem netlists with its lvs_ignore variable set (build/xschem/lvs/towgain_g4.spice). The simulation netlists keep them.
 Each auxiliary MIM was made smaller by the capacitance extracted on its output net, by the wiring and drain of its power-down switch, and by the gate capacitance that the wider cascodes of the re-split first stage add to gp and gn (5.40 um and 5.14 um squares, note 35 of the design notes). The ratios at slow_cold are 5.22 (boost_p) and 5.39 (boost_n) with every leaf extracted (records/aux_ratio.txt).
 
+A receiver places the macro from its LEF abstract, which make writes with Magic from the macro's GDS to build/lef/towgain_g4.lef (layout/abstract.tcl). Each pin is the labelled area on its own metal, and vdd and vss are marked as power and ground. Every other shape, the rest of each pin's net included, lies under an obstruction that covers the extent of its layer. The abstract is 182.32 um by 109.5 um, the size of the layout. The lef check of signoff/towgain_g4.toml compares it with the layout, and tests/test_lef.py compares its size and pins with the GDS and its pins with the ports of the LVS netlist.
+
 8. Verification
 ===============
 
@@ -520,7 +522,7 @@ Every figure comes from ngspice with the kit's combined models. The configuratio
      - DRC, LVS, extraction and the settling of the gain-of-4 stage on towgain_fbnet extracted
    * - signoff/towgain_g4.toml
      - analog
-     - DRC, LVS, extraction of the macro and of the six leaves, the settling of the gain-of-4 stage on the macro's whole flat extraction, and the wiring row (DR19)
+     - DRC, LVS, extraction of the macro and of the six leaves, the macro's LEF abstract against its layout, the settling of the gain-of-4 stage on the macro's whole flat extraction, and the wiring row (DR19)
 
 The offset row is a fixed-seed mismatch run of 30 samples at tt. ``make records`` repeats it with 300 samples (0.65 mV from ``signoff sim signoff/towgain.toml offset --corner tt --samples 300``, records/offset_300.txt). ``make crossings`` runs the shortest bench of each block, the power-down and wake-up benches among them, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner), with every leaf extracted. Every block works there and every row of the specification holds (records/crossings.txt), the least boost_p loop margin being 53.9 deg with slow transistors at -40 C and low resistors and capacitors. The project's wake_swing row is missed at four of the five crossings, and by 816 mV with fast transistors at 85 C on 1.62 V, where the latch of towgain_out sets before the first stage is biased (note 42 of the design notes). ``make records`` also writes records/powerdown_paths.txt, the supply paths of the stage with pd high on the sheets and on the extracted leaves (note 31 of the design notes).
 

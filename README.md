@@ -177,4 +177,4 @@ make signoff
 
 towgain contains no logic, so it has no logic testbench and no OpenROAD flow.
 
-Nothing that the build makes is committed, except the generated tables and plots of doc/ and records/, each of which names its generator. make writes the netlists to build/xschem/, the compiled model to build/model/, the layouts to build/layout/, the probe netlist of the boost benches to build/bench/ and the virtual environment to build/venv/.
+Nothing that the build makes is committed, except the generated tables and plots of doc/ and records/, each of which names its generator. make writes the netlists to build/xschem/, the compiled model to build/model/, the layouts to build/layout/, the macro's LEF abstract to build/lef/, the probe netlist of the boost benches to build/bench/ and the virtual environment to build/venv/.
