@@ -212,7 +212,7 @@ The channel filter response comes from the model alone, from the tt record of ``
 5. Macromodel
 =============
 
-model/towgain_amp.va is a Verilog-A macromodel of towgain_amp with the same seven pins, so it can stand in place of the transistors in any deck. make compiles it with OpenVAF to build/model/towgain_amp.osdi, which a deck loads with ``pre_osdi``. It is written as the equations of a two-stage Miller amplifier on two internal nodes, x (the first-stage output) and z (between Rz and Cc), with ddt() for every capacitor and no event or delay function.
+model/towgain_amp.va is a Verilog-A macromodel of towgain_amp with the same pins, lp included, so it can stand in place of the transistors in any deck. make compiles it with OpenVAF to build/model/towgain_amp.osdi, which a deck loads with ``pre_osdi``. It is written as the equations of a two-stage Miller amplifier on two internal nodes, x (the first-stage output) and z (between Rz and Cc), with ddt() for every capacitor and no event or delay function.
 
 Both stages invert, as the transistors do. Node x falls when inp rises, and out rises when x falls. The elements and the transistor simulations that each parameter is fitted from are given in the following table.
 
@@ -230,7 +230,7 @@ Both stages invert, as the transistors do. Node x falls when inp rises, and out 
      - r1 from the DC gain and the second stage's DC gain v(out) / v(out1). vx0 is v(out1) at the operating point
    * - compensation
      - rz from x to z, cc from z to out
-     - Cc and Rz of towgain_out simulated alone at the corner's capacitor and resistor values, with the Rz switch closed so that its on-resistance is counted in Rz
+     - Cc and Rz of towgain_out simulated alone at the corner's capacitor and resistor values, with the Rz switch closed so that its on-resistance is counted in Rz. The segment that lp adds is shorted by its own switch at full power and left in series with lp high
    * - second stage
      - gm2 (vx0 - v(x)) from vdd into out, limited by tanh to +isrc and -isink, with ro from out to vo0
      - gm2 and c1 together to the transistors' phase margin and unity crossing, with c1 held under cc / 4. isink and isrc from one transient of towgain_out with its latch set, its gate first at vss and then at vdd
@@ -246,10 +246,13 @@ Both stages invert, as the transistors do. Node x falls when inp rises, and out 
    * - power-down
      - on = (1 - tanh((v(pd) - v(vdd) / 2) / vpd)) / 2 scales i1, the second stage, ro, the clamps, the supply path and the ibias pin's load. The supply current is on iq + (1 - on) ipd, and out returns to vss through roff (1 TOhm) as on falls
      - ipd from the power-down supply of the gain-of-4 stage with pd high, the current from vdd and through the ibias pin together
+   * - low-power mode
+     - mode = (1 + tanh((v(lp) - v(vdd) / 2) / vlp)) / 2, with vlp = 50 mV, blends each fitted parameter p with its second value p_lp as p + mode (p_lp - p), so lp high selects the second set. pd overrides lp, because on scales the blended elements as before
+     - the second set (gm1_lp to ipd_lp) in the same way as the first, from the same circuits with lp tied high
 
 The model has no boosting doublets, so gm2 and c1 cannot place the crossing and the phase margin on the transistors' both at once. The fit takes the nearest pair, and the correction of gm1 removes what is left of the crossing. gm1 is read at 1 MHz and not from the crossing, because the second pole lowers the crossing below gm1 / (2 pi Cc), and reading it there would count that drop twice.
 
-The model bench is the command bench ``model`` of signoff/towgain.toml (towgain/model.py). At each corner it writes its own decks as the corner's header, then the cells that signoff supplies (every leaf extracted), then the towgain_amp and towgain_g4 levels alone, so no deck carries a second copy of a leaf. It simulates the transistors (the openloop circuit, 300 mV overload steps of the gain-of-4 stage, the psrr circuit, the idle supply, the power-down supply, the second stage at full drive, and Cc, Rz and the feedback network alone), fits the parameters, and then runs the model in the openloop circuit (with no probe of an inner node), as a follower that must settle, and in the overload, psrr, idle and power-down circuits. It prints gbw_error_pct = 100 abs(GBW_model / GBW_transistors - 1) with both GBWs and every fitted parameter, and it exits with an error on any simulator log line that holds "Error" or "redefinition". Nothing is cached between runs or corners.
+The model bench is the command bench ``model`` of signoff/towgain.toml (towgain/model.py). At each corner it writes its own decks as the corner's header, then the cells that signoff supplies (every leaf extracted), then the towgain_amp and towgain_g4 levels alone, so no deck carries a second copy of a leaf. It simulates the transistors (the openloop circuit, 300 mV overload steps of the gain-of-4 stage, the psrr circuit, the idle supply, the power-down supply, the second stage at full drive, and Cc, Rz and the feedback network alone), fits the parameters, and then runs the model in the openloop circuit (with no probe of an inner node), as a follower that must settle, and in the overload, psrr, idle and power-down circuits. Every one of these simulations is made with lp low and again with lp high, and both sets go into one card. It prints gbw_error_pct = 100 abs(GBW_model / GBW_transistors - 1) with both GBWs and every fitted parameter, the figures with lp high under the same names led by lp (lp_gbw_error_pct), and it exits with an error on any simulator log line that holds "Error" or "redefinition". Nothing is cached between runs or corners.
 
 .. include:: model_fit.rst
 

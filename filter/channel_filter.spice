@@ -4,15 +4,15 @@
 * Resistor lengths are predistorted for an amplifier GBW of 17.5 MHz, so they
 * are not the ideal 1/(2 pi f0 C) values (design.rst, section 3).
 
-.subckt channel_filter vdd vss cm in out pd bias1 bias2 bias3 bias4
+.subckt channel_filter vdd vss cm in out pd lp bias1 bias2 bias3 bias4
 
 * ----------------------------------------------------------------------------
 * Section 1, Q 0.5412
 * ----------------------------------------------------------------------------
 
 * lossy inverting integrator, balanced non-inverting integrator
-Nf1  vdd vss bias1 cm   sum1 bp1 pd towgain_amp_fit
-Nf2  vdd vss bias2 nip1 fb1  lp1 pd towgain_amp_fit
+Nf1  vdd vss bias1 cm   sum1 bp1 pd lp towgain_amp_fit
+Nf2  vdd vss bias2 nip1 fb1  lp1 pd lp towgain_amp_fit
 
 * L=112.78: rf1 less the 100 ohm source resistance
 XR1  in   sum1 vss sky130_fd_pr__res_high_po W=1.41 L=112.78 mult=1 m=1
@@ -40,8 +40,8 @@ XC9  lp1  fb1  sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 * ----------------------------------------------------------------------------
 
 * lossy inverting integrator, balanced non-inverting integrator
-Nf3  vdd vss bias3 cm   sum2 bp2 pd towgain_amp_fit
-Nf4  vdd vss bias4 nip2 fb2  out pd towgain_amp_fit
+Nf3  vdd vss bias3 cm   sum2 bp2 pd lp towgain_amp_fit
+Nf4  vdd vss bias4 nip2 fb2  out pd lp towgain_amp_fit
 
 * L=113.77: 26.48 kOhm, f0 after predistortion, rin2 = rf2 behind Nf2
 XR6  lp1  sum2 vss sky130_fd_pr__res_high_po W=1.41 L=113.77 mult=1 m=1

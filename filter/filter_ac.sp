@@ -19,10 +19,14 @@ rbias4 vdd bias4 10meg
 vcm    cm 0 1.0
 rcm    cm vcm 100
 
+* low-power mode off, since the resistors are predistorted for the full-power GBW
+.param lp = 0
+vlp    lp 0 {lp*vdd}
+
 * source at the common mode through 100 ohm, ADC load on out
 vsig    src 0 dc 1.0 ac 1
 rsig    src in 100
-xfilter vdd 0 vcm in out 0 bias1 bias2 bias3 bias4 channel_filter
+xfilter vdd 0 vcm in out 0 lp bias1 bias2 bias3 bias4 channel_filter
 cload   out 0 10p
 
 .control

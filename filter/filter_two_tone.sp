@@ -26,12 +26,16 @@ rbias4 vdd bias4 10meg
 vcm    cm 0 1.0
 rcm    cm vcm 100
 
+* low-power mode off, since the resistors are predistorted for the full-power GBW
+.param lp = 0
+vlp    lp 0 {lp*vdd}
+
 * two tones about the common mode through 100 ohm, both starting at zero
 * phase, so the source has no step
 vtone1  tone 0 sin(1.0 0.25 400k)
 vtone2  src tone sin(0 0.25 500k)
 rsig    src in 100
-xfilter vdd 0 vcm in out 0 bias1 bias2 bias3 bias4 channel_filter
+xfilter vdd 0 vcm in out 0 lp bias1 bias2 bias3 bias4 channel_filter
 cload   out 0 10p
 
 * 20 us to settle, then 200 periods of the 100 kHz difference. Saving starts

@@ -78,11 +78,15 @@ def test_two_tone_refuses_a_short_run():
         channel.two_tone(time, source, out)
 
 
-def test_linear_card_loses_its_limits():
-    card = "* fit\n.model towgain_amp_fit towgain_amp gm1=349e-6 itail=33e-6\n+ isrc=1e-3 isink=200e-6 vol=0.05 voh=1.7\n"
+def test_linear_card_loses_its_limits_in_both_modes():
+    card = ("* fit\n.model towgain_amp_fit towgain_amp gm1=349e-6 itail=33e-6\n+ isrc=1e-3 isink=200e-6 vol=0.05 voh=1.7\n"
+            "+ gm1_lp=170e-6 itail_lp=16e-6 isrc_lp=1e-3 isink_lp=100e-6 vol_lp=0.04 voh_lp=1.75\n")
     text = channel.linearized(card)
     assert "itail=33e-6" not in text and "isink=200e-6" not in text and "vol=0.05" not in text
-    assert text.split("\n")[3] == "+ itail=1 isrc=1 isink=1 vol=-1e3 voh=1e3"
+    assert "itail_lp=16e-6" not in text and "isink_lp=100e-6" not in text and "voh_lp=1.75" not in text
+    assert "gm1=349e-6" in text and "gm1_lp=170e-6" in text
+    assert text.split("\n")[4] == ("+ itail=1 isrc=1 isink=1 vol=-1e3 voh=1e3 "
+                                   "itail_lp=1 isrc_lp=1 isink_lp=1 vol_lp=-1e3 voh_lp=1e3")
 
 
 # logs and whole runs

@@ -4,6 +4,7 @@
 
 import os
 import stat
+from dataclasses import fields
 
 import numpy as np
 import pytest
@@ -104,11 +105,12 @@ def test_supply_conductance_gives_the_rejection():
     assert fit.supply_conductance(350e-6, 46.0) == pytest.approx(gdd / 2, rel=0.01)
 
 
-def test_parameter_card_names_every_parameter():
-    parameters = fit.Parameters(*range(1, 20))
-    card = parameters.card()
-    assert card.startswith(".model towgain_amp_fit towgain_amp")
-    assert "gm1=1 " in card and "iq=18\n" in card and "ipd=19" in card
+def test_parameter_card_names_every_parameter_of_both_sets():
+    card = fit.card(fit.Parameters(*range(1, 20)), fit.Parameters(*range(101, 120)))
+    assert card.startswith(".model towgain_amp_fit towgain_amp\n+ gm1=1 ")
+    assert "iq=18\n" in card and "+ ipd=19\n+ gm1_lp=101 " in card and card.endswith("+ ipd_lp=119\n")
+    for index, field in enumerate(fields(fit.Parameters)):
+        assert f" {field.name}={index + 1}" in card and f" {field.name}_lp={index + 101}" in card
 
 
 # ----------------------------------------------------------------------------
@@ -188,3 +190,39 @@ def test_upper_levels_alone(tmp_path):
     netlist.write_text(".subckt towgain_g4 vdd vss\n.ends\n")
     with pytest.raises(model.BenchError):
         model.upper_level_text(netlist)
+
+
+# towgain_out's passives: R2 is the segment that lp adds, shorted by M22 and
+# M23 at full power
+OUT_CELL = """\
+.subckt towgain_out vdd vss in out vbn pdb pd lp vbo
+XM6 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=300 nf=30
+XR1 mid rs vss sky130_fd_pr__res_high_po W=1.41 L=4.1 mult=1 m=1
+XC1 mid out sky130_fd_pr__cap_mim_m3_1 W=29.8 L=29.8 MF=1 m=1
+XM19 in en rz vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XM20 rz enb in vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4
+XR2 rs rz vss sky130_fd_pr__res_high_po W=1.41 L=3.5 mult=1 m=1
+XM22 rz lpb rs vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=2
+XM23 rs lp rz vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=40 nf=4
+.ends
+"""
+
+
+@pytest.mark.parametrize("lp, across", [(0, ["XM22 p_rz pon p_rs 0 ", "XM23 p_rs 0 p_rz pon "]),
+                                        (1, ["XM22 p_rz 0 p_rs 0 ", "XM23 p_rs pon p_rz pon "])])
+def test_passives_set_the_rz_switches_of_the_mode(tmp_path, lp, across):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(OUT_CELL)
+    lines = model.passive_devices(netlist, lp).split("\n")
+    expected = ["XR1 p_mid p_rs 0 ", "XC1 p_mid pout ", "XR2 p_rs p_rz 0 ", "XM19 pin pon p_rz 0 ", "XM20 p_rz 0 pin pon ",
+                *across]
+    assert len(lines) == len(expected)
+    for start in expected:
+        assert any(line.startswith(start) for line in lines), start
+
+
+def test_passives_without_the_lp_switch_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(line for line in OUT_CELL.split("\n") if not line.startswith(("XM22", "XM23"))))
+    with pytest.raises(model.BenchError, match="segment of Rz that lp adds"):
+        model.passive_devices(netlist)

@@ -22,14 +22,14 @@ def test_built_leaves_hold_kit_devices_alone():
 
 def test_ports_follow_the_plan():
     plan = {
-        "towgain_bias": "vdd vss ibias vbn vbp vcn vcp pd pdb vbo",
+        "towgain_bias": "vdd vss ibias vbn vbp vcn vcp pd lp pdb vbo",
         "towgain_fc": "vdd vss inp inn out1 vbn vbp vcp vcn gp gn sp_l sp_r sn_l sn_r",
         "towgain_boost_p": "vdd vss ref reg out vbn vbp vcn vcp pdb",
         "towgain_boost_n": "vdd vss ref reg out vbn vbp vcn vcp pd",
-        "towgain_out": "vdd vss in out vbn pdb pd vbo",
+        "towgain_out": "vdd vss in out vbn pdb pd lp vbo",
         "towgain_fbnet": "in sum out vss",
-        "towgain_amp": "vdd vss ibias inp inn out pd",
-        "towgain_g4": "vdd vss ibias vcm in out pd",
+        "towgain_amp": "vdd vss ibias inp inn out pd lp",
+        "towgain_g4": "vdd vss ibias vcm in out pd lp",
     }
     for cell, ports in plan.items():
         path = BUILT / f"{cell}.spice"
@@ -111,7 +111,7 @@ def test_passives_have_sizes_that_the_kit_draws():
             elif model == "sky130_fd_pr__cap_mim_m3_1":
                 assert max(sizes["w"], sizes["l"]) <= KIT_MIM_SIDE, f"{leaf} {name}: a MIM over {KIT_MIM_SIDE} um"
                 found += 1
-    assert found == 17, f"{found} resistors and MIMs, not the 17 of the design"
+    assert found == 18, f"{found} resistors and MIMs, not the 18 of the design"
 
 
 def test_lvs_netlist_leaves_out_the_wire_loads():

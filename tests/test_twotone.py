@@ -62,7 +62,7 @@ def test_latched_operating_point_prints_no_figure(tmp_path, capsys, corner):
 def test_model_takes_the_place_of_the_amplifier():
     text = twotone.with_model(DECK)
     assert "xfc vdd vss inp inn out1 towgain_fc" not in text and "C1 out1 vss 30f" not in text
-    assert "nmodel vdd vss ibias inp inn out pd towgain_amp_fit" in text
+    assert ".subckt towgain_amp vdd vss ibias inp inn out pd lp\nnmodel vdd vss ibias inp inn out pd lp towgain_amp_fit" in text
     assert ".include towgain_amp_fit.spice" in text and "xnet in sum out vss towgain_fbnet" in text
     assert ".control\npre_osdi towgain_amp.osdi\nop\n" in text
     with pytest.raises(RunError, match="no .subckt towgain_amp"):

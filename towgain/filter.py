@@ -42,8 +42,9 @@ NEAR_BINS = 5
 FLOOR_MARGIN_DB = 20.0
 LEAKAGE_DB = -100.0
 
-# a linear amplifier for the floor run: no tanh, no clamps
-LINEAR = {"itail": "1", "isrc": "1", "isink": "1", "vol": "-1e3", "voh": "1e3"}
+# a linear amplifier for the floor run, in both modes: no tanh, no clamps
+LINEAR = {name + suffix: value for suffix in ("", "_lp")
+          for name, value in {"itail": "1", "isrc": "1", "isink": "1", "vol": "-1e3", "voh": "1e3"}.items()}
 
 ERROR_LINE = re.compile(r"Error|error:")
 

@@ -20,7 +20,7 @@ class FitError(ValueError):
 
 @dataclass
 class Parameters:
-    """One corner's parameters of model/towgain_amp.va, in SI units."""
+    """One corner's parameters of model/towgain_amp.va in one mode, in SI units."""
 
     gm1: float
     itail: float
@@ -42,13 +42,15 @@ class Parameters:
     iq: float
     ipd: float
 
-    def card(self, name="towgain_amp_fit"):
-        """The .model card of the compiled module with these values."""
-        values = [f"{field.name}={getattr(self, field.name):.9g}" for field in fields(self)]
-        lines = [f".model {name} towgain_amp"]
+
+def card(full, lp, name="towgain_amp_fit"):
+    """The .model card of the compiled module, the full-power set first and then the set for lp high."""
+    lines = [f".model {name} towgain_amp"]
+    for parameters, suffix in ((full, ""), (lp, "_lp")):
+        values = [f"{field.name}{suffix}={getattr(parameters, field.name):.9g}" for field in fields(parameters)]
         for start in range(0, len(values), 6):
             lines.append("+ " + " ".join(values[start:start + 6]))
-        return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 @dataclass

@@ -60,6 +60,10 @@ FITTED = [
     ("fit_ipd_na", "ipd", "nA"),
 ]
 
+# the same with lp high
+LP_COMPARED = [(f"lp_{name}", label, unit) for name, label, unit in COMPARED]
+LP_FITTED = [(name.replace(f"fit_{label}_", f"fit_{label}_lp_"), f"{label}_lp", unit) for name, label, unit in FITTED]
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -85,7 +89,7 @@ def corner_figures(run):
     found = {}
     for corner in CORNERS:
         figures = read_figures(Path(run) / "spec" / "model" / corner / "command.log")
-        missing = [name for name, _, _ in COMPARED + FITTED if name not in figures]
+        missing = [name for name, _, _ in COMPARED + FITTED + LP_COMPARED + LP_FITTED if name not in figures]
         if missing:
             raise TableError(f"the model bench at {corner} printed no {', '.join(missing)}")
         found[corner] = figures
@@ -110,8 +114,12 @@ def document(run, found):
             "The model bench compares the model with the transistors of the extracted layout at each corner of "
             "``signoff run signoff/towgain.toml`` as follows.\n\n"
             + table("figure", COMPARED, found)
+            + "\nWith lp high, the second set of parameters is compared in the same runs as follows.\n\n"
+            + table("figure", LP_COMPARED, found)
             + "\nThe parameters fitted in the same runs are these.\n\n"
-            + table("parameter", FITTED, found))
+            + table("parameter", FITTED, found)
+            + "\nThe second set, for lp high, is this.\n\n"
+            + table("parameter", LP_FITTED, found))
 
 
 def slowest(runs):

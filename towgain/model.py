@@ -5,8 +5,10 @@
 
 Runs in $SIGNOFF_DIR at one corner. The transistor decks are written here as
 $SIGNOFF_HEADER, then $SIGNOFF_NETLIST, then the two upper levels alone, so
-every leaf is the one that signoff supplies. Exits 1 when a simulation fails,
-a log holds an error or a redefinition, or no model can be fitted.
+every leaf is the one that signoff supplies. Every run is made with lp low
+and again with lp high, and the two fitted sets go into one card. Exits 1
+when a simulation fails, a log holds an error or a redefinition, or no model
+can be fitted.
 """
 
 import argparse
@@ -30,6 +32,32 @@ BIAS_CURRENT = 10e-6
 BIAS_RESISTANCE = 10e6
 PSRR_AT = 1e5
 
+# lp at full power and in the low-power mode, as a fraction of vdd
+MODES = (0, 1)
+
+# printed unit and scale of each fitted parameter
+SHOWN = {
+    "gm1":   ("us",   1e6),
+    "itail": ("ua",   1e6),
+    "vos":   ("mv",   1e3),
+    "r1":    ("mohm", 1e-6),
+    "c1":    ("ff",   1e15),
+    "vx0":   ("v",    1),
+    "cc":    ("pf",   1e12),
+    "rz":    ("kohm", 1e-3),
+    "gm2":   ("ms",   1e3),
+    "isrc":  ("ua",   1e6),
+    "isink": ("ua",   1e6),
+    "ro":    ("kohm", 1e-3),
+    "vo0":   ("v",    1),
+    "vol":   ("v",    1),
+    "voh":   ("v",    1),
+    "gdd":   ("us",   1e6),
+    "vdd0":  ("v",    1),
+    "iq":    ("ua",   1e6),
+    "ipd":   ("na",   1e9),
+}
+
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -40,17 +68,22 @@ set ngbehavior=hsa
 # Circuits
 # ----------------------------------------------------------------------------
 
+# lp goes through 100 ohm, as pd does in power-down, because a source tied
+# straight to lp's gates at vdd stopped a transient on a roundoff-sized last
+# step
 SUPPLY = """\
 vdd   vdd 0 dc {vdd} ac {ripple}
 ibias vdd bias 10u
 rbias vdd bias 10meg
 vcm   cm 0 1.0
+vlp   lpsrc 0 {lp*vdd}
+rlp   lpsrc lp 100
 """
 
 OPENLOOP = """\
 .param probe_v=1 probe_i=0 ripple=0
 {supply}rcm   cm inp 100
-xdut   vdd 0 bias inp inn out 0 towgain_amp
+xdut   vdd 0 bias inp inn out 0 lp towgain_amp
 vprobe inn out dc 0 ac {{probe_v}}
 iprobe 0 out dc 0 ac {{probe_i}}
 cload  out 0 10p
@@ -76,7 +109,7 @@ OVERLOAD = """\
 {supply}rcm   cm vcm 100
 vsig  src 0 pwl(0 1.0 1u 1.0 1.005u 1.3 3u 1.3 3.005u 1.0 5u 1.0 5.005u 0.7 7u 0.7 7.005u 1.0)
 rsig  src in 100
-xdut  vdd 0 bias vcm in out 0 towgain_g4
+xdut  vdd 0 bias vcm in out 0 lp towgain_g4
 cload out 0 10p
 
 .control
@@ -92,7 +125,7 @@ PSRR = """\
 {supply}rcm   cm vcm 100
 vsig  src 0 dc 1.0 ac {{signal}}
 rsig  src in 100
-xdut  vdd 0 bias vcm in out 0 towgain_g4
+xdut  vdd 0 bias vcm in out 0 lp towgain_g4
 cload out 0 10p
 
 .control
@@ -113,7 +146,7 @@ IDLE = """\
 {supply}rcm   cm vcm 100
 vsig  src 0 1.0
 rsig  src in 100
-xdut  vdd 0 bias vcm in out 0 towgain_g4
+xdut  vdd 0 bias vcm in out 0 lp towgain_g4
 cload out 0 10p
 
 .control
@@ -129,8 +162,8 @@ write idle.raw i(vdd) v(vdd) v(bias)
 # only through a transient, so both drives come from one.
 OUTPUT_STAGE = """\
 .param ripple=0
-{supply}xbias vdd 0 bias vbn vbp vcn vcp 0 pdb vbo towgain_bias
-xout  vdd 0 gate out vbn pdb 0 vbo towgain_out
+{supply}xbias vdd 0 bias vbn vbp vcn vcp 0 lp pdb vbo towgain_bias
+xout  vdd 0 gate out vbn pdb 0 lp vbo towgain_out
 vgate gate 0 pwl(0 0 1u 0 1.01u {{vdd}})
 vout  out 0 1.0
 
@@ -178,7 +211,9 @@ vsig  src 0 1.0
 rsig  src in 100
 vpd   pdsrc 0 {{vdd}}
 rpd   pdsrc pd 100
-xdut  vdd 0 bias vcm in out pd towgain_g4
+vlp   lpsrc 0 {{lp*vdd}}
+rlp   lpsrc lp 100
+xdut  vdd 0 bias vcm in out pd lp towgain_g4
 cload out 0 10p
 
 .control
@@ -193,7 +228,7 @@ FOLLOWER = """\
 .param ripple=0
 {supply}vsig  src 0 pwl(0 0.9 1u 0.9 1.005u 1.1)
 rsig  src inp 100
-xdut  vdd 0 bias inp out out 0 towgain_amp
+xdut  vdd 0 bias inp out out 0 lp towgain_amp
 cload out 0 10p
 xnet  ret sum out 0 towgain_fbnet
 vret  ret 0 1.0
@@ -226,8 +261,8 @@ def upper_level_text(netlist):
     return "\n\n".join(found[name] for name in UPPER) + "\n"
 
 
-def passive_devices(netlist):
-    """The MIM and res_high_po lines of towgain_out on nets of their own, with the switch in series with Rz closed."""
+def passive_devices(netlist, lp=0):
+    """The MIM and res_high_po lines of towgain_out on nets of their own, with the switches of Rz set for the mode."""
     found = subcircuits(Path(netlist).read_text())
     if "towgain_out" not in found:
         raise BenchError(f"{netlist} holds no .subckt towgain_out")
@@ -252,21 +287,31 @@ def passive_devices(netlist):
             resistor_nets.update(words[1:3])
         lines.append(" ".join([words[0], *map(net, words[1:1 + count]), *words[1 + count:]]))
 
-    # the Rz switch: channel from in to a net of Rz, gate at the level that closes it
-    switches = 0
+    # the switch from in to Rz, which only pd opens, is closed; the switch
+    # across the segment that lp adds is closed at full power alone
+    series = across = 0
     for words, model in devices:
         if not re.search(r"[np]fet", model):
             continue
         drain, gate, source, _ = words[1:5]
-        if {drain, source} - {"in"} and "in" in (drain, source) and ({drain, source} - {"in"}) <= resistor_nets:
-            nfet = "nfet" in model
-            pins = [net(drain), "pon" if nfet else "0", net(source), "0" if nfet else "pon"]
-            lines.append(" ".join([words[0], *pins, *words[5:]]))
-            switches += 1
+        ends = {drain, source}
+        if "in" in ends and ends - {"in"} and (ends - {"in"}) <= resistor_nets:
+            closed = True
+            series += 1
+        elif len(ends) == 2 and ends <= resistor_nets:
+            closed = not lp
+            across += 1
+        else:
+            continue
+        nfet = "nfet" in model
+        gate = "pon" if nfet == closed else "0"
+        lines.append(" ".join([words[0], net(drain), gate, net(source), "0" if nfet else "pon", *words[5:]]))
     if not any("cap_mim" in line.lower() for line in lines) or not any("res_high_po" in line.lower() for line in lines):
         raise BenchError("towgain_out holds no MIM capacitor and poly resistor for Cc and Rz")
-    if not switches:
+    if not series:
         raise BenchError("towgain_out holds no switch in series with Rz")
+    if not across:
+        raise BenchError("towgain_out holds no switch across the segment of Rz that lp adds")
     return "\n".join(lines)
 
 
@@ -388,9 +433,19 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def circuit(template, inner=""):
-    """A deck body: the template with the supply, and any inner nodes that its openloop run saves."""
-    return template.format(supply=SUPPLY, inner=inner)
+def circuit(template, lp, inner=""):
+    """A deck body: lp's level, the template with the supply, and any inner nodes that its openloop run saves."""
+    return f".param lp = {lp}\n" + template.format(supply=SUPPLY, inner=inner)
+
+
+def tag(lp):
+    """What the decks of a mode end in: nothing at full power, _lp with lp high."""
+    return "_lp" if lp else ""
+
+
+def shown(figures, lp):
+    """Printed names of one mode's figures: as they stand at full power, led by lp_ with lp high."""
+    return {("lp_" if lp else "") + name: value for name, value in figures.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -430,129 +485,155 @@ def run(bench, levels, vdd):
     upper_levels(folder / "levels.spice")
     transistors = [bench.header, bench.netlist, folder / "levels.spice"]
 
-    # transistors
-    work = bench.simulate("t_openloop", "openloop of the transistors",
-                          circuit(OPENLOOP, inner=" v(xdut.out1)"), transistors)
-    frequency, response, voltage = tian_loop(work, bench)
-    found = margins(frequency, response, "transistor loop")
-    second_gain = abs(voltage["v(out)"][0] / voltage["v(xdut.out1)"][0])
-    operating = bench.plot(work, "op.raw")
-    vos = float(operating["v(out)"][0].real - operating["v(inp)"][0].real)
-    vx0 = float(operating["v(xdut.out1)"][0].real)
-    vo0 = float(operating["v(out)"][0].real)
+    # transistors and a first fit, in each mode
+    measured = {lp: measure(bench, transistors, lp) for lp in MODES}
+    sets = {lp: first_fit(measured[lp], vdd) for lp in MODES}
 
-    work = bench.simulate("t_overload", "300 mV overload steps of the transistors",
-                          circuit(OVERLOAD), transistors)
-    rise, fall, low, high = edge_slews(bench, work)
-    work = bench.simulate("t_psrr", "supply rejection of the transistors", circuit(PSRR), transistors)
-    psrr = psrr_db(bench, work)
-    work = bench.simulate("t_idle", "idle supply of the transistors", circuit(IDLE), transistors)
-    idd, bias_v = idle_current(bench, work)
-    work = bench.simulate("t_powerdown", "power-down supply of the transistors", circuit(POWERDOWN), transistors)
-    ipd, _ = powerdown_current(bench, work)
-    if ipd < 0:
-        raise fit.FitError(f"the transistors deliver {-ipd:g} A in power-down")
-    work = bench.simulate("t_output", "second stage at full drive", circuit(OUTPUT_STAGE),
+    # model, with gm1 and itail of each set corrected once to the
+    # transistors' crossing and rising slew
+    (folder / "model_levels.spice").write_text(
+        "* towgain_amp as the fitted model, and towgain_g4 around it, written by towgain/model.py\n"
+        ".subckt towgain_amp vdd vss ibias inp inn out pd lp\n"
+        "nmodel vdd vss ibias inp inn out pd lp towgain_amp_fit\n.ends\n\n" + subcircuits(upper)["towgain_g4"]
+        + f"\n\n.include {folder / 'towgain_amp_fit.spice'}\n")
+    model = ModelRuns(bench, [bench.header, bench.netlist, folder / "model_levels.spice"], osdi_path())
+    model.fit(sets)
+    first, first_rise = {}, {}
+    for lp in MODES:
+        first[lp] = model.openloop(f"m_openloop_first{tag(lp)}", lp)
+        first_rise[lp], _, _, _ = edge_slews(bench, model.simulate(f"m_overload_first{tag(lp)}", "300 mV overload steps",
+                                                                   OVERLOAD, lp))
+        correct(sets[lp], measured[lp], first[lp]["unity_hz"], first_rise[lp])
+    model.fit(sets)
+
+    printed = {}
+    for lp in MODES:
+        found = compare(model, measured[lp], sets[lp], lp)
+        found["gbw_first_mhz"] = first[lp]["unity_hz"] / 1e6
+        found["slew_rise_first_v_per_us"] = first_rise[lp] / 1e6
+        printed.update(shown(found, lp))
+        printed.update({f"fit_{name}{tag(lp)}_{unit}": getattr(sets[lp], name) * scale
+                        for name, (unit, scale) in SHOWN.items()})
+        if not lp:
+            printed["network_kohm"] = measured[lp]["network"] / 1e3
+    return printed
+
+
+def measure(bench, transistors, lp):
+    """Every figure of the transistors that the fit reads, with lp at 0 or 1 of vdd."""
+    mode = " with lp high" if lp else ""
+    work = bench.simulate(f"t_openloop{tag(lp)}", f"openloop of the transistors{mode}",
+                          circuit(OPENLOOP, lp, inner=" v(xdut.out1)"), transistors)
+    frequency, response, voltage = tian_loop(work, bench)
+    found = margins(frequency, response, f"transistor loop{mode}")
+    operating = bench.plot(work, "op.raw")
+    measured = {
+        "frequency": frequency,
+        "response": response,
+        "loop": found,
+        "second_gain": abs(voltage["v(out)"][0] / voltage["v(xdut.out1)"][0]),
+        "vos": float(operating["v(out)"][0].real - operating["v(inp)"][0].real),
+        "vx0": float(operating["v(xdut.out1)"][0].real),
+        "vo0": float(operating["v(out)"][0].real),
+    }
+
+    work = bench.simulate(f"t_overload{tag(lp)}", f"300 mV overload steps of the transistors{mode}",
+                          circuit(OVERLOAD, lp), transistors)
+    measured["rise"], measured["fall"], measured["low"], measured["high"] = edge_slews(bench, work)
+    work = bench.simulate(f"t_psrr{tag(lp)}", f"supply rejection of the transistors{mode}", circuit(PSRR, lp),
+                          transistors)
+    measured["psrr"] = psrr_db(bench, work)
+    work = bench.simulate(f"t_idle{tag(lp)}", f"idle supply of the transistors{mode}", circuit(IDLE, lp), transistors)
+    measured["idd"], measured["bias_v"] = idle_current(bench, work)
+    work = bench.simulate(f"t_powerdown{tag(lp)}", f"power-down supply of the transistors{mode}",
+                          circuit(POWERDOWN, lp), transistors)
+    measured["ipd"], _ = powerdown_current(bench, work)
+    if measured["ipd"] < 0:
+        raise fit.FitError(f"the transistors deliver {-measured['ipd']:g} A in power-down{mode}")
+
+    work = bench.simulate(f"t_output{tag(lp)}", f"second stage at full drive{mode}", circuit(OUTPUT_STAGE, lp),
                           [bench.header, bench.netlist])
     drive = bench.plot(work, "drive.raw", "tran")
     time, current = drive["time"].real, drive["i(vout)"].real
     isrc = float(np.interp(0.9e-6, time, current))
     isink = -float(current[-1])
-    work = bench.simulate("t_passives", "Cc, Rz and the feedback network",
-                          PASSIVES.format(devices=passive_devices(bench.netlist)), [bench.header, bench.netlist])
+    work = bench.simulate(f"t_passives{tag(lp)}", f"Cc, Rz and the feedback network{mode}",
+                          PASSIVES.format(devices=passive_devices(bench.netlist, lp)), [bench.header, bench.netlist])
     impedance = -1 / complex(bench.plot(work, "passives.raw", "ac")["i(vin)"][0])
     cc = -1 / (2 * math.pi * 1e6 * impedance.imag)
     rz = impedance.real
-    network = abs(1 / float(bench.plot(work, "op.raw")["i(vfin)"][0].real))
     if isink <= 0 or isrc <= 0 or cc <= 0 or rz <= 0:
-        raise fit.FitError(f"the second stage or its passives read wrong: isink {isink:g} A, isrc {isrc:g} A, "
+        raise fit.FitError(f"the second stage or its passives read wrong{mode}: isink {isink:g} A, isrc {isrc:g} A, "
                            f"Cc {cc:g} F, Rz {rz:g} ohm")
+    measured.update(isrc=isrc, isink=isink, cc=cc, rz=rz,
+                    network=abs(1 / float(bench.plot(work, "op.raw")["i(vfin)"][0].real)))
+    return measured
 
-    # fit
-    load = fit.Load(LOAD_CAPACITANCE, 1 / network)
-    gm1 = fit.gm1_from_loop(frequency, response, cc)
-    gain = abs(response[0])
-    gm2, c1, r1, ro = fit.fit_second_stage(found["unity_hz"], found["pm_deg"], gain, second_gain, gm1, cc, rz, load)
-    bias_branch = BIAS_CURRENT + (vdd - bias_v) / BIAS_RESISTANCE
-    parameters = fit.Parameters(gm1=gm1, itail=cc * rise, vos=vos, r1=r1, c1=c1, vx0=vx0, cc=cc, rz=rz, gm2=gm2,
-                                isrc=isrc, isink=isink, ro=ro, vo0=vo0, vol=low, voh=high,
-                                gdd=fit.supply_conductance(gm1, psrr, GAIN), vdd0=vdd, iq=idd - bias_branch,
-                                ipd=ipd)
 
-    # model, with gm1 and itail each corrected once to the transistors'
-    # crossing and rising slew
-    (folder / "model_levels.spice").write_text(
-        "* towgain_amp as the fitted model, and towgain_g4 around it, written by towgain/model.py\n"
-        ".subckt towgain_amp vdd vss ibias inp inn out pd\n"
-        "nmodel vdd vss ibias inp inn out pd towgain_amp_fit\n.ends\n\n" + subcircuits(upper)["towgain_g4"]
-        + f"\n\n.include {folder / 'towgain_amp_fit.spice'}\n")
-    model = ModelRuns(bench, [bench.header, bench.netlist, folder / "model_levels.spice"], osdi_path())
-    model.fit(parameters)
-    first = model.openloop("m_openloop_first")
-    first_rise, _, _, _ = edge_slews(bench, model.simulate("m_overload_first", "300 mV overload steps", OVERLOAD))
-    parameters.gm1 *= found["unity_hz"] / first["unity_hz"]
-    parameters.r1 = gain / (parameters.gm1 * second_gain)
-    parameters.gdd = fit.supply_conductance(parameters.gm1, psrr, GAIN)
-    parameters.itail *= rise / first_rise
-    model.fit(parameters)
-    final = model.openloop("m_openloop")
+def first_fit(measured, vdd):
+    """One mode's parameters from its transistor figures, before the model has run."""
+    load = fit.Load(LOAD_CAPACITANCE, 1 / measured["network"])
+    frequency, response, found = measured["frequency"], measured["response"], measured["loop"]
+    gm1 = fit.gm1_from_loop(frequency, response, measured["cc"])
+    gm2, c1, r1, ro = fit.fit_second_stage(found["unity_hz"], found["pm_deg"], abs(response[0]),
+                                           measured["second_gain"], gm1, measured["cc"], measured["rz"], load)
+    bias_branch = BIAS_CURRENT + (vdd - measured["bias_v"]) / BIAS_RESISTANCE
+    return fit.Parameters(gm1=gm1, itail=measured["cc"] * measured["rise"], vos=measured["vos"], r1=r1, c1=c1,
+                          vx0=measured["vx0"], cc=measured["cc"], rz=measured["rz"], gm2=gm2, isrc=measured["isrc"],
+                          isink=measured["isink"], ro=ro, vo0=measured["vo0"], vol=measured["low"],
+                          voh=measured["high"], gdd=fit.supply_conductance(gm1, measured["psrr"], GAIN), vdd0=vdd,
+                          iq=measured["idd"] - bias_branch, ipd=measured["ipd"])
 
-    trace = bench.plot(model.simulate("m_follower", "follower step", FOLLOWER), "follower.raw", "tran")
+
+def correct(parameters, measured, unity_hz, rise):
+    """gm1 and itail scaled once by what the model's first crossing and rising slew missed."""
+    parameters.gm1 *= measured["loop"]["unity_hz"] / unity_hz
+    parameters.r1 = abs(measured["response"][0]) / (parameters.gm1 * measured["second_gain"])
+    parameters.gdd = fit.supply_conductance(parameters.gm1, measured["psrr"], GAIN)
+    parameters.itail *= measured["rise"] / rise
+
+
+def compare(model, measured, parameters, lp):
+    """The model against the transistors in one mode, under the names that full power prints."""
+    final = model.openloop(f"m_openloop{tag(lp)}", lp)
+    trace = model.bench.plot(model.simulate(f"m_follower{tag(lp)}", "follower step", FOLLOWER, lp), "follower.raw",
+                             "tran")
     time, out = trace["time"].real, trace["v(out)"].real
     settled = transient.window_mean(time, out, time[-1] - 200e-9, time[-1])
+    mode = " with lp high" if lp else ""
     if abs(settled - 1.1 - parameters.vos) > 5e-3:
-        raise fit.FitError(f"the model as a follower ends at {settled:.4f} V, not 1.1 V")
+        raise fit.FitError(f"the model as a follower{mode} ends at {settled:.4f} V, not 1.1 V")
     try:
         follower_settle = transient.settling_time(time, out, 1e-6, settled, 1e-4 * 0.2)
     except transient.TransientError as error:
-        raise fit.FitError(f"the model as a follower does not settle: {error}") from None
-    model_rise, model_fall, _, _ = edge_slews(bench, model.simulate("m_overload", "300 mV overload steps", OVERLOAD))
-    model_psrr = psrr_db(bench, model.simulate("m_psrr", "supply rejection", PSRR))
-    model_idd, _ = idle_current(bench, model.simulate("m_idle", "idle supply", IDLE))
-    model_ipd, model_pd_out = powerdown_current(bench, model.simulate("m_powerdown", "power-down supply", POWERDOWN))
-
+        raise fit.FitError(f"the model as a follower{mode} does not settle: {error}") from None
+    model_rise, model_fall, _, _ = edge_slews(model.bench, model.simulate(f"m_overload{tag(lp)}",
+                                                                          "300 mV overload steps", OVERLOAD, lp))
+    model_psrr = psrr_db(model.bench, model.simulate(f"m_psrr{tag(lp)}", "supply rejection", PSRR, lp))
+    model_idd, _ = idle_current(model.bench, model.simulate(f"m_idle{tag(lp)}", "idle supply", IDLE, lp))
+    model_ipd, model_pd_out = powerdown_current(model.bench, model.simulate(f"m_powerdown{tag(lp)}",
+                                                                            "power-down supply", POWERDOWN, lp))
+    found = measured["loop"]
     return {
         "gbw_transistor_mhz": found["unity_hz"] / 1e6,
         "gbw_model_mhz": final["unity_hz"] / 1e6,
-        "gbw_first_mhz": first["unity_hz"] / 1e6,
-        "slew_rise_first_v_per_us": first_rise / 1e6,
         "gbw_error_pct": 100 * abs(final["unity_hz"] / found["unity_hz"] - 1),
         "pm_transistor_deg": found["pm_deg"],
         "pm_model_deg": final["pm_deg"],
         "gain_transistor_db": found["gain_db"],
         "gain_model_db": final["gain_db"],
-        "slew_rise_transistor_v_per_us": rise / 1e6,
+        "slew_rise_transistor_v_per_us": measured["rise"] / 1e6,
         "slew_rise_model_v_per_us": model_rise / 1e6,
-        "slew_fall_transistor_v_per_us": fall / 1e6,
+        "slew_fall_transistor_v_per_us": measured["fall"] / 1e6,
         "slew_fall_model_v_per_us": model_fall / 1e6,
-        "psrr_transistor_db": psrr,
+        "psrr_transistor_db": measured["psrr"],
         "psrr_model_db": model_psrr,
-        "idd_transistor_ua": idd * 1e6,
+        "idd_transistor_ua": measured["idd"] * 1e6,
         "idd_model_ua": model_idd * 1e6,
-        "pd_current_transistor_na": ipd * 1e9,
+        "pd_current_transistor_na": measured["ipd"] * 1e9,
         "pd_current_model_na": model_ipd * 1e9,
         "pd_out_model_v": model_pd_out,
         "follower_settle_ns": follower_settle * 1e9,
-        "fit_gm1_us": parameters.gm1 * 1e6,
-        "fit_itail_ua": parameters.itail * 1e6,
-        "fit_vos_mv": parameters.vos * 1e3,
-        "fit_r1_mohm": parameters.r1 / 1e6,
-        "fit_c1_ff": parameters.c1 * 1e15,
-        "fit_vx0_v": parameters.vx0,
-        "fit_cc_pf": parameters.cc * 1e12,
-        "fit_rz_kohm": parameters.rz / 1e3,
-        "fit_gm2_ms": parameters.gm2 * 1e3,
-        "fit_isrc_ua": parameters.isrc * 1e6,
-        "fit_isink_ua": parameters.isink * 1e6,
-        "fit_ro_kohm": parameters.ro / 1e3,
-        "fit_vo0_v": parameters.vo0,
-        "fit_vol_v": parameters.vol,
-        "fit_voh_v": parameters.voh,
-        "fit_gdd_us": parameters.gdd * 1e6,
-        "fit_vdd0_v": parameters.vdd0,
-        "fit_iq_ua": parameters.iq * 1e6,
-        "fit_ipd_na": parameters.ipd * 1e9,
-        "network_kohm": network / 1e3,
     }
 
 
@@ -571,18 +652,19 @@ class ModelRuns:
         self.includes = includes
         self.osdi = osdi
 
-    def fit(self, parameters):
+    def fit(self, sets):
         corner = os.environ.get("SIGNOFF_CORNER", "this corner")
         (self.bench.folder / "towgain_amp_fit.spice").write_text(
-            f"* towgain_amp fitted at {corner} by towgain/model.py\n" + parameters.card())
+            f"* towgain_amp fitted at {corner} by towgain/model.py\n" + fit.card(sets[0], sets[1]))
 
-    def simulate(self, name, title, template):
-        return self.bench.simulate(name, f"{title} of the model", circuit(template), self.includes, self.osdi)
+    def simulate(self, name, title, template, lp):
+        mode = " with lp high" if lp else ""
+        return self.bench.simulate(name, f"{title} of the model{mode}", circuit(template, lp), self.includes, self.osdi)
 
-    def openloop(self, name):
-        work = self.simulate(name, "openloop", OPENLOOP)
+    def openloop(self, name, lp):
+        work = self.simulate(name, "openloop", OPENLOOP, lp)
         frequency, response, _ = tian_loop(work, self.bench)
-        return margins(frequency, response, "model loop")
+        return margins(frequency, response, "model loop" + (" with lp high" if lp else ""))
 
 
 if __name__ == "__main__":

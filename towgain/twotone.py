@@ -41,8 +41,8 @@ STEP_CHANGE_DB = 0.5
 RUNS = ("transistors", "finer", "model", "floor")
 MODEL_AMP = """\
 .include towgain_amp_fit.spice
-.subckt towgain_amp vdd vss ibias inp inn out pd
-nmodel vdd vss ibias inp inn out pd towgain_amp_fit
+.subckt towgain_amp vdd vss ibias inp inn out pd lp
+nmodel vdd vss ibias inp inn out pd lp towgain_amp_fit
 .ends"""
 
 

@@ -21,15 +21,17 @@ HEADER = "* tt\n.temp 27\n.param vdd=1.8\n"
 DECK = f"""\
 * run at tt, 1.8 V, 27 C
 {HEADER}.include cells.spice
-.subckt towgain_g4 vdd vss ibias vcm in out pd
-xamp vdd vss ibias vcm sum out pd towgain_amp
+.subckt towgain_g4 vdd vss ibias vcm in out pd lp
+xamp vdd vss ibias vcm sum out pd lp towgain_amp
 xnet in sum out vss towgain_fbnet
 .ends
-.subckt towgain_amp vdd vss ibias inp inn out pd
+.subckt towgain_amp vdd vss ibias inp inn out pd lp
 xfc vdd vss inp inn out1 towgain_fc
 C1 out1 vss 30f m=1
 .ends
-xdut vdd 0 bias vcm in out 0 towgain_g4
+.param lp = 0
+vlp lp 0 {{lp*vdd}}
+xdut vdd 0 bias vcm in out 0 lp towgain_g4
 .control
 op
 tran 5n 220u 19u 5n
