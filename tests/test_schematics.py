@@ -26,7 +26,7 @@ def test_ports_follow_the_plan():
         "towgain_fc": "vdd vss inp inn out1 vbn vbp vcp vcn gp gn sp_l sp_r sn_l sn_r",
         "towgain_boost_p": "vdd vss ref reg out vbn vbp vcn vcp pdb",
         "towgain_boost_n": "vdd vss ref reg out vbn vbp vcn vcp pd",
-        "towgain_out": "vdd vss in out vbn pdb pd lp vbo",
+        "towgain_out": "vdd vss in out vbn pdb pd lp vbo cm",
         "towgain_fbnet": "in sum out vss",
         "towgain_amp": "vdd vss ibias inp inn out pd lp",
         "towgain_g4": "vdd vss ibias vcm in out pd lp",
@@ -120,6 +120,6 @@ def test_lvs_netlist_leaves_out_the_wire_loads():
     def lines(path, kind):
         return [line for line in path.read_text().splitlines() if line.lower().startswith(kind)]
 
-    assert len(lines(simulated, "c")) == 14
+    assert len(lines(simulated, "c")) == 15
     assert not lines(lvs, "c")
     assert lines(simulated, "x") == lines(lvs, "x")

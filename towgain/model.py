@@ -157,13 +157,13 @@ write idle.raw i(vdd) v(vdd) v(bias)
 .endc
 """
 
-# the second stage alone, out held at vcm: its gate at vss, which also sets
-# the latch that releases the sink, then at vdd. The latch keeps its state
-# only through a transient, so both drives come from one.
+# the second stage alone, out held at vcm and cm tied to out: its gate at
+# vss, then at vdd. The sink is released once vbo is up, which only a
+# transient shows, so both drives come from one.
 OUTPUT_STAGE = """\
 .param ripple=0
 {supply}xbias vdd 0 bias vbn vbp vcn vcp 0 lp pdb vbo towgain_bias
-xout  vdd 0 gate out vbn pdb 0 lp vbo towgain_out
+xout  vdd 0 gate out vbn pdb 0 lp vbo out towgain_out
 vgate gate 0 pwl(0 0 1u 0 1.01u {{vdd}})
 vout  out 0 1.0
 

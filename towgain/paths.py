@@ -21,8 +21,8 @@ SOURCES = ("vdd", "ibias")
 SINKS = ("vss", "vcm", "in")
 
 # gate levels with pd high, by net of towgain_amp, beside the pins' own
-LOW = ("vss", "pdb", "vbn", "vcn", "gn", "vbo", "xout.en")
-HIGH = ("vdd", "pd", "vbp", "vcp", "gp", "out1", "xout.enb")
+LOW = ("vss", "pdb", "vbn", "vcn", "gn", "vbo", "xout.en", "xout.pre")
+HIGH = ("vdd", "pd", "vbp", "vcp", "gp", "out1", "xout.enb", "xout.x", "xout.preb")
 AMP = "xamp."
 
 # lp and its inverse in towgain_out, by the level of lp

@@ -6,7 +6,7 @@ S {}
 E {}
 T {towgain_amp} -760 -520 0 0 0.5 0.5 {}
 T {gain-boosted two-stage amplifier: bias, first stage with its two auxiliary amplifiers, second stage} -760 -480 0 0 0.25 0.25 {}
-T {C1 to C13 are the loads of the wires between blocks, each at least the wiring that the macro's
+T {C1 to C14 are the loads of the wires between blocks, each at least the wiring that the macro's
 extraction gives its net outside the leaves (records/wire_loads.txt). The LVS netlist leaves them out.} -760 -450 0 0 0.2 0.2 {}
 N -760 0 -600 0 {lab=ibias}
 N -300 -60 -140 -60 {lab=inp}
@@ -72,6 +72,7 @@ C {lab_pin.sym} -120 330 0 0 {name=l24 lab=vcp}
 C {towgain_out.sym} 400 0 0 0 {name=xout}
 C {lab_pin.sym} 400 -80 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 400 100 0 0 {name=l26 lab=vss}
+C {lab_pin.sym} 440 100 0 1 {name=l61 lab=inp}
 C {lab_pin.sym} 300 40 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} 300 60 0 0 {name=l59 lab=vbo}
 C {capa.sym} 220 60 0 0 {name=C1 m=1 value=30f lvs_ignore=open}
@@ -127,5 +128,8 @@ C {lab_pin.sym} 120 270 0 1 {name=l53 lab=pd}
 C {lab_pin.sym} 300 20 0 0 {name=l54 lab=pdb}
 C {lab_pin.sym} 300 0 0 0 {name=l55 lab=pd}
 T {pd to the bias cell, boost_n and towgain_out, pdb from the bias cell to boost_p and towgain_out,
-lp to the bias cell and towgain_out.
+lp to the bias cell and towgain_out, inp to towgain_out's cm for the wake-up precharge.
 Both are static in either state, so they carry no wire load.} -760 130 0 0 0.2 0.2 {}
+C {capa.sym} -220 -90 2 0 {name=C14 m=1 value=30f lvs_ignore=open}
+C {lab_pin.sym} -220 -120 0 0 {name=l62 lab=vss}
+T {C14: inp to towgain_out's cm across the macro} -300 -160 0 0 0.15 0.15 {layer=13}

@@ -20,8 +20,10 @@ B 5 -102.5 17.5 -97.5 22.5 {name=pdb dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=pd dir=inout}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=lp dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbo dir=inout}
+B 5 37.5 97.5 42.5 102.5 {name=cm dir=inout}
 L 4 0 -80 0 -60 {}
 L 4 0 80 0 100 {}
+L 4 40 80 40 100 {}
 L 4 -100 -20 -80 -20 {}
 L 4 80 0 100 0 {}
 L 4 -100 40 -80 40 {}
@@ -31,6 +33,7 @@ L 4 -100 -40 -80 -40 {}
 L 4 -100 60 -80 60 {}
 T {vdd} -10 -55 0 0 0.12 0.12 {}
 T {vss} -10 65 0 0 0.12 0.12 {}
+T {cm} 30 65 0 0 0.12 0.12 {}
 T {in} -75 -26 0 0 0.12 0.12 {}
 T {out} 75 -6 0 1 0.12 0.12 {}
 T {vbn} -75 34 0 0 0.12 0.12 {}
