@@ -19,17 +19,26 @@ device M6    pfet_01v8       3.400  46.700  w 10   l 0.25 nf 30 topc 0 botc 1
 device M8    pfet_01v8       4.200  44.200  w 1    l 0.5  nf 1  topc 1 botc 0
 
 # Rz switch under the right end of M6, the two halves on one strip pitch so
-# that in and rz run straight through both; R1 beside them
+# that in and rz run straight through both; the lp switch beside it in the
+# same form, with rz and rs through both halves; R2 over R1 beside them, and
+# the mid switch M21 under R1
 device M20   pfet_01v8_lvt  16.000  35.500  w 10   l 0.5  nf 4  topc 0 botc 1
 device M19   nfet_01v8_lvt  16.180  24.600  w 10   l 0.5  nf 2  topc 0 botc 1
-device R1    res_high_po_1p41 20.300 25.500 l 4.1
-device M21   nfet_01v8      20.400  23.200  w 1    l 0.15 nf 1  topc 0 botc 1
+device M23   pfet_01v8_lvt  12.280  35.500  w 10   l 0.5  nf 4  topc 1 botc 0
+device M22   nfet_01v8_lvt  12.460  24.600  w 10   l 0.5  nf 2  topc 0 botc 1
+device R2    res_high_po_1p41 20.300 26.100 l 3.5
+device R1    res_high_po_1p41 20.300 17.440 l 4.1
+device M21   nfet_01v8      20.400  15.250  w 1    l 0.15 nf 1  topc 0 botc 1
 
 # latch: M14 over M13 on en, the inverter M15 over M16 on enb
 device M14   pfet_01v8       6.820  35.600  w 0.42 l 1    nf 1  topc 0 botc 1
 device M15   pfet_01v8      10.320  35.600  w 1    l 0.5  nf 1  topc 0 botc 1
 device M13   nfet_01v8       7.500  32.300  w 1    l 0.5  nf 1  topc 1 botc 0
 device M16   nfet_01v8      10.500  32.300  w 1    l 0.5  nf 1  topc 1 botc 0
+
+# lpb inverter: M24 over the latch n-tap row, M25 under the latch p-tap row
+device M24   pfet_01v8       9.820  38.100  w 1    l 0.5  nf 1  topc 1 botc 0
+device M25   nfet_01v8      10.000  29.700  w 1    l 0.5  nf 1  topc 0 botc 1
 
 # sink M7 over vss, M10 on its last drain strip, M9 beside M10
 device M7    nfet_01v8       0.600   1.900  w 6.5  l 2    nf 9  topc 1 botc 0
@@ -78,9 +87,11 @@ for {set k 0} {$k <= 8} {incr k 2} {
     strip $x 8.400 9.300
 }
 
-# latch sources onto their rows
+# latch and inverter sources onto their rows
 foreach x {7.145 10.645} {strip $x 36.400 37.600}
 foreach x {7.645 10.645} {strip $x 31.900 32.600}
+strip        10.145 37.900 38.500
+strip        10.145 31.000 31.600
 
 # M9 source onto the second row
 strip        17.345  9.800 10.300
@@ -110,21 +121,34 @@ strip        18.695 45.900 46.800
 # ----------------------------------------------------------------------------
 
 # rz: the outer strips of M19 and M20 straight through, the last M20 strip
-# down to a bar under the top head of R1
+# down to a bar under the top head of R2, which reaches the rz strips of M22
+# too; the last M23 strip joins the first of M20
 foreach x {16.325 17.905} {strip $x 35.000 36.100}
 strip        19.485 33.340 36.100
-foreach x {16.325 17.905 19.485 21.005} {via1 $x 33.500}
-rect metal2  16.165 33.340 21.165 33.660
+foreach x {12.605 13.395 14.185} {strip $x 34.900 35.950}
+foreach x {12.605 14.185 16.325 17.905 19.485 21.005} {via1 $x 33.500}
+rect metal2  12.445 33.340 21.165 33.660
+rect metal1  15.650 38.000 16.440 38.300
+
+# rs: the rs strips of M23 joined, then from M22 across M19 to the heads of
+# R2 and R1
+via1         13.395 41.150
+via1         14.975 41.150
+rect metal2  13.235 40.990 15.135 41.310
+rect metal1  20.350 25.500 21.660 26.300
+via1         13.395 25.900
+via1         21.005 25.900
+rect metal2  13.235 25.740 21.165 26.060
 
 # mid: bottom head of R1 up to metal4 and across to C1
-vias         21.005 26.500 via1 via2 via3
-pad  metal3  21.005 26.500 0.600
-rect metal4  20.755 26.250 23.600 26.750
+vias         21.005 18.500 via1 via2 via3
+pad  metal3  21.005 18.500 0.600
+rect metal4  20.755 18.250 23.600 18.750
 
 # M21 from mid to out
-strip        20.545 24.500 25.600
-via1         20.985 24.140
-rect metal2  20.825 23.980 22.400 24.300
+strip        20.545 16.500 17.600
+via1         20.985 16.200
+rect metal2  20.825 16.040 22.400 16.360
 
 # ----------------------------------------------------------------------------
 # Cc plates
@@ -157,10 +181,10 @@ via1         20.565 10.900
 rect metal2  19.475 10.500 22.400 11.300
 
 # each bus onto a bottom plate
-foreach {x y} {22.150 51.800  22.150 52.600  22.100 10.900  22.150 24.140} {via2 $x $y}
+foreach {x y} {22.150 51.800  22.150 52.600  22.100 10.900  22.150 16.200} {via2 $x $y}
 rect metal3  21.900 51.400 23.100 53.000
 rect metal3  21.850 10.500 23.100 11.300
-rect metal3  21.900 23.890 23.100 24.390
+rect metal3  21.900 15.950 23.100 16.450
 
 # ----------------------------------------------------------------------------
 # sk, vbn and vbo
@@ -213,12 +237,16 @@ mcon         20.960 14.800
 via1         20.960 14.800
 rect metal2  15.340 14.640 21.120 14.960
 
-# enb: inverter output to the M14 and M20 gates
+# enb: inverter output to the M14 gate, and on metal2 over the strips of
+# M23 to the far end of the M20 gates
 rect locali   8.290 35.695  9.450 35.865
 mcon          9.300 35.780
-rect locali  15.300 35.595 19.340 35.765
-mcon         15.600 35.680
-rect metal1   9.155 35.600 15.745 35.900
+rect metal1   9.155 35.600 11.550 35.900
+via1         11.435 35.750
+rect metal2  11.275 35.590 20.110 35.910
+rect locali  16.470 35.595 20.200 35.765
+mcon         19.950 35.680
+via1         19.950 35.750
 
 # ----------------------------------------------------------------------------
 # pd and pdb
@@ -229,17 +257,43 @@ rect locali   6.900 33.620  8.290 33.790
 mcon          7.000 33.705
 via1          7.000 33.705
 rect metal1   0.000 33.580  7.145 33.820
-rect metal2   6.840 23.180  7.160 33.865
-via1          7.000 23.340
-rect locali  19.900 23.280 20.930 23.450
-mcon         20.100 23.365
-rect metal1   6.840 23.200 20.245 23.480
+rect metal2   6.840 15.250  7.160 33.865
+via1          7.000 15.415
+rect locali  19.900 15.330 20.930 15.500
+mcon         20.100 15.415
+rect metal1   6.840 15.300 20.245 15.530
 
 # pdb on the M8 gate, out to the left edge
 rect locali   3.250 45.745  5.170 45.915
 mcon          3.400 45.830
 via1          3.400 45.830
 rect metal2   0.000 45.670  3.560 45.990
+
+# ----------------------------------------------------------------------------
+# lp and lpb
+# ----------------------------------------------------------------------------
+
+# lp from the left edge on metal3 to the M25, M24 and M23 gates
+rect locali  10.290 29.300 10.790 29.950
+rect locali  12.570 46.045 15.440 46.215
+foreach {x y} {10.540 29.450  10.540 39.730  12.820 46.130} {
+    vias $x $y mcon via1 via2
+    pad  metal1 $x $y 0.32
+    pad  metal2 $x $y 0.37
+    pad  metal3 $x $y 0.50
+}
+rect metal3   0.000 29.300 10.690 29.600
+rect metal3  10.390 29.200 10.690 46.280
+rect metal3  10.390 45.980 13.070 46.280
+
+# lpb from the inverter drains down to the M22 gates
+via1         10.935 38.900
+via1         10.935 30.600
+rect metal2  10.775 30.440 11.095 39.060
+rect metal1  10.820 30.450 11.815 30.750
+rect metal1  11.585 24.650 11.815 30.750
+rect locali  11.500 24.680 14.040 24.850
+mcon         11.700 24.765
 
 # ----------------------------------------------------------------------------
 # Ports
@@ -253,6 +307,7 @@ pin vbn  metal1   0.000  8.690  0.445  8.920
 pin pdb  metal2   0.000 45.670  0.500 45.990
 pin pd   metal1   0.000 33.580  0.500 33.820
 pin vbo  metal2   0.000 11.545  0.500 11.865
+pin lp   metal3   0.000 29.300  0.500 29.600
 
 save towgain_out
 gds write towgain_out
