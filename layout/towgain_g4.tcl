@@ -40,7 +40,7 @@ place towgain_fc         8.000  23.500
 place towgain_boost_n   85.000  49.000  270
 place towgain_out       96.000  23.500
 place towgain_bias       0.000  89.000
-place towgain_boost_p   50.300  89.000
+place towgain_boost_p   54.880  89.000
 
 select clear
 
@@ -54,8 +54,8 @@ rect metal1     0.000 107.500 182.320 109.500
 # vdd: bias and boost_p from above, fc down between them, boost_n through
 # fc's strap, towgain_out on a drop of its own
 foreach x {2.000 20.000 38.000} {rect metal1 $x 103.000 [expr {$x + 2.0}] 107.500}
-foreach x {52.000 59.000 66.000} {rect metal1 $x 106.700 [expr {$x + 1.5}] 107.500}
-rect metal1    49.000  78.500  50.000 107.500
+foreach x {56.580 63.580 70.580} {rect metal1 $x 106.700 [expr {$x + 1.5}] 107.500}
+rect metal1    53.580  78.500  54.580 107.500
 rect metal1    66.055  64.500  66.655  79.300
 rect metal1    62.500  78.500  66.655  79.300
 rect metal1    97.000  84.600  99.000 107.500
@@ -66,7 +66,7 @@ rect metal1     0.000   0.000   2.000  89.600
 rect metal1     2.000  23.500   8.600  24.100
 rect metal1     2.000   4.580   5.600   5.080
 rect metal1    84.500   0.000  86.600  89.600
-rect metal1    69.730  89.000  86.600  89.600
+rect metal1    74.310  89.000  86.600  89.600
 rect metal1   117.900  23.500 122.500  25.000
 rect metal1   121.500   0.000 122.500  25.000
 
@@ -104,12 +104,15 @@ rect metal2    62.500  65.340  65.600  65.660
 rect metal2    65.280  65.340  65.600  70.545
 rect metal2    65.280  70.225  96.500  70.545
 
-# gp up the gap beside fc to the boost_p output
+# gp up the gap beside fc, and over the gap between fc and the channel to
+# the boost_p output
 rect metal1    62.500  61.515  64.900  61.745
 via1           64.510  61.630
 via2           64.510  61.630
 via3           64.510  61.630
-rect metal4    64.260  61.380  64.760  91.500
+rect metal4    64.260  61.380  64.760  80.500
+rect metal4    64.260  80.000  69.340  80.500
+rect metal4    68.840  80.000  69.340  91.500
 
 # gn from the boost_n output over to the cascode gates
 rect metal4    73.375  62.260  73.875  67.650
@@ -120,14 +123,15 @@ via1           63.700  67.405
 rect metal1    62.500  67.290  63.900  67.520
 
 # sp_l from the fold bus over the sources up to ref of boost_p
-via2           52.300  69.100
-rect metal3    52.150  69.100  52.450  95.705
-via2           52.300  95.705
+via2           56.880  69.100
+rect metal3    56.730  69.100  57.030  95.705
+via2           56.880  95.705
 
-# sp_r from the cascode bus up to reg of boost_p
-rect metal4    57.250  66.450  57.550  95.245
-via3           57.400  95.245
-via2           57.400  95.245
+# sp_r from the end of the cascode bus up to reg of boost_p
+rect metal4    57.250  66.450  62.130  66.750
+rect metal4    61.830  66.450  62.130  95.245
+via3           61.980  95.245
+via2           61.980  95.245
 
 # sn_l from its trunk to ref of boost_n on metal4, over the sn_r trunk
 via3           58.345  55.835
@@ -148,8 +152,8 @@ via1           67.335  54.875
 # track of each line in the channel over fc and in the column beside
 # towgain_out; the pitch of 1.1 um keeps the coupling between lines within the
 # sheet's wire loads
-array set channel {vcp 81.200 vcn 82.300 vbp 83.400 vbn 84.500 pd 85.600 pdb 86.700 vbo 87.800}
-array set column  {vcp 87.600 pd 88.700 vcn 89.800 vbn 90.900 vbp 92.000 pdb 93.100 vbo 94.200}
+array set channel {vcp 81.200 vcn 82.300 vbp 83.400 vbn 84.500 pd 85.600 pdb 86.700 vbo 87.800 lp 88.900}
+array set column  {vcp 87.600 pd 88.700 vcn 89.800 vbn 90.900 vbp 92.000 pdb 93.100 vbo 94.200 lp 95.300}
 
 # metal2 along x at y, metal3 along y at x
 proc across {x1 x2 y} {rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]}
@@ -157,67 +161,67 @@ proc down {x y1 y2} {rect metal3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2}
 
 # Down the gap beside the bias cell, one line a track, ordered by the height
 # of its pin so that no stub crosses a track of its own layer
-rect metal1    42.890  91.850  44.630  92.150
-via1           44.450  92.000
-via2           44.450  92.000
-down           44.450  $channel(pd)  92.000
+rect metal1    47.470  91.850  49.210  92.150
+via1           49.030  92.000
+via2           49.030  92.000
+down           49.030  $channel(pd)  92.000
 
-rect metal3    42.890  93.000  45.350  93.300
-down           45.200  $channel(pdb) 102.780
+rect metal3    47.470  93.000  49.930  93.300
+down           49.780  $channel(pdb) 102.780
 
 # metal2 stubs from the bias cell's edge
 #    net   pin y    track x  top of the drop
 foreach {net y x top} {
-    vcn   92.400   43.600   92.400
-    vbn   93.850   46.000   93.850
-    vbp   94.850   46.800   99.335
-    vcp   97.150   47.600   97.150
-    vbo   98.150   48.400   98.150
+    vcn   92.400   48.180   92.400
+    vbn   93.850   50.580   93.850
+    vbp   94.850   51.380   99.335
+    vcp   97.150   52.180   97.150
+    vbo   98.150   52.980   98.150
 } {
-    rect metal2 42.890 [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
+    rect metal2 47.470 [expr {$y - 0.15}] [expr {$x + 0.18}] [expr {$y + 0.15}]
     via2 $x $y
     down $x $channel($net) $top
 }
 
-foreach {net x} {vcn 43.600 pd 44.450 pdb 45.200 vbn 46.000 vbp 46.800 vcp 47.600 vbo 48.400} {
+foreach {net x} {vcn 48.180 pd 49.030 pdb 49.780 vbn 50.580 vbp 51.380 vcp 52.180 vbo 52.980} {
     via2 $x $channel($net)
 }
 
 # channel over fc, from fc's left pins (vcp, vbp) and the left edge (pd) to
 # the column
 across   6.340 [expr {$column(vcp) + 0.16}] $channel(vcp)
-across  43.440 [expr {$column(vcn) + 0.16}] $channel(vcn)
+across  48.020 [expr {$column(vcn) + 0.16}] $channel(vcn)
 across   5.340 [expr {$column(vbp) + 0.16}] $channel(vbp)
-across  45.840 [expr {$column(vbn) + 0.16}] $channel(vbn)
+across  50.420 [expr {$column(vbn) + 0.16}] $channel(vbn)
 across   0.000 [expr {$column(pd)  + 0.16}] $channel(pd)
-across  45.040 [expr {$column(pdb) + 0.16}] $channel(pdb)
-across  48.240 [expr {$column(vbo) + 0.16}] $channel(vbo)
+across  49.620 [expr {$column(pdb) + 0.16}] $channel(pdb)
+across  52.820 [expr {$column(vbo) + 0.16}] $channel(vbo)
 
 # boost_p from the left: vbn, vbp and pdb
-via2           46.000  89.980
-rect metal2    46.000  89.830  51.080  90.130
-via1           50.900  89.980
+via2           50.580  89.980
+rect metal2    50.580  89.830  55.660  90.130
+via1           55.480  89.980
 
-via2           46.800  99.335
-rect metal2    46.800  99.185  51.980  99.485
-via1           51.800  99.335
+via2           51.380  99.335
+rect metal2    51.380  99.185  56.560  99.485
+via1           56.380  99.335
 
-via2           45.200 102.780
-rect metal2    45.200 102.630  62.200 102.930
-via1           62.020 102.780
+via2           49.780 102.780
+rect metal2    49.780 102.630  66.780 102.930
+via1           66.600 102.780
 
 # boost_p from the right: vcn and vcp
-rect metal1    67.800  92.950  71.200  93.290
-via1           71.000  93.120
-via2           71.000  93.120
-down           71.000  $channel(vcn)  93.120
-via2           71.000  $channel(vcn)
+rect metal1    72.380  92.950  75.780  93.290
+via1           75.580  93.120
+via2           75.580  93.120
+down           75.580  $channel(vcn)  93.120
+via2           75.580  $channel(vcn)
 
-rect metal1    68.100 104.740  72.000 105.040
-via1           71.800 104.890
-via2           71.800 104.890
-down           71.800  $channel(vcp) 104.890
-via2           71.800  $channel(vcp)
+rect metal1    72.680 104.740  76.580 105.040
+via1           76.380 104.890
+via2           76.380 104.890
+down           76.380  $channel(vcp) 104.890
+via2           76.380  $channel(vcp)
 
 # vcn down into fc onto the NMOS cascode gates
 via2           59.100  $channel(vcn)
@@ -281,6 +285,17 @@ across         [expr {$column(pd) - 0.16}]  95.560  57.200
 
 across         [expr {$column(pdb) - 0.16}]  96.500  69.330
 
+# lp from the left edge along the channel, up to the pin of towgain_bias on
+# metal4 and down the column onto the pin of towgain_out on metal3
+across          0.000 [expr {$column(lp) + 0.16}] $channel(lp)
+vias            9.170 $channel(lp) via2 via3
+pad  metal3     9.170 $channel(lp) 0.50
+pad  metal4     9.170 $channel(lp) 0.50
+rect metal4     9.020 $channel(lp)  9.320  89.500
+via2           $column(lp) $channel(lp)
+down           $column(lp) 52.800 $channel(lp)
+rect metal3    [expr {$column(lp) - 0.15}]  52.800  96.500  53.100
+
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
@@ -289,6 +304,7 @@ pin vdd    metal1     0.000 107.500 182.320 109.500
 pin vss    metal1     0.000   0.000 182.320   2.000
 pin ibias  metal1     0.000  94.750   0.500  95.050
 pin pd     metal2     0.000  85.440   0.500  85.760
+pin lp     metal2     0.000  88.740   0.500  89.060
 pin vcm    metal3     0.000  35.250   0.500  35.550
 pin in     metal2   181.820  21.500 182.320  21.800
 pin out    metal3   181.820  52.500 182.320  56.500
