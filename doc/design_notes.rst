@@ -344,3 +344,49 @@ The first ``signoff run signoff/towgain_g4.toml`` gave no settling figure at any
 =======================================================
 
 DR19 needs a command bench that reads each inter-cell net from the macro's flat extraction and from the leaves' own. With the six leaves listed as further cells of signoff/towgain_g4.toml, each with build/xschem/CELL.spice as its schematic, drc, lvs and pex passed on all seven cells, and a command bench whose ``cell`` lists all seven found the macro's flat extraction and the six leaves' own in $SIGNOFF_NETLIST (one with ``cell = "towgain_g4"`` alone found the macro only). The step deck then failed at every corner (``step: cannot read the run: the netlist has no subcircuit towgain_bias``): signoff drops the deck's copies of listed cells but hands a bench of towgain_g4 the macro alone, and the post script checks that every leaf is present and made of kit devices. A deck bench whose ``cell`` lists the leaves is refused (``the deck of bench step does not instantiate towgain_bias ...``). The check of the post scripts (towgain/run.py) now takes an extracted towgain_g4 as holding every leaf and requires it to be made of kit devices and wiring capacitors alone, so the leaves are listed and the wiring bench of signoff/towgain_g4.toml runs towgain/wireloads.py on the seven extractions in CI. ``make records/wire_loads.txt`` records the same comparison from ``signoff extract``.
+
+47. Phase margin of the low-power mode with the planned Rz segment
+==================================================================
+
+With lp high every branch runs at half its current and gm6 falls by about 0.65, so the zero of Rz and Cc moves up while the second pole moves down. The planned segment of about 0.55 Rz (res_high_po 1.41/2.3, 794 Ohm) gave a phase margin of 56.2 deg at fast_hot with lp high, 1.2 deg over the limit of lp_phase_margin, and 68.4 deg at tt (``signoff sim signoff/towgain.toml openloop --corner CORNER --schematic --at lp=1``). Rz at full power is R1 (1.20 kOhm) with the on-resistance of two transmission gates, 145 Ohm to 590 Ohm each over the corners and out1's level, so a segment of 0.55 of R1 alone falls short of the 1.55 times that the half-current gm6 asks for. R2 is now 1.41/3.5 (1.06 kOhm): the margin with lp high is 59.3 deg at fast_hot and 71.8 deg at tt, and lp_settling stays under 880 ns at every corner. The second gate across R2 raised the full-power margin at fast_hot from 58.9 deg to 60.9 deg on the schematic, so R1 was kept at 4.1 um.
+
+48. Wake-up with Cc precharged to out1's working level
+======================================================
+
+Note 36 left wake_swing missed at slow_cold (335 mV) and fast_hot (273 mV), and note 42 gave 816 mV with fast transistors at 85 C on 1.62 V. With lp high the same wake-up gave 315 mV at slow_cold and 369 mV at fast_hot (``signoff sim signoff/towgain.toml wakeup --corner CORNER --schematic --at lp=1``). Out moves because Cc, cleared to out in power-down, must end charged to out1's working level less vcm, and that charge comes from the load while nothing holds out. Four forms were run on the schematic with ``signoff sim signoff/towgain.toml wakeup --corner CORNER --schematic`` at lp low and high, and at the crossing with ``signoff sim bench/crossings.toml wakeup --corner ff_hot_low --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - change
+     - wake_swing_mv, lp low / high
+     - why
+   * - a
+     - out1 held at vdd by a second pull-up until vbo passes the threshold of a skewed inverter (the fix of note 42), the latch as in note 36
+     - 65 / 57 at tt, 314 / 313 at slow_cold, 234 / 262 at fast_hot, 495 / 430 at ff_hot_low
+     - At fast_hot the cascode gates no longer pull out1 into M6's conduction before the tail is biased, but the step at the join of Cc stays.
+   * - b
+     - en from vbo through the skewed inverter, the latch and the copy of M6 removed. Until en, a NOR of pd and en (pre) joins Cc's plate to a replica of M6 at its current density (20/0.25 on 10 uA from vbn) and out to cm, each through a low-Vt transmission gate
+     - 109 / 89 at tt, 125 / 104 at slow_cold, 907 / 912 at fast_hot
+     - Cc now takes its charge from cm. At fast_hot out1 is free before vbo is up, the cascode gates pull it down, and M6 drives out to 1.9 V through the switch to cm.
+   * - c
+     - b with out1 held at vdd while pre is high (M30, gate preb)
+     - 126 or less at the five corners, 273 / 237 at ff_hot_low
+     - At ff_hot_low the first start begins with Cc's plate near 1.5 V, and 10 uA does not bring it to the replica's level before vbo is up.
+   * - d
+     - c with the replica at 40/0.25 on 20 uA (M31 and M32), which runs only while pre is high (M43)
+     - 117 / 99 at tt, 89 / 84 at slow_cold, 108 / 89 at slow_hot, 128 / 128 at fast_cold, 92 / 66 at fast_hot, 117 / 91 at ff_hot_low
+     - stands
+
+Form d stands. When en rises, out1 joins a plate already at its working level, so M6 takes its current at once and the sink is released with it. The rest of the swing is the charge that out1's own capacitance, at vdd until then, shares with Cc. The wake-up takes 0.65 us to 0.72 us at full power and 0.92 us to 1.20 us with lp high, the replica adds nothing to the supply current once en is high (366.9 uA at tt on the schematic), and pd_current is unchanged (323 nA at fast_hot). The release is ordered by vbo's level, which shows that the first stage is biased, and the cm pin takes the precharge current for about 0.5 us after pd falls.
+
+49. Overload transient of the model bench with lp tied straight to vdd
+======================================================================
+
+With lp tied directly to a source at vdd, the overload transient of the model bench stopped at its end time with ``Timestep too small ... trouble with node vlp#branch``, with lp high only. The model's blend of the two parameter sets loads lp through its tanh, and a voltage source on that node alone gave the solver a branch with nothing to limit it. The model decks now feed lp through 100 Ohm, as they feed pd.
+
+50. Rz of the model fitted with the lp segment in series
+========================================================
+
+The model bench measures Cc and Rz of towgain_out on their own, with the switch in series with Rz closed. Once R2 was added, the measurement left R2 in series at full power as well, so the full-power model would have carried the low-power Rz. The bench now closes the switches across R2 at full power and opens them with lp high, and refuses a towgain_out that has no such switch. The fitted Rz is 1.47 kOhm at full power and 2.36 kOhm with lp high at tt (``signoff sim signoff/towgain.toml model --corner tt --schematic``).
