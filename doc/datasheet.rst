@@ -189,6 +189,10 @@ The curves below come from fresh runs of the benches at tt (``make curves``), wi
 
 The open-loop gain is taken with a Tian probe in the unity-gain loop, with out loaded by 10 pF and by towgain_fbnet returned to a 1.0 V source of its own.
 
+.. image:: curves/openloop_lp.png
+
+The same open-loop gain at full power and with lp high, from two runs of the openloop bench at tt, the second with ``--at lp=1``. With lp high every branch runs at half its current, so the unity-gain frequency halves, and the segment R2 of Rz keeps the phase margin (section 6.4).
+
 .. image:: curves/step.png
 
 The 0.5 V steps of the gain-of-4 stage are driven by 125 mV input steps with 5 ns edges through 100 ohm. The lower panels show the last approach to the final value, with the band of 0.01% of the swing.
@@ -203,7 +207,7 @@ The input noise density is that of towgain_amp as a follower into 10 pF, from .n
 
 .. image:: curves/wakeup.png
 
-The wake-up of the gain-of-4 stage is timed from the start of pd's 5 ns falling edge until out stays within 1 mV of its final value, first from the operating point with pd high and then after 2 us of power-down entered from the active state. The lower panels show out about its final value with the 1 mV band. M7 and Cc stay off until the latch of towgain_out sees M6 conduct, so out1 leaves vdd without pulling out down. When the latch joins Cc, out moves from vcm by the difference between out1's working level and out's, carried through Cc, and returns through the loop (section 6.3). When pd rises, out is released and settles toward the voltage of the in pin through the feedback network.
+The wake-up of the gain-of-4 stage is timed from the start of pd's 5 ns falling edge until out stays within 1 mV of its final value, first from the operating point with pd high and then after 2 us of power-down entered from the active state. The lower panels show out about its final value with the 1 mV band. Until vbo is up, out is held at vcm, out1 at vdd and Cc's plate at a replica of out1's working level. When en rises, out1 joins a plate already at that level, so out moves only by the charge that out1's own capacitance shares with Cc, and returns through the loop (section 6.3). When pd rises, out is released and settles toward the voltage of the in pin through the feedback network.
 
 .. image:: curves/filter.png
 
@@ -233,7 +237,7 @@ Both stages invert, as the transistors do. Node x falls when inp rises, and out 
      - Cc and Rz of towgain_out simulated alone at the corner's capacitor and resistor values, with the Rz switch closed so that its on-resistance is counted in Rz. The segment that lp adds is shorted by its own switch at full power and left in series with lp high
    * - second stage
      - gm2 (vx0 - v(x)) from vdd into out, limited by tanh to +isrc and -isink, with ro from out to vo0
-     - gm2 and c1 together to the transistors' phase margin and unity crossing, with c1 held under cc / 4. isink and isrc from one transient of towgain_out with its latch set, its gate first at vss and then at vdd
+     - gm2 and c1 together to the transistors' phase margin and unity crossing, with c1 held under cc / 4. isink and isrc from one transient of towgain_out with its sink released, its gate first at vss and then at vdd
    * - output clamps
      - soft clamps at vol and voh
      - the output levels reached in the 300 mV overload steps

@@ -1,6 +1,6 @@
 # towgain
 
-towgain is a gain-boosted two-stage operational amplifier for the baseband of low-IF receivers on SKY130. It runs from one rail of 1.62 V to 1.98 V over -40 C to 85 C and drives a 10 pF ADC load as an inverting stage of gain 4. The first stage is an NMOS-input folded cascode whose two output-side cascodes are each regulated by an auxiliary amplifier, so the output resistance at out1 is multiplied from both the PMOS and the NMOS side. A PMOS common-source second stage with a Miller capacitor and a nulling resistor follows. A power-down pin turns the whole amplifier off between receive bursts, and every leaf is drawn in Magic and signed off on its extraction.
+towgain is a gain-boosted two-stage operational amplifier for the baseband of low-IF receivers on SKY130. It runs from one rail of 1.62 V to 1.98 V over -40 C to 85 C and drives a 10 pF ADC load as an inverting stage of gain 4. The first stage is an NMOS-input folded cascode whose two output-side cascodes are each regulated by an auxiliary amplifier, so the output resistance at out1 is multiplied from both the PMOS and the NMOS side. A PMOS common-source second stage with a Miller capacitor and a nulling resistor follows. A power-down pin turns the whole amplifier off between receive bursts, a low-power pin halves every branch current for a narrow channel, and every leaf is drawn in Magic and signed off on its extraction. The gain-of-4 stage is drawn as one macro, with a LEF abstract from which a receiver places it.
 
 ```
                       +--------------+  vbn vbp vcn vcp
@@ -23,19 +23,30 @@ towgain is a gain-boosted two-stage operational amplifier for the baseband of lo
 
 ## 1. Pins
 
-The amplifier cell towgain_amp has the seven pins below, in this order. The gain-of-4 stage towgain_g4 has vdd, vss, ibias, vcm, in, out and pd, with the feedback network between in, its inner sum node and out.
+The amplifier cell towgain_amp has the eight pins below, in this order. The gain-of-4 stage towgain_g4 has vdd, vss, ibias, vcm, in, out, pd and lp, with the feedback network between in, its inner sum node and out.
 
 | pin | direction | description |
 |---|---|---|
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | supply | ground |
 | ibias | input | 10 uA bias current, sourced into the pin from vdd, open in power-down |
-| inp | input | non-inverting input, at vcm (1.0 V) in the application |
+| inp | input | non-inverting input, at vcm (1.0 V) in the application; out is held at inp for about 0.5 us after pd falls |
 | inn | input | inverting input |
 | out | output | 0.75 V to 1.25 V with every device saturated, 10 pF ADC load, high impedance in power-down |
 | pd | input | power-down, active high, CMOS levels between vss and vdd, tied to vss where the amplifier stays on |
+| lp | input | low-power mode, active high, CMOS levels between vss and vdd, tied to vss where the amplifier runs at full power |
 
-With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.12 nA to 329.5 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switch in series with Rz, and it wakes up in 0.69 us to 0.82 us after pd falls (`signoff run signoff/towgain.toml --release`, rows pd_current and wakeup, at its five corners). A latch releases the output stage's sink and joins Cc only once M6 conducts. Out then moves from vcm by 65 mV to 165 mV at tt, slow_hot and fast_cold, and by 335 mV at slow_cold and 273 mV at fast_hot, over the 250 mV of the project's wake_swing row (the same run, row wake_swing; section 2). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
+pd and lp set the three states of the following table. pd overrides lp, and a stage may wake from power-down straight into either mode.
+
+| pd | lp | state |
+|---|---|---|
+| low | low | full power: XXSUPPLY uA at tt, unity-gain bandwidth XXUGBW MHz or more |
+| low | high | low power: every branch current halved, XXLPSUPPLY uA at tt, unity-gain bandwidth XXLPUGBW MHz or more, settling within XXLPSETTLE ns |
+| high | either | power-down: the ibias pin open, XXPD nA or less from vdd and through the pin together |
+
+With lp high a second diode of towgain_bias, equal to the reference diode M1, joins it through a low-Vt switch in its drain, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. The bench's 10 uA is not halved, so the supply at lp is 10 uA + (I - 10 uA) / 2. A res_high_po segment of Rz (R2, 1.06 kOhm), shorted at full power by a low-Vt transmission gate, moves the zero of Rz and Cc with the lower gm6. Every row of the mode is listed in section 2 beside its full-power figure, and doc/curves/openloop_lp.png gives the open-loop curves of both modes at tt. A change of lp moves out from vcm by at most XXEXC mV, and out is back within 1 mV of its final value within XXMS us of either edge (row mode_switch).
+
+With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes XXPDMIN nA to XXPD nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within XXWAKE us at full power and XXLPWAKE us with lp high, and out moves from vcm by at most XXSWING mV at full power and XXLPSWING mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge current of Cc, about 3 pC, in that time. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
 
 ## 2. Results
 
