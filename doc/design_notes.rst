@@ -344,3 +344,8 @@ The first ``signoff run signoff/towgain_g4.toml`` gave no settling figure at any
 =======================================================
 
 DR19 needs a command bench that reads each inter-cell net from the macro's flat extraction and from the leaves' own. With the six leaves listed as further cells of signoff/towgain_g4.toml, each with build/xschem/CELL.spice as its schematic, drc, lvs and pex passed on all seven cells, and a command bench whose ``cell`` lists all seven found the macro's flat extraction and the six leaves' own in $SIGNOFF_NETLIST (one with ``cell = "towgain_g4"`` alone found the macro only). The step deck then failed at every corner (``step: cannot read the run: the netlist has no subcircuit towgain_bias``): signoff drops the deck's copies of listed cells but hands a bench of towgain_g4 the macro alone, and the post script checks that every leaf is present and made of kit devices. A deck bench whose ``cell`` lists the leaves is refused (``the deck of bench step does not instantiate towgain_bias ...``). The check of the post scripts (towgain/run.py) now takes an extracted towgain_g4 as holding every leaf and requires it to be made of kit devices and wiring capacitors alone, so the leaves are listed and the wiring bench of signoff/towgain_g4.toml runs towgain/wireloads.py on the seven extractions in CI. ``make records/wire_loads.txt`` records the same comparison from ``signoff extract``.
+
+47. Precharge devices beside R1 and Cc in towgain_out
+=====================================================
+
+The first drawing of the precharge devices failed DRC in both decks (``signoff run signoff/towgain_out.toml --only drc``). The N+ diffusion of the plate switch M39 sat 0.32 um from the rpm layer of R1, where Magic needs 0.525 um (rpm.3 + rpm.6 + nsd.5a). The via stacks that took mid from M40 and preb to the M40 gate had metal3 pads within 1.2 um of the bottom plate sheet and 1.34 um of the MIM (capm.2b_a, capm.11), and the preb pad was 0.35 um from the sheet, which is wider than 3 um and needs 0.4 um (m3.3cd, met3.3d). M41, M43 and M39 moved 0.25 um left, mid now steps on metal2 from the M40 strip to a via stack 0.7 um further from the plate, and the preb stack sits at the left end of the M40 gate. A metal3 width error at the joint of that stack with the preb drop was closed by running the drop through the pad.
