@@ -78,10 +78,13 @@ rect metal1   121.500   0.000 122.500  25.000
 rect metal2     5.800  20.030   6.160  36.370
 rect metal2     5.800  36.030   8.500  36.370
 
-# vcm from inp out over the sum strap on metal3
+# vcm from inp out over the sum strap on metal3, and on to the cm pin of
+# towgain_out, on metal4 once past the sp trunks of fc
 rect metal2     6.800  35.230   8.500  35.570
 via2            7.000  35.400
-rect metal3     0.000  35.250   7.250  35.550
+rect metal3     0.000  35.250  30.150  35.550
+via3           29.900  35.400
+rect metal4    29.650  35.250  96.500  35.550
 
 # in from the far head of the network out to the right edge
 rect metal2   117.040  20.030 117.400  21.800
