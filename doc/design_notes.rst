@@ -346,7 +346,7 @@ The first ``signoff run signoff/towgain_g4.toml`` gave no settling figure at any
 DR19 needs a command bench that reads each inter-cell net from the macro's flat extraction and from the leaves' own. With the six leaves listed as further cells of signoff/towgain_g4.toml, each with build/xschem/CELL.spice as its schematic, drc, lvs and pex passed on all seven cells, and a command bench whose ``cell`` lists all seven found the macro's flat extraction and the six leaves' own in $SIGNOFF_NETLIST (one with ``cell = "towgain_g4"`` alone found the macro only). The step deck then failed at every corner (``step: cannot read the run: the netlist has no subcircuit towgain_bias``): signoff drops the deck's copies of listed cells but hands a bench of towgain_g4 the macro alone, and the post script checks that every leaf is present and made of kit devices. A deck bench whose ``cell`` lists the leaves is refused (``the deck of bench step does not instantiate towgain_bias ...``). The check of the post scripts (towgain/run.py) now takes an extracted towgain_g4 as holding every leaf and requires it to be made of kit devices and wiring capacitors alone, so the leaves are listed and the wiring bench of signoff/towgain_g4.toml runs towgain/wireloads.py on the seven extractions in CI. ``make records/wire_loads.txt`` records the same comparison from ``signoff extract``.
 
 47. Phase margin of the low-power mode with the planned Rz segment
-==================================================================
+===========================================================
 
 With lp high every branch runs at half its current and gm6 falls by about 0.65, so the zero of Rz and Cc moves up while the second pole moves down. The planned segment of about 0.55 Rz (res_high_po 1.41/2.3, 794 Ohm) gave a phase margin of 56.2 deg at fast_hot with lp high, 1.2 deg over the limit of lp_phase_margin, and 68.4 deg at tt (``signoff sim signoff/towgain.toml openloop --corner CORNER --schematic --at lp=1``). Rz at full power is R1 (1.20 kOhm) with the on-resistance of two transmission gates, 145 Ohm to 590 Ohm each over the corners and out1's level, so a segment of 0.55 of R1 alone falls short of the 1.55 times that the half-current gm6 asks for. R2 is now 1.41/3.5 (1.06 kOhm): the margin with lp high is 59.3 deg at fast_hot and 71.8 deg at tt, and lp_settling stays under 880 ns at every corner. The second gate across R2 raised the full-power margin at fast_hot from 58.9 deg to 60.9 deg on the schematic, so R1 was kept at 4.1 um.
 
@@ -390,3 +390,8 @@ With lp tied directly to a source at vdd, the overload transient of the model be
 ========================================================
 
 The model bench measures Cc and Rz of towgain_out on their own, with the switch in series with Rz closed. Once R2 was added, the measurement left R2 in series at full power as well, so the full-power model would have carried the low-power Rz. The bench now closes the switches across R2 at full power and opens them with lp high, and refuses a towgain_out that has no such switch. The fitted Rz is 1.47 kOhm at full power and 2.36 kOhm with lp high at tt (``signoff sim signoff/towgain.toml model --corner tt --schematic``).
+
+51. Precharge devices beside R1 and Cc in towgain_out
+=====================================================
+
+The first drawing of the precharge devices failed DRC in both decks (``signoff run signoff/towgain_out.toml --only drc``). The N+ diffusion of the plate switch M39 sat 0.32 um from the rpm layer of R1, where Magic needs 0.525 um (rpm.3 + rpm.6 + nsd.5a). The via stacks that took mid from M40 and preb to the M40 gate had metal3 pads within 1.2 um of the bottom plate sheet and 1.34 um of the MIM (capm.2b_a, capm.11), and the preb pad was 0.35 um from the sheet, which is wider than 3 um and needs 0.4 um (m3.3cd, met3.3d). M41, M43 and M39 moved 0.25 um left, mid now steps on metal2 from the M40 strip to a via stack 0.7 um further from the plate, and the preb stack sits at the left end of the M40 gate. A metal3 width error at the joint of that stack with the preb drop was closed by running the drop through the pad.
