@@ -348,7 +348,7 @@ DR19 needs a command bench that reads each inter-cell net from the macro's flat 
 47. Phase margin of the low-power mode with the planned Rz segment
 ===========================================================
 
-With lp high every branch runs at half its current and gm6 falls by about 0.65, so the zero of Rz and Cc moves up while the second pole moves down. The planned segment of about 0.55 Rz (res_high_po 1.41/2.3, 794 Ohm) gave a phase margin of 56.2 deg at fast_hot with lp high, 1.2 deg over the limit of lp_phase_margin, and 68.4 deg at tt (``signoff sim signoff/towgain.toml openloop --corner CORNER --schematic --at lp=1``). Rz at full power is R1 (1.20 kOhm) with the on-resistance of two transmission gates, 145 Ohm to 590 Ohm each over the corners and out1's level, so a segment of 0.55 of R1 alone falls short of the 1.55 times that the half-current gm6 asks for. R2 is now 1.41/3.5 (1.06 kOhm): the margin with lp high is 59.3 deg at fast_hot and 71.8 deg at tt, and lp_settling stays under 880 ns at every corner. The second gate across R2 raised the full-power margin at fast_hot from 58.9 deg to 60.9 deg on the schematic, so R1 was kept at 4.1 um.
+With lp high every branch runs at half its current and gm6 falls by about 0.65, so the zero of Rz and Cc moves up while the second pole moves down. The planned segment of about 0.55 Rz (res_high_po 1.41/2.3, 794 Ohm) gave a phase margin of 56.2 deg at fast_hot with lp high, 1.2 deg over the limit of lp_phase_margin, and 68.4 deg at tt (``signoff sim signoff/towgain.toml openloop --corner CORNER --schematic --at lp=1``). Rz at full power is R1 (1.20 kOhm) with the on-resistance of two transmission gates, 145 Ohm to 590 Ohm each over the corners and out1's level, so a segment of 0.55 of R1 alone falls short of the 1.55 times that the half-current gm6 asks for. R2 is now 1.41/3.5 (1.06 kOhm): the margin with lp high is 59.3 deg at fast_hot and 71.8 deg at tt, and lp_settling stays under 880 ns at every corner. The second gate across R2 is in series with Rz at full power. With R1 kept at 4.1 um it raised the full-power unity-gain frequency at slow_cold to 24.3 MHz, where the largest over the five corners had been 21.7 MHz, and took the auxiliary ratios there from 5.22 and 5.39 to 4.65 and 4.82 with the six leaves extracted (``signoff run signoff/towgain.toml --release``), because the gate's on-resistance was added to Rz rather than counted in it. R1 is now 3.6 um, shorter by about the gate's resistance: the ratios at slow_cold are 5.16 and 5.32, the full-power margin at fast_hot 60.2 deg and the margin with lp high 59.1 deg there (``signoff sim signoff/towgain.toml openloop boost_p boost_n --corner CORNER``, each at lp low and high, with the six leaves extracted).
 
 48. Wake-up with Cc precharged to out1's working level
 ======================================================

@@ -28,7 +28,7 @@ device M19   nfet_01v8_lvt  16.180  24.600  w 10   l 0.5  nf 2  topc 0 botc 1
 device M23   pfet_01v8_lvt  12.280  35.500  w 10   l 0.5  nf 4  topc 1 botc 0
 device M22   nfet_01v8_lvt  12.460  24.600  w 10   l 0.5  nf 2  topc 0 botc 1
 device R2    res_high_po_1p41 20.300 26.100 l 3.5
-device R1    res_high_po_1p41 20.300 17.440 l 4.1
+device R1    res_high_po_1p41 20.300 17.440 l 3.6
 device M21   nfet_01v8      20.400  15.250  w 1    l 0.15 nf 1  topc 0 botc 1
 
 # logic row, PMOS over NMOS: the pre NOR (M33 over M35 on pd, M34 over M36
@@ -163,7 +163,7 @@ rect metal1  15.650 38.000 16.440 38.300
 via1         13.395 41.150
 via1         14.975 41.150
 rect metal2  13.235 40.990 15.135 41.310
-rect metal1  20.350 25.500 21.660 26.300
+rect metal1  20.350 25.000 21.660 26.300
 via1         13.395 25.900
 via1         21.005 25.900
 rect metal2  13.235 25.740 21.165 26.060

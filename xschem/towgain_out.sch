@@ -40,10 +40,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=M7 L=2 W=58.5 nf=9 mult=1 ad=9.
 C {lab_pin.sym} 220 120 0 1 {name=l2 lab=vss}
 T {M7 58.5/2: 145 uA sink from vbn, 15 V/us into 10 pF;
 M9 1.3/2 on vbo: 3 uA that holds out down before M7 is released} 240 150 0 0 0.15 0.15 {layer=13}
-C {sky130_fd_pr/res_high_po.sym} 0 -50 0 0 {name=R1 W=1.41 L=4.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -50 0 0 {name=R1 W=1.41 L=3.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -20 -50 0 0 {name=l3 lab=vss}
 C {lab_wire.sym} 40 30 0 0 {name=l4 lab=mid}
-T {R1 1.41/4.1: Rz 1.2 kOhm with the switch, the zero
+T {R1 1.41/3.6: Rz with both switches, the zero
 near the second pole for 60 deg at fast_hot} 20 -70 0 0 0.15 0.15 {layer=13}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 30 3 0 {name=C1 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 80 3 0 {name=C2 model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
