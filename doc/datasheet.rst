@@ -9,7 +9,7 @@ towgain is a two-stage, Miller-compensated operational amplifier for the baseban
 
 The first stage is an NMOS-input folded cascode. Each output-side cascode is regulated by an auxiliary amplifier (gain boosting), which multiplies the output resistance at out1 from both the PMOS and the NMOS side. The auxiliary amplifiers compare the source of the regulated cascode with the same node of the diode branch, so they also force equal drain voltages in both halves of the current sources and the mirror. A PMOS common-source second stage with a MIM Miller capacitor and a poly nulling resistor drives the load.
 
-A receiver turns its baseband off between bursts, so the amplifier has a power-down pin pd (active high, CMOS levels). With pd high the ibias pin opens, every bias line and both boosted cascode gates are held at the rail that turns their devices off, and the stage takes at most 0.33 uA, the leakage of its low-Vt Rz switch at fast_hot. It wakes up within 0.82 us of pd falling (slow_cold; ``signoff run signoff/towgain.toml --release``, rows pd_current and wakeup), and a level, not a delay, orders the release of its output stage (section 6.3).
+A receiver turns its baseband off between bursts, so the amplifier has a power-down pin pd (active high, CMOS levels). With pd high the ibias pin opens, every bias line and both boosted cascode gates are held at the rail that turns their devices off, and the stage takes at most 0.33 uA, the leakage of its low-Vt Rz switches at fast_hot. It wakes up within 0.77 us of pd falling with out within 135 mV of vcm (slow_cold and fast_cold; ``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing), and a level, not a delay, orders the release of its output stage (section 6.3). A receiver with a narrow channel runs its baseband at a lower bandwidth, so a second pin lp (active high) halves every branch current: the stage then takes 190.5 uA at tt and its unity-gain bandwidth is 7.13 MHz or more (section 6.4).
 
 ::
 
@@ -30,7 +30,7 @@ A receiver turns its baseband off between bursts, so the amplifier has a power-d
                                                                                     |
     in --[ Rin ]-- sum --[ Rf = 4 Rin ]-- out                  towgain_fbnet <------+
 
-The blocks are listed in the following table, with the current that each takes from vdd at tt, the 10 uA of the ibias pin counted in towgain_bias (an operating point of the supply deck at tt with the six leaves extracted and an ammeter in each block's vdd, run by hand and not committed; the supply row gives 367.8 uA for the whole stage). Each is one xschem schematic, and every leaf is also drawn in Magic (section 7).
+The blocks are listed in the following table, with the current that each takes from vdd at tt at full power and with lp high, the 10 uA of the ibias pin counted in towgain_bias (an operating point of the supply deck of ``signoff run signoff/towgain.toml --release`` at tt with the six leaves extracted and an ammeter added in each block's vdd, run by hand and not committed; the supply rows give 367.9 uA and 190.5 uA for the whole stage). Each is one xschem schematic, and every leaf is also drawn in Magic (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -38,29 +38,38 @@ The blocks are listed in the following table, with the current that each takes f
    * - block
      - contents
      - current at tt
+     - with lp high
    * - towgain_bias
-     - 10 uA NMOS diode, mirror branches and low-voltage cascode bias generators, the copy vbo of vbn that follows only once vbp has settled, the pdb inverter, the series switch of the ibias pin with a PMOS beside it, and the five bias-line clamps
-     - 30.2 uA
+     - 10 uA NMOS diode with a second diode that lp joins through a low-Vt switch, mirror branches and low-voltage cascode bias generators, the copy vbo of vbn that follows only once vbp has settled, the pdb inverter, the series switch of the ibias pin with a PMOS beside it, and the five bias-line clamps
+     - 30.4 uA
+     - 20.3 uA
    * - towgain_fc
      - NMOS input pair 240/1 with a 72 uA tail on vbo, PMOS sources 100/2 at 80 uA each, low-Vt PMOS cascodes 55/0.5, NMOS cascodes 11/0.5 over the mirror 44/5
-     - 158.0 uA
+     - 159.6 uA
+     - 79.4 uA
    * - towgain_boost_p
      - NMOS-input folded-cascode auxiliary amplifier that drives the PMOS cascode gate gp, with the switch that parks gp at vdd in power-down
-     - 20.5 uA
+     - 20.7 uA
+     - 10.4 uA
    * - towgain_boost_n
      - low-Vt PMOS-input folded-cascode auxiliary amplifier that drives the NMOS cascode gate gn, with the switch that parks gn at vss in power-down
-     - 19.2 uA
+     - 19.4 uA
+     - 9.6 uA
    * - towgain_out
-     - PMOS common source M6 300/0.25, NMOS sink M7 58.5/2 behind a switch, Cc of 7.2 pF (four MIM units), Rz of 1.2 kOhm (R1 and a low-Vt switch in series), the pull-up that holds out1 at vdd in power-down, and the latch that joins M7 and Cc once M6 conducts in a wake-up
-     - 136.3 uA
+     - PMOS common source M6 300/0.25, NMOS sink M7 58.5/2 behind a switch, Cc of 7.2 pF (four MIM units), Rz of R1 (1.41/3.6) and a low-Vt switch in series, with the segment R2 (1.41/3.5) that lp adds, the pull-ups that hold out1 at vdd in power-down and in a wake-up, and the wake-up release with the precharge of Cc
+     - 137.7 uA
+     - 70.7 uA
    * - towgain_fbnet
      - res_high_po network, Rin one 25.07 kOhm unit and Rf four units in series
+     - none at idle
      - none at idle
    * - towgain_amp
      - the amplifier (bias, first stage, both auxiliary amplifiers, second stage) with wire loads between blocks, each at least the strap that the drawn macro gives its net
      -
+     -
    * - towgain_g4
      - towgain_amp and towgain_fbnet as the inverting gain-of-4 stage, drawn as one macro (section 7)
+     -
      -
 
 towgain contains no logic, so it has no logic testbench and no OpenROAD flow.
@@ -68,7 +77,7 @@ towgain contains no logic, so it has no logic testbench and no OpenROAD flow.
 2. Pins
 =======
 
-The amplifier cell towgain_amp has seven pins, in this order. The gain-of-4 stage towgain_g4 has vdd, vss, ibias, vcm, in, out and pd.
+The amplifier cell towgain_amp has eight pins, in this order. The gain-of-4 stage towgain_g4 has vdd, vss, ibias, vcm, in, out, pd and lp.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +96,7 @@ The amplifier cell towgain_amp has seven pins, in this order. The gain-of-4 stag
      - 10 uA bias current, sourced into the pin from vdd
    * - inp
      - input
-     - non-inverting input, at vcm (1.0 V) in the application
+     - non-inverting input, at vcm (1.0 V) in the application; out is held at inp for about 0.5 us after pd falls (section 6.3)
    * - inn
      - input
      - inverting input
@@ -97,8 +106,11 @@ The amplifier cell towgain_amp has seven pins, in this order. The gain-of-4 stag
    * - pd
      - input
      - power-down, active high, CMOS levels between vss and vdd, tied to vss where the amplifier stays on
+   * - lp
+     - input
+     - low-power mode, active high, CMOS levels between vss and vdd, tied to vss where the amplifier runs at full power; pd overrides it (section 6.4)
 
-The macro towgain_g4 has the seven pins of the following table, each labelled on metal in its top cell.
+The macro towgain_g4 has the eight pins of the following table, each labelled on metal in its top cell.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +130,11 @@ The macro towgain_g4 has the seven pins of the following table, each labelled on
    * - pd
      - power-down, active high
      - metal2 on the left edge, y = 85.6 um
+   * - lp
+     - low-power mode, active high
+     - metal2 on the left edge, y = 88.9 um
    * - vcm
-     - common-mode reference, 1.0 V, to inp of the amplifier
+     - common-mode reference, 1.0 V, to inp of the amplifier, which holds out for about 0.5 us after pd falls
      - metal3 on the left edge, y = 35.4 um
    * - in
      - signal input, through Rin to the sum node
@@ -167,7 +182,7 @@ The operating conditions are those of the five corners of the specification, giv
 3. Electrical characteristics
 =============================
 
-The tables of this section are generated by ``make tables`` from the results of ``signoff run --release`` on every configuration in signoff/. Every leaf is simulated from its extracted layout (extracted layout). The two upper levels, towgain_amp and towgain_g4, are simulated from their schematics, with the sheet's wire loads between the cells, each at least the strap that the drawn macro gives its net (section 7). The macro itself is signed off on its whole flat extraction by signoff/towgain_g4.toml. The rows pd_current, wakeup and wake_swing, like model_ugbw, are the project's own and go beyond the specification.
+The tables of this section are generated by ``make tables`` from the results of ``signoff run --release`` on every configuration in signoff/. Every leaf is simulated from its extracted layout (extracted layout). The two upper levels, towgain_amp and towgain_g4, are simulated from their schematics, with the sheet's wire loads between the cells, each at least the strap that the drawn macro gives its net (section 7). The macro itself is signed off on its whole flat extraction by signoff/towgain_g4.toml. The rows pd_current, wakeup and wake_swing, like model_ugbw, are the project's own and go beyond the specification, as are the rows of the low-power mode, which the second table gives beside their full-power rows.
 
 .. include:: electrical.rst
 
@@ -277,19 +292,19 @@ Its linearity is given in the following table for two tones in the channel, 400 
      - transistors
      - model
    * - IM3, worse of 300 kHz and 600 kHz
-     - -83.0 dBc
-     - -84.9 dBc
+     - -82.9 dBc
+     - -85.0 dBc
    * - IM2 at 900 kHz
-     - -75.8 dBc
-     - -95.2 dBc
+     - -75.6 dBc
+     - -95.1 dBc
    * - HD2 of the 500 kHz tone
-     - -79.9 dBc
-     - -98.1 dBc
+     - -79.7 dBc
+     - -98.0 dBc
    * - floor, model with a linear amplifier
      -
-     - -246.5 dBc
+     - -252.1 dBc
 
-The model's IM3 comes from the tanh of its input stage and lies within 2 dB of the transistors'. The stage is single-ended, so the transistors also give second-order products, and IM2 at 900 kHz, inside the channel, is their largest. The model gives it about 20 dB too low, so its second-order distortion is not a figure to design with.
+The model's IM3 comes from the tanh of its input stage and lies within 2.1 dB of the transistors'. The stage is single-ended, so the transistors also give second-order products, and IM2 at 900 kHz, inside the channel, is their largest. The model gives it about 20 dB too low, so its second-order distortion is not a figure to design with.
 
 6.2 Channel filter
 ------------------
@@ -305,30 +320,30 @@ The records at the two corners are summarised in the following table, from ``mak
      - tt
      - fast_hot
    * - model GBW fitted at the corner
-     - 16.22 MHz
-     - 13.55 MHz
+     - 16.69 MHz
+     - 13.62 MHz
    * - largest error against the ideal response, 0 to 0.5 MHz
-     - 0.030 dB
+     - 0.018 dB
      - 0.207 dB
    * - -3 dB frequency
-     - 1.005 MHz
-     - 1.296 MHz
+     - 1.004 MHz
+     - 1.295 MHz
    * - attenuation at 4 MHz (ideal 48.2 dB)
-     - 49.4 dB
+     - 49.3 dB
      - 41.5 dB
    * - IM3, worse product
-     - -73.2 dBc
+     - -73.4 dBc
      - -72.5 dBc
    * - floor of the same run with a linear amplifier
-     - -128.9 dBc
-     - -124.4 dBc
+     - -134.6 dBc
+     - -123.4 dBc
 
-The -3 dB frequency follows the RC product of the kit's resistors and capacitors. At fast_hot the MIM capacitors are 10.8% below tt (Cc as the model bench reads it in ``make filter``, 6.64 pF against 7.45 pF) and the resistors are at the kit's low corner too, so the RC product falls, which accounts for the rise from 1.005 MHz to 1.296 MHz. A channel filter of this kind therefore needs its RC product trimmed on the chip. The resistor and capacitor values are predistorted for an amplifier GBW of 17.5 MHz (filter/ gives the equations). The IM3 comes from the tanh of the model's input stage, so it estimates the transistors' distortion only as far as that element does.
+The -3 dB frequency follows the RC product of the kit's resistors and capacitors. At fast_hot the MIM capacitors are 10.1% below tt (Cc as the model bench reads it in ``make filter``, 6.94 pF against 7.72 pF) and the resistors are at the kit's low corner too, so the RC product falls, which accounts for the rise from 1.004 MHz to 1.295 MHz. A channel filter of this kind therefore needs its RC product trimmed on the chip. The resistor and capacitor values are predistorted for an amplifier GBW of 17.5 MHz (filter/ gives the equations). The IM3 comes from the tanh of the model's input stage, so it estimates the transistors' distortion only as far as that element does.
 
 6.3 Power-down
 --------------
 
-pd high turns the amplifier off. towgain_bias makes pdb with one inverter, and the switches of the following table hold every node that sets a current. Each path from vdd or the ibias pin to vss then passes a device whose gate a switch holds (note 31 of the design notes lists them, and records/powerdown_paths.txt checks them on the sheets and on the extracted leaves).
+pd high turns the amplifier off, whatever lp is. towgain_bias makes pdb with one inverter, and the switches of the following table hold every node that sets a current. Each path from vdd or the ibias pin to vss then passes a device whose gate a switch holds (note 31 of the design notes lists them, and records/powerdown_paths.txt checks them on the sheets and on the extracted leaves, with lp low and with lp high).
 
 .. list-table::
    :header-rows: 1
@@ -362,24 +377,60 @@ pd high turns the amplifier off. towgain_bias makes pdb with one inverter, and t
      - pdb
      - holds out1 at vdd, so M6 is off, while vbn turns M7 off
    * - towgain_out
-     - M13, nfet_01v8 1/0.5
-     - pd
-     - clears the latch en, which opens M10 in series with M7 and the Rz switch
-   * - towgain_out
      - M21, nfet_01v8 1/0.15
      - pd
      - discharges Cc to out
 
-The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. The latch en of towgain_out sets when M11, a copy of M6 at 2/15 of its width with its gate on out1, conducts. Until then M7 is held off by M10 and Cc by the Rz switch (nfet_01v8_lvt 20/0.5 beside pfet_01v8_lvt 40/0.5), so out1 falls from vdd without dragging out through Cc. Once set, en holds until pd rises, so a falling slew that turns M6 off keeps M7 and the Miller path.
+The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. In towgain_out a skewed inverter (M26, nfet_01v8_lvt 4/0.5, under M27, pfet_01v8 0.42/8) turns x low once vbo passes 0.39 V to 0.53 V, below its working level of 0.6 V to 0.78 V in either mode, and en follows x through one inverter. Until en is high, a NOR of pd and en holds pre high, and pre does three things. M10 keeps M7 off and the Rz switch keeps Cc off out1, while M30 holds out1 at vdd, so M6 stays off. A low-Vt transmission gate (M41, M42) holds out at cm, the amplifier's inp, which is vcm in the gain-of-4 stage. A second gate (M39, M40) joins Cc's plate to rep, the drain of a replica of M6 at its current density (M31, 40/0.25) on 20 uA from vbn at the density of M7 (M32), which runs only while pre is high. So Cc is charged to out1's working level less vcm before it is joined, with the charge drawn from cm and not from the load. When en rises, the gates open, out1 joins a plate already at its working level, M6 takes its current and M7 is released with it. The replica follows M6 in either mode, because both take their current from vbn. The cm pin takes the precharge current for about 0.5 us after pd falls, about 3 pC at most.
 
-The current into the stage from vdd and through the ibias pin together is 0.12 nA (slow_cold) to 329.5 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switch (note 39 of the design notes). Out stays within 1 mV of a final value within 10 mV of vcm 0.69 us (fast_cold) to 0.82 us (slow_cold) after pd falls. In that time out moves from vcm by at most 71.0 mV at tt, 164.9 mV at slow_hot and 65.3 mV at fast_cold, against the 250 mV of the project's wake_swing row, and by 334.7 mV at slow_cold and 272.7 mV at fast_hot, where the row is missed (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing). When the latch joins Cc, out1 moves from out's level, where Cc was cleared, to its working level, 0.55 V at slow_cold and 1.25 V at fast_hot, and Cc carries about 0.42 of that step to out. Three attempts are recorded in note 36 of the design notes, and the row stands in signoff/pending. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
+The current into the stage from vdd and through the ibias pin together is 0.13 nA (slow_cold) to 330.1 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switches (note 39 of the design notes). Out stays within 1 mV of a final value within 10 mV of vcm 0.68 us (fast_hot) to 0.76 us (slow_cold) after pd falls, and 1.05 us to 1.21 us with lp high. In that time out moves from vcm by 91.3 mV (slow_cold) to 134.0 mV (fast_cold), and by 70.1 mV to 119.8 mV with lp high, against the 250 mV of the project's wake_swing and lp_wake_swing rows (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup, wake_swing and the same rows with lp high). What is left of the swing is the charge that out1's own capacitance, at vdd until en, shares with Cc. Notes 36, 42 and 48 of the design notes give the earlier forms of the wake-up and their figures. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
 
 In power-down out is high impedance, and in the gain-of-4 stage the feedback network holds it at the voltage of the in pin. The ibias pin takes no current, so the reference that feeds it must saturate against vdd. A PMOS mirror does, and the power-down benches feed the pin from one on a supply of its own. The series switches add about 0.07 V to the pin's voltage when active (note 26 of the design notes).
+
+6.4 Low-power mode
+------------------
+
+A receiver with a narrow channel runs its baseband at a lower bandwidth, and half the current serves it. lp high halves every branch current. pd and lp set the three states of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pd
+     - lp
+     - state
+   * - low
+     - low
+     - full power: 367.9 uA at tt, unity-gain bandwidth 13.87 MHz or more, settling within 395 ns
+   * - low
+     - high
+     - low power: 190.5 uA at tt, unity-gain bandwidth 7.13 MHz or more, settling within 905 ns
+   * - high
+     - either
+     - power-down: the ibias pin open, 330.1 nA or less from vdd and through the pin together
+
+The figures come from ``signoff run signoff/towgain.toml --release`` at its five corners, and section 3 gives every row of the mode beside its full-power row. The devices that make the mode are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - with lp high
+   * - towgain_bias
+     - M23, nfet_01v8 5/2 in two fingers, equal to M1 and beside it on the same gate line, and M24, nfet_01v8_lvt 4/0.5 in its drain, gate lp
+     - M23 joins M1, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. M24 drops a few mV at 5 uA in the drain, so M23 stays saturated at slow_cold.
+   * - towgain_out
+     - R2, res_high_po 1.41/3.5 (1.06 kOhm), in series with R1, shorted by M22, nfet_01v8_lvt 20/0.5 (gate lpb), beside M23, pfet_01v8_lvt 40/0.5 (gate lp); M24 and M25, 1/0.5, make lpb
+     - R2 joins Rz, which moves the zero of Rz and Cc down with the lower gm6. At full power the gate's on-resistance is counted in Rz, and R1 is shorter by it (note 47 of the design notes).
+
+The bench's 10 uA reference enters through the ibias pin and is not halved, so the supply with lp high is 10 uA + (I - 10 uA) / 2, 190.5 uA at tt against 367.9 uA at full power, under the 210 uA of lp_supply_current. gm1 and the auxiliary amplifiers' unity-gain frequencies halve, so the unity-gain bandwidth falls to 8.35 MHz at tt and 7.13 MHz at slow_hot, and the auxiliary ratios rise to 5.71 or more. The phase margin is 59.05 deg or more, the DC gain 135.6 dB or more, and PSRR at 100 kHz 35.03 dB or more, about 6 dB under full power with the lower loop gain. Slew rate and closed-loop bandwidth halve, so a 0.5 V step settles in 905 ns at slow_hot. ``make headroom`` records every first-stage margin with lp high beside full power (records/headroom.txt): the least is 59.4 mV with lp high, at the mirror at fast_cold, and 71.5 mV at full power, over the 50 mV that the record's target requires.
+
+pd overrides lp, so a stage may wake from power-down straight into the mode, where vbp takes about twice as long to settle. The wake-up then takes 1.05 us to 1.21 us with out within 119.8 mV of vcm (section 6.3). A change of lp at rest moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value 0.32 us to 0.41 us after either edge (row mode_switch, the slower edge). Each edge is judged as a start-up, so an auxiliary amplifier that rails on an edge gives no figure. The model follows lp with a second parameter set (section 5).
 
 7. Layout
 =========
 
-Every leaf is drawn by a Magic script in layout/ that places the kit's device generators. The procedures that every script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which each script sources; that file draws no device and routes nothing. The input pair is common centroid in two rows of 24 fingers of 10/1 (ABBA over BAAB) with dummies behind diffusion breaks, the tail in two parts beside it, the mirror in two rows of eight 5.5/5 fingers (ABBAABBA over BAABBAAB), and the PMOS sources one row ABBAABBAAB of twenty 10/2 fingers along vdd. The auxiliary pairs and mirrors are ABBA with dummies. In towgain_bias the reference M1 and the vbn copies M2 and M5 are one row of equal 2.5/2 fingers between dummies, with R1 folded as five segments of 0.69/7.32 beside the series switch M11 and M18, the vbo copy of the vbp stack in the PMOS row, and the switches and the inverter at the row ends. towgain_out has M6 as 30 fingers of 10/0.25 in one row under vdd with its copy M11 beside it, the Rz switch and R1 between the M6 gate strap and the top plates of Cc, the latch and the small sinks under M6, M7 as nine fingers over vss, and Cc as four 29.8 um MIM units in two rows, whose bottom plates are on out. towgain_fbnet is one row of seven units of one geometry, a dummy at each end and Rin in the middle (D F F I F F D), so that a linear gradient cancels in Rf / Rin, with in, sum and out leaving from one side. The macro towgain_g4 joins the six leaves in one layout, described below. The sizes of the cells are given in the following table, the areas as ``signoff run --release`` of each cell's configuration prints them (CELL.area_um2).
+Every leaf is drawn by a Magic script in layout/ that places the kit's device generators. The procedures that every script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which each script sources; that file draws no device and routes nothing. The input pair is common centroid in two rows of 24 fingers of 10/1 (ABBA over BAAB) with dummies behind diffusion breaks, the tail in two parts beside it, the mirror in two rows of eight 5.5/5 fingers (ABBAABBA over BAABBAAB), and the PMOS sources one row ABBAABBAAB of twenty 10/2 fingers along vdd. The auxiliary pairs and mirrors are ABBA with dummies. In towgain_bias the reference M1, the second diode M23 of the low-power mode and the vbn copies M2 and M5 are one row of equal 2.5/2 fingers between dummies (M2, M1, M1, M23, M23, M5), with the mode switch M24 over the left dummy, R1 folded as five segments of 0.69/7.32 beside the series switch M11 and M18, the vbo copy of the vbp stack in the PMOS row, and the switches and the inverter at the row ends. towgain_out has M6 as 30 fingers of 10/0.25 in one row under vdd with its replica M31 beside it in the same orientation, the Rz switch with the gate across R2 beside it and R2 over R1 between the M6 gate strap and the top plates of Cc, the wake-up logic, the precharge gates and the small sinks under M6, M7 as nine fingers over vss, and Cc as four 29.8 um MIM units in two rows, whose bottom plates are on out. towgain_fbnet is one row of seven units of one geometry, a dummy at each end and Rin in the middle (D F F I F F D), so that a linear gradient cancels in Rf / Rin, with in, sum and out leaving from one side. The macro towgain_g4 joins the six leaves in one layout, described below. The sizes of the cells are given in the following table, the areas as ``signoff run --release`` of each cell's configuration prints them (CELL.area_um2).
 
 .. list-table::
    :header-rows: 1
@@ -389,9 +440,9 @@ Every leaf is drawn by a Magic script in layout/ that places the kit's device ge
      - height
      - area
    * - towgain_bias
-     - 42.9 um
+     - 47.5 um
      - 14.3 um
-     - 613.3 um2
+     - 678.8 um2
    * - towgain_fc
      - 55.0 um
      - 56.0 um
@@ -431,7 +482,7 @@ Every leaf is drawn by a Magic script in layout/ that places the kit's device ge
 
 .. image:: layout/towgain_g4.png
 
-The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates, with no router or placer, and draws the straps between their ports, a vdd rail along the top and a vss rail along the bottom, and the seven pins on metal. The leaves sit as given in the following table (origins after the turn, in um).
+The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates, with no router or placer, and draws the straps between their ports, a vdd rail along the top and a vss rail along the bottom, and the eight pins on metal. The leaves sit as given in the following table (origins after the turn, in um).
 
 .. list-table::
    :header-rows: 1
@@ -455,12 +506,12 @@ The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl p
      - 0.0, 89.0
      - none
    * - towgain_boost_p
-     - 50.3, 89.0
+     - 54.88, 89.0
      - none
 
-towgain_fc sits about 33 um from towgain_out and its vdd drop, with towgain_boost_n and the column of bias lines between them. The sum node runs about 16 um straight up from the head of the network to the pair's inn. The bias lines run in a channel over towgain_fc on tracks 1.1 um apart, because at 0.8 um vbp took 29.1 fF of strap, most of it to vcp (towgain/wireloads.py on ``signoff extract`` of that first drawing, not committed). The pins lie as follows: vdd on the top rail, vss on the bottom rail, ibias, pd and vcm on the left edge, in and out on the right edge. The leaves fill 58% of the macro's area. Each leaf is read with its devices flattened into it (note 43 of the design notes).
+towgain_fc sits about 33 um from towgain_out and its vdd drop, with towgain_boost_n and the column of bias lines between them. The sum node runs about 16 um straight up from the head of the network to the pair's inn. The bias lines run in a channel over towgain_fc on tracks 1.1 um apart, because at 0.8 um vbp took 29.1 fF of strap, most of it to vcp (towgain/wireloads.py on ``signoff extract`` of that first drawing, not committed). The pins lie as follows: vdd on the top rail, vss on the bottom rail, ibias, lp, pd and vcm on the left edge, in and out on the right edge. lp runs on a channel track of its own to towgain_bias and down a column to towgain_out, and vcm runs on metal3 and metal4 past the sp trunks of towgain_fc to the cm pin of towgain_out. The leaves fill 58% of the macro's area. Each leaf is read with its devices flattened into it (note 43 of the design notes).
 
-Every strap between two leaves is compared with the wire load that the sheets give its net and that signoff/towgain.toml simulates. A strap's capacitance is the net's total in the macro's flat extraction less its parts in the leaves' own extractions, with couplings counted on both nets. The wiring row of signoff/towgain_g4.toml holds the largest excess at 0 fF, and the comparison is given in the following table (records/wire_loads.txt, from ``make records/wire_loads.txt``, the same figures as the wiring bench of ``signoff run signoff/towgain_g4.toml --release``). pd and pdb carry no signal at idle and have no load.
+Every strap between two leaves is compared with the wire load that the sheets give its net and that signoff/towgain.toml simulates. A strap's capacitance is the net's total in the macro's flat extraction less its parts in the leaves' own extractions, with couplings counted on both nets. The wiring row of signoff/towgain_g4.toml holds the largest excess at 0 fF, and the comparison is given in the following table (records/wire_loads.txt, from ``make records/wire_loads.txt``, the same figures as the wiring bench of ``signoff run signoff/towgain_g4.toml --release``). pd, pdb and lp carry no signal at idle and have no load.
 
 .. list-table::
    :header-rows: 1
@@ -469,29 +520,32 @@ Every strap between two leaves is compared with the wire load that the sheets gi
      - strap
      - load of the sheet
    * - gp, gn
-     - 2.95 fF, 1.76 fF
+     - 3.48 fF, 1.79 fF
      - 8 fF each
    * - sp_l, sp_r, sn_l, sn_r
-     - 3.54 fF, 2.56 fF, 1.16 fF, 1.07 fF
+     - 3.61 fF, 3.14 fF, 1.18 fF, 1.08 fF
      - 6 fF each
    * - sum
-     - 1.81 fF
+     - 3.10 fF
      - 10 fF
    * - out1
-     - 4.23 fF
+     - 4.24 fF
      - 30 fF
    * - vbn
-     - 16.77 fF
+     - 16.66 fF
      - 40 fF
    * - vbp, vcn, vcp, vbo
-     - 25.51 fF, 15.51 fF, 21.38 fF, 15.89 fF
+     - 24.69 fF, 15.06 fF, 21.41 fF, 17.76 fF
      - 30 fF each
+   * - vcm (inp), to the cm pin of towgain_out
+     - 8.89 fF
+     - 30 fF
    * - out
-     - 21.64 fF
+     - 21.63 fF
      - 50 fF
 
 The macro's LVS reference is a netlist of the same sheets without their ideal wire loads, which carry lvs_ignore and are left out when xschem netlists with its lvs_ignore variable set (build/xschem/lvs/towgain_g4.spice). The simulation netlists keep them.
-Each auxiliary MIM was made smaller by the capacitance extracted on its output net, by the wiring and drain of its power-down switch, and by the gate capacitance that the wider cascodes of the re-split first stage add to gp and gn (5.40 um and 5.14 um squares, note 35 of the design notes). The ratios at slow_cold are 5.22 (boost_p) and 5.39 (boost_n) with every leaf extracted (records/aux_ratio.txt).
+Each auxiliary MIM was made smaller by the capacitance extracted on its output net, by the wiring and drain of its power-down switch, and by the gate capacitance that the wider cascodes of the re-split first stage add to gp and gn (5.40 um and 5.14 um squares, note 35 of the design notes). The ratios at slow_cold are 5.16 (boost_p) and 5.32 (boost_n) with every leaf extracted, and 5.87 and 5.71 with lp high (records/aux_ratio.txt).
 
 A receiver places the macro from its LEF abstract, which make writes with Magic from the macro's GDS to build/lef/towgain_g4.lef (layout/abstract.tcl). Each pin is the labelled area on its own metal, and vdd and vss are marked as power and ground. Every other shape, the rest of each pin's net included, lies under an obstruction that covers the extent of its layer. The abstract is 182.32 um by 109.5 um, the size of the layout. The lef check of signoff/towgain_g4.toml compares it with the layout, and tests/test_lef.py compares its size and pins with the GDS and its pins with the ports of the LVS netlist.
 
@@ -508,7 +562,7 @@ Every figure comes from ngspice with the kit's combined models. The configuratio
      - what it checks
    * - signoff/towgain.toml
      - models
-     - every row of the specification and the project's rows (model_ugbw, pd_current, wakeup, wake_swing) at the five corners, with every leaf extracted, the model bench and three planted circuit faults; it ends in SIGNOFF OPEN, because wake_swing is missed at two corners and stands in signoff/pending with its three attempts' records
+     - every row of the specification and the project's rows (model_ugbw, pd_current, wakeup, wake_swing, mode_switch and the rows of the low-power mode) at the five corners, with every leaf extracted, the model bench with both parameter sets and four planted circuit faults
    * - signoff/towgain_bias.toml
      - analog
      - DRC (the kit's KLayout deck and Magic), LVS, extraction and psrr on towgain_bias extracted
@@ -531,7 +585,7 @@ Every figure comes from ngspice with the kit's combined models. The configuratio
      - analog
      - DRC, LVS, extraction of the macro and of the six leaves, the macro's LEF abstract against its layout, the settling of the gain-of-4 stage on the macro's whole flat extraction, and the wiring row (DR19)
 
-The offset row is a fixed-seed mismatch run of 30 samples at tt. ``make records`` repeats it with 300 samples (0.65 mV from ``signoff sim signoff/towgain.toml offset --corner tt --samples 300``, records/offset_300.txt). ``make crossings`` runs the shortest bench of each block, the power-down and wake-up benches among them, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner), with every leaf extracted. Every block works there and every row of the specification holds (records/crossings.txt), the least boost_p loop margin being 53.9 deg with slow transistors at -40 C and low resistors and capacitors. The project's wake_swing row is missed at four of the five crossings, and by 816 mV with fast transistors at 85 C on 1.62 V, where the latch of towgain_out sets before the first stage is biased (note 42 of the design notes). ``make records`` also writes records/powerdown_paths.txt, the supply paths of the stage with pd high on the sheets and on the extracted leaves (note 31 of the design notes).
+The offset row is a fixed-seed mismatch run of 30 samples at tt. ``make records`` repeats it with 300 samples (0.65 mV from ``signoff sim signoff/towgain.toml offset --corner tt --samples 300``, records/offset_300.txt). ``make crossings`` runs the shortest bench of each block, the power-down and wake-up benches among them, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner), with every leaf extracted. Every block works there and every row holds, the rows of the low-power mode included (records/crossings.txt), the least boost_p loop margin being 53.7 deg with slow transistors at -40 C and low resistors and capacitors. The wake-up moves out from vcm by at most 122.3 mV there, where the latch of the earlier wake-up gave 816 mV with fast transistors at 85 C on 1.62 V (notes 42 and 48 of the design notes). ``make records`` also writes records/powerdown_paths.txt, the supply paths of the stage with pd high on the sheets and on the extracted leaves, with lp low and with lp high (note 31 of the design notes).
 
 The planted faults are patches that signoff applies to a copy of the project. Each must turn a passing check into a failing one. The figures are those of the faults check of ``signoff run signoff/towgain.toml --release``.
 
@@ -543,54 +597,78 @@ The planted faults are patches that signoff applies to a copy of the project. Ea
      - caught by
    * - tests/faults/boost_p_inputs_swapped.patch
      - ref and reg of towgain_boost_p exchanged in towgain_amp, so the PMOS boosting loop is positive
-     - dc_gain at tt, fast_cold and fast_hot (69.5 dB to 72.9 dB), with no figure at slow_hot; at slow_cold it still gives 100.0 dB
+     - dc_gain at tt, fast_cold and fast_hot (69.5 dB to 72.9 dB), with no figure at slow_cold and slow_hot
    * - tests/faults/cc_twice_area.patch
      - Cc of towgain_out drawn at twice its area (eight 29.8 um MIM units) in the sheet and the layout
-     - model_ugbw, the GBW of the refitted model, which falls to 8.28 MHz at fast_hot
+     - model_ugbw, the GBW of the refitted model, which falls to 8.45 MHz at fast_hot
    * - tests/faults/reference_switch_left_out.patch
      - the series switch of the ibias pin left out of towgain_bias, in the sheet and the layout
-     - pd_current, at every corner (9993 nA to 10389 nA)
+     - pd_current, at every corner (9993 nA to 10390 nA)
+   * - tests/faults/mode_switch_gate_to_vss.patch
+     - the gate of the mode switch M24 of towgain_bias tied to vss instead of lp, in the sheet and the layout, so lp never halves the current
+     - lp_supply_current at tt, 367.9 uA against 210 uA
    * - tests/faults/pair_drain_strap_crossed.patch
      - one drain strap of the common-centroid pair landed on the other side's net
      - lvs of signoff/towgain_fc.toml
 
-The following were not run. The noise figures come from .noise, not from a transient. The extraction is capacitance only. signoff/towgain.toml simulates the six leaves extracted with the sheet's wire loads between them, and only the settling row is simulated on the macro's whole extraction. The only distortion run on the transistors is the two-tone record of section 6.1 at tt; the filter's two-tone record uses the model alone, and no periodic steady-state analysis was run. The model's power-down is a supply current and a released output, with no wake-up transient of its own.
+The following were not run. The noise figures come from .noise, not from a transient, and the noise, offset and two-tone runs were made at full power only. The mode's rows run the benches of the full-power rows with lp high at the five corners, and the crossings run at full power. The extraction is capacitance only. signoff/towgain.toml simulates the six leaves extracted with the sheet's wire loads between them, and only the settling row is simulated on the macro's whole extraction. The only distortion run on the transistors is the two-tone record of section 6.1 at tt; the filter's two-tone record uses the model alone, and no periodic steady-state analysis was run. The model's power-down is a supply current and a released output, with no wake-up transient of its own, and its change of lp is a smooth blend of the two parameter sets, with no transient of the mode change.
 
-Two figures are missed and listed in signoff/pending, each after three recorded attempts. The input noise stretch row (at most 20 nV/rtHz at 100 kHz) is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot with 21.58 nV/rtHz and at fast_hot with 21.31 nV/rtHz (``signoff run signoff/towgain.toml --release``); section 3.1 gives its budget by device. The project's wake_swing row is missed at slow_cold with 334.7 mV and at fast_hot with 272.7 mV (section 6.3). signoff/towgain.toml therefore ends in SIGNOFF OPEN under ``--release``, with wake_swing listed as out of reach with its three records.
+One figure is missed and listed in signoff/pending, after three recorded attempts. The input noise stretch row (at most 20 nV/rtHz at 100 kHz) is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot with 21.58 nV/rtHz and at fast_hot with 21.31 nV/rtHz (``signoff run signoff/towgain.toml --release``); section 3.1 gives its budget by device. A stretch row gates nothing, so every configuration ends in SIGNOFF PASS under ``--release``. The project's wake_swing row, missed at two corners before the precharge of Cc (notes 36 and 48 of the design notes), is met at every corner.
 
-The start-up row is met with 0.13 us (fast_hot) to 0.29 us (slow_cold), 0.21 us at tt. With pd at vss, M18 of towgain_bias conducts from the start of the supply ramp, so the reference no longer waits for the pdb inverter and the series switch M11, and the bench's ideal 10 uA source no longer drives the ibias pin far above the rail (4.7 V at tt before M18): the startup bench prints the pin's highest voltage during the ramp, 1.14 V at tt and at most 1.28 V at slow_cold (``signoff run signoff/towgain.toml --release``, startup, pin_max_v).
+The start-up row is met with 0.13 us (fast_hot) to 0.24 us (slow_hot), 0.16 us at tt. With pd at vss, M18 of towgain_bias conducts from the start of the supply ramp, so the reference no longer waits for the pdb inverter and the series switch M11, and the bench's ideal 10 uA source no longer drives the ibias pin far above the rail (4.7 V at tt before M18): the startup bench prints the pin's highest voltage during the ramp, 1.14 V at tt and at most 1.28 V at slow_cold (``signoff run signoff/towgain.toml --release``, startup, pin_max_v).
 
 9. Comparison
 =============
 
-The following table compares towgain with the high-speed mode of the amplifier in Design of an Amplifier for Sensor Interfaces (Performance Summary), in the same units. towgain's figures are at tt from ``signoff run signoff/towgain.toml --release`` with every leaf extracted, with the worst corner in parentheses, and the 300-sample offset from ``make records``. The reference's are as its summary gives them.
+The following table compares towgain with the amplifier in Design of an Amplifier for Sensor Interfaces (Performance Summary), its high-speed mode beside towgain at full power and its low-speed mode beside towgain with lp high, in the same units. towgain's figures are at tt from ``signoff run signoff/towgain.toml --release`` with every leaf extracted, with the worst corner in parentheses, and the 300-sample offset from ``make records``. The reference's are as its summary gives them.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - towgain, tt
+     - towgain, full power
      - reference, high-speed mode
+     - towgain, lp high
+     - reference, low-speed mode
    * - supply
      - 1.8 V
      - 3.0 V
+     - 1.8 V
+     - 3.0 V
    * - supply current
-     - 367.8 uA (bias and network included)
+     - 367.9 uA (bias and network included)
      - 210 uA
+     - 190.5 uA (bias and network included)
+     - 23 uA
    * - DC gain
-     - 148.9 dB (143.2 dB at the worst corner)
+     - 148.8 dB (142.0 dB at the worst corner)
      - 143 dB
+     - 144.2 dB (135.6 dB at the worst corner)
+     - 155.4 dB
    * - GBW into 10 pF
-     - 16.4 MHz (13.8 MHz at the worst corner)
+     - 16.8 MHz (13.9 MHz at the worst corner)
      - 7.98 MHz
+     - 8.35 MHz (7.13 MHz at the worst corner)
+     - 0.86 MHz
    * - phase margin
-     - 73.0 deg (59.8 deg at the worst corner)
+     - 73.6 deg (60.2 deg at the worst corner)
      - 41 deg
+     - 71.7 deg (59.1 deg at the worst corner)
+     - 67 deg
+   * - settling
+     - 382 ns to 0.01% of a 0.5 V step (395 ns at the worst corner)
+     - 150 ns
+     - 633 ns (905 ns at the worst corner)
+     - 2700 ns
    * - noise at 100 kHz
      - 19.2 nV/rtHz (21.6 nV/rtHz at the worst corner)
      - 15.2 nV/rtHz
+     - not run
+     - 51.7 nV/rtHz
    * - offset sigma
-     - 0.57 mV (30 seeds), 0.65 mV (300 seeds)
+     - 0.66 mV (30 seeds), 0.65 mV (300 seeds)
      - 1.95 mV (100 runs)
+     - not run
+     - 4.37 mV (100 runs)
 
-towgain has about twice the bandwidth into the same load at a lower supply and a larger phase margin, for 75% more supply current. Its input noise is higher than the reference's.
+At full power towgain has about twice the bandwidth into the same load at a lower supply and a larger phase margin, for 75% more supply current, and its input noise is higher than the reference's. The reference's low-speed mode cuts its current by nine and its bandwidth by nine, where towgain's mode halves both, so the two modes serve different channel widths. The settling times are not to the same accuracy, since the summary does not give the reference's.

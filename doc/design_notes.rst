@@ -395,3 +395,8 @@ The model bench measures Cc and Rz of towgain_out on their own, with the switch 
 =====================================================
 
 The first drawing of the precharge devices failed DRC in both decks (``signoff run signoff/towgain_out.toml --only drc``). The N+ diffusion of the plate switch M39 sat 0.32 um from the rpm layer of R1, where Magic needs 0.525 um (rpm.3 + rpm.6 + nsd.5a). The via stacks that took mid from M40 and preb to the M40 gate had metal3 pads within 1.2 um of the bottom plate sheet and 1.34 um of the MIM (capm.2b_a, capm.11), and the preb pad was 0.35 um from the sheet, which is wider than 3 um and needs 0.4 um (m3.3cd, met3.3d). M41, M43 and M39 moved 0.25 um left, mid now steps on metal2 from the M40 strip to a via stack 0.7 um further from the plate, and the preb stack sits at the left end of the M40 gate. A metal3 width error at the joint of that stack with the preb drop was closed by running the drop through the pad.
+
+52. Curves and records from runs that hold both modes
+=====================================================
+
+Once the rows of the low-power mode carried ``at = {lp = 1}``, every ``signoff sim`` of a bench with such a row also ran it with lp high, in a folder of its own (tt_lp_1 beside tt). ``make curves`` then drew no full-power curve (``curves: no openloop plot: build/curves/openloop/spec/openloop: 2 runs at tt (tt, tt_lp_1)``), and the run of openloop with ``--at lp=1`` for the curve of the mode exited 1, because it judged the full-power ugbw row at lp high too (8.35 MHz against 10 MHz). towgain/curves.py now takes the corner's own folder where both are present, and make ignores the exit status of the lp run, whose folder towgain.curves reads and checks. The records of ``make records`` keep the lp runs that their benches now make. In records/overload_step.txt the 300 mV overload with lp high gives no settling figure at slow_cold (``step: no figure: settling after 2.5 us: the trace ends outside its settling band``), because the halved slew does not finish the 1.2 V output step within the step deck's window; no row asks for it.

@@ -5,7 +5,7 @@ towgain design review
 1. Findings
 ===========
 
-The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. The re-split first stage and the low-power mode were reviewed against the landed design before they were built, which gave DR21 to DR25. DR22 to DR25 concern the low-power mode, which is not built yet, so they have no row here. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
+The plan of towgain was reviewed before any circuit existed, by working concrete cases through its headroom, budgets, loops and benches. Its model, layout, fault and set-up parts were reviewed again against the first cut's netlists, benches and measurement code, which gave DR11 to DR15. The power-down mode and the rest of the layout were reviewed against the landed design before they were built, which gave DR16 to DR20. The re-split first stage and the low-power mode were reviewed against the landed design before they were built, which gave DR21 to DR25. Every finding below is serious and has a fix in the circuit or in a bench. The last column names the test or run that covers it, and the figure that it gave where it has run. Figures come from ``signoff run signoff/towgain.toml --release`` with all six leaves extracted, unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -95,22 +95,22 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - With the bias lines clamped and out1 pulled to vdd, the path from out1 through M8 of towgain_fc and the mirror M10 to vss has two gates that only leakage holds. Operating points with pd high read 168 uA to 536 uA.
      - serious
      - towgain_boost_p parks gp at vdd and towgain_boost_n parks gn at vss in power-down (M11 of each, one switch and one port), so both output-side cascodes of towgain_fc are off. Every path from vdd or the ibias pin to vss passes a device whose gate a switch holds (note 31 of the design notes).
-     - pd_current at every corner, 0.12 nA (slow_cold) to 329.5 nA (fast_hot, the leakage of the low-Vt Rz switch that the wake-up repair added), with the check that gp, gn, out1 and the five bias lines sit within 50 mV of their rails. tests/test_paths.py finds a held device on each of the 70 paths of the built sheets. ``make records``: records/powerdown_paths.txt lists the paths of the sheets and of the six extracted leaves.
+     - pd_current at every corner, 0.13 nA (slow_cold) to 330.1 nA (fast_hot, the leakage of the low-Vt Rz switches that the wake-up repair added), and lp_pd_current the same with lp high, with the check that gp, gn, out1 and the five bias lines sit within 50 mV of their rails. tests/test_paths.py finds a held device on each of the 292 paths of the built sheets, with lp low and with lp high. ``make records``: records/powerdown_paths.txt lists the paths of the sheets and of the six extracted leaves.
    * - DR17
      - With pd high at slow_cold, changing gmin alone moved gn from 1.09 V to 0.10 V and the supply current from 168 uA to 6.3 uA, so a wake-up timed from that operating point measures the simulator's state.
      - serious
      - The switches define gp, gn, out1 and the five bias lines, and the power-down benches print no figure unless each sits within 50 mV of its rail. wakeup takes the slower of two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state.
-     - wakeup at every corner, 0.69 us (fast_cold) to 0.82 us (slow_cold), the two starts within 0.05 us of each other. tests/test_post.py with a node that the switches lost, a start that ends away from vcm, and unequal starts in both orders.
+     - wakeup at every corner, 0.68 us (fast_hot) to 0.76 us (slow_cold), the two starts within 0.06 us of each other, and lp_wakeup 1.05 us to 1.21 us. tests/test_post.py with a node that the switches lost, a start that ends away from vcm, and unequal starts in both orders.
    * - DR18
      - With pd appended to towgain_amp, the split cell of the boost benches would pass the auxiliary output to pd and ground the cascode gate, and the model bench's six-port wrapper would not fit a seven-port towgain_g4.
      - serious
-     - towgain/split.py keeps towgain_amp's ports in order, pd included, ahead of the broken nets. Both boost benches, every bench of towgain_amp or towgain_g4, the model bench's wrapper and decks and the filter deck give pd its place, tied to vss.
-     - tests/test_split.py with pd present, and a test that maps each boost bench's instance onto the built split cell (pd at 0, its own gate broken, the other joined). boost_p and boost_n at every corner (ratios 5.22 and 5.39 at slow_cold), model_gbw (1.90% at worst) and model_ugbw (13.55 MHz at worst).
+     - towgain/split.py keeps towgain_amp's ports in order, pd and lp included, ahead of the broken nets. Both boost benches, every bench of towgain_amp or towgain_g4, the model bench's wrapper and decks and the filter deck give pd its place, tied to vss, and lp its own, tied to {lp*vdd} with ``.param lp = 0``.
+     - tests/test_split.py with pd and lp present, and a test that maps each boost bench's instance onto the built split cell (pd at 0, lp on its source, its own gate broken, the other joined). boost_p and boost_n at every corner (ratios 5.16 and 5.32 at slow_cold), model_gbw (2.12% at worst) and model_ugbw (13.62 MHz at worst), and the same rows with lp high.
    * - DR19
      - The auxiliary ratios were judged against the sheet's 8 fF on gp and gn, while the macro's own configuration would carry only the settling row, which a strap on gp or gn that lowers a ratio cannot move. The sum node, which sets the feedback pole, had no wire load at all.
      - serious
      - The towgain_g4 sheet has a wire load of 10 fF on the sum node. signoff/towgain_g4.toml lists the macro and the six leaves, and its wiring bench (towgain/wireloads.py) reads each inter-cell net from the macro's flat extraction and from the leaves' own, and prints the largest excess of a strap over the load that signoff/towgain.toml simulates on its net.
-     - wiring_excess of ``signoff run signoff/towgain_g4.toml --release``, 0 fF: every strap is under its load, sp_l the closest with 3.54 fF against 6 fF, gp 2.95 fF and gn 1.76 fF against 8 fF, sum 1.81 fF against 10 fF. ``make records/wire_loads.txt`` records the same from ``signoff extract``. tests/test_wireloads.py checks the arithmetic on a small netlist, a strap over its load and a missing leaf or net.
+     - wiring_excess of ``signoff run signoff/towgain_g4.toml --release``, 0 fF: every strap is under its load, sp_l the closest with 3.61 fF against 6 fF, gp 3.48 fF and gn 1.79 fF against 8 fF, sum 3.10 fF against 10 fF, and vcm to the cm pin of towgain_out 8.89 fF against the 30 fF load of inp. ``make records/wire_loads.txt`` records the same from ``signoff extract``. tests/test_wireloads.py checks the arithmetic on a small netlist, a strap over its load and a missing leaf or net.
    * - DR20
      - The first plan sent the reference's 10 uA through R1 and the vbn clamp to vss in power-down and left it out of the figure, so four powered-down amplifiers would still take 40 uA.
      - serious
@@ -120,7 +120,27 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
      - The noise plan scaled every other group as one over gm1 squared. The sources must carry at least 1.1 times the tail, so the cascode branch and the mirror carry their share of it, and their gm grows with the tail as gm1 does: each group's noise power falls only as one over the tail current, and within the supply row with the output stage untouched the noise stays near 20.3 nV/rtHz at tt. Wider cascodes add gate capacitance on gp and gn, which would take boost_p's ratio at slow_cold toward 4.3.
      - serious
      - The first stage was re-split with the currents that the row needs: tail 72 uA on vbo, sources 100/2 at 80 uA, cascodes 55/0.5 and 11/0.5 at 44 uA, pair 240/1, mirror 44/5, the output stage with M6 300/0.25 and Cc 7.2 pF, and the auxiliary MIMs trimmed by the cascodes' gate capacitance (5.40 um and 5.14 um). Three attempts are in note 35 of the design notes.
-     - noise at every corner, 19.17 nV/rtHz at tt, met at both cold corners and missed at slow_hot (21.58) and fast_hot (21.31), listed in signoff/pending. ``make noise``: records/noise_budget.txt gives each device group's thermal and flicker part at every corner on the schematic with the extracted total beside it, and records/noise_budget_first_plan.txt the same before the change (28.01 nV/rtHz at tt). The supply row gives 367.8 uA at tt, records/aux_ratio.txt 5.22 and 5.39 at slow_cold, and ``make headroom`` margins of 71 mV or more (records/headroom.txt).
+     - noise at every corner, 19.17 nV/rtHz at tt, met at both cold corners and missed at slow_hot (21.58) and fast_hot (21.31), listed in signoff/pending. ``make noise``: records/noise_budget.txt gives each device group's thermal and flicker part at every corner on the schematic with the extracted total beside it, and records/noise_budget_first_plan.txt the same before the change (28.01 nV/rtHz at tt). The supply row gives 367.9 uA at tt, the boost rows 5.16 and 5.32 at slow_cold, and ``make headroom`` margins of 71.5 mV or more (records/headroom.txt).
+   * - DR22
+     - At half current the overdrive differences that set the drain voltages of the PMOS sources and the NMOS mirror fall, and the re-split first stage may have spent the slack that kept them saturated. A mirror in triode with lp high would pass boost_n's offset to the input, and no row of the mode read the margins.
+     - serious
+     - ``make headroom`` records every first-stage margin with lp high at the five corners beside full power, and its target fails when one is under 50 mV (towgain/headroom.py). The margins held without the series segment that the plan kept in reserve for the narrow diodes.
+     - records/headroom.txt: the least margin is 71.5 mV at full power (a PMOS source at slow_cold) and 59.4 mV with lp high (the mirror at fast_cold). lp_dc_gain 135.6 dB or more, and the offset row. tests/test_headroom.py checks the least margin of each mode and the failing target on a small record.
+   * - DR23
+     - With Rz fixed, the zero of Rz and Cc moves up as gm6 falls, so the phase margin falls with lp high instead of rising, and with the re-split stage's Cc it would land near the 55 deg of lp_phase_margin.
+     - serious
+     - R2 of towgain_out, res_high_po 1.41/3.5 (1.06 kOhm), is in series with Rz with lp high and shorted at full power by a low-Vt transmission gate (M22, M23). The planned 0.55 Rz left 1.2 deg of margin at fast_hot, so R2 is about 0.75 Rz, and R1 is 3.6 um, shorter by the gate's on-resistance, which is counted in Rz at full power (note 47 of the design notes).
+     - lp_phase_margin at every corner, 59.05 deg (fast_hot) to 85.77 deg, and phase_margin 60.24 deg or more. The model bench closes the gate across R2 at full power and opens it with lp high when it measures Rz (note 50).
+   * - DR24
+     - The bench's 10 uA reference is counted in the supply row and is not halved, so the supply with lp high is 10 uA + (I - 10 uA) / 2, about 197.5 uA for the 385 uA that the re-split stage might need, against a planned 200 uA. A switch in the source of the second diode would also leave every copy at 51% to 53%.
+     - serious
+     - The second diode M23 of towgain_bias, equal to M1, joins the reference through the mode switch M24 (nfet_01v8_lvt 4/0.5) in its drain, which drops a few mV at 5 uA and leaves M23 saturated at slow_cold. lp_supply_current is held to 210 uA at tt.
+     - lp_supply_current, 190.5 uA at tt against 367.9 uA at full power. The planted fault tests/faults/mode_switch_gate_to_vss.patch ties M24's gate to vss in the sheet and the layout, and fails lp_supply_current at tt with 367.9 uA in the faults check.
+   * - DR25
+     - mode_switch timed only how long out takes to come within 1 mV of its own final value, so an auxiliary amplifier railed by an edge of lp would pass, as DR6 found for start-up. A receiver may wake straight into the mode, where the vbp phase of the wake-up takes twice as long, and no row ran power-down with lp high.
+     - serious
+     - Each edge of mode_switch is judged as a start-up (out ends within 10 mV of vcm, gp and gn inside their planned ranges, a flat last fifth), and out's largest distance from vcm is printed. lp_pd_current, lp_wakeup and lp_wake_swing run the power-down decks with lp high. The release of the output stage is ordered by vbo's level, and Cc is precharged to a replica of out1's working level with out held at vcm until then (note 48).
+     - mode_switch at every corner, 0.32 us to 0.41 us, with out within 47.2 mV of vcm. lp_wakeup 1.05 us to 1.21 us, lp_wake_swing 70.1 mV to 119.8 mV and lp_pd_current 0.13 nA to 330.0 nA. tests/test_post.py with unequal recoveries in both orders and a railed gn.
 
 2. Repairs after the first cut
 ==============================

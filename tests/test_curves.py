@@ -80,3 +80,13 @@ def test_openloop_lp_plot_draws_both_modes(tmp_path, runs, capsys):
 def test_openloop_lp_plot_without_its_lp_run_fails(tmp_path, runs, capsys):
     assert curves.main(["openloop_lp", "--runs", str(runs[0]), "--out", str(tmp_path / "png")]) == 1
     assert "openloop_lp/spec/openloop: no run at tt" in capsys.readouterr().err
+
+
+def test_full_power_run_is_taken_beside_the_lp_run_of_one_sim(tmp_path, runs, capsys):
+    import shutil
+    shutil.copytree(runs[1], runs[1].with_name("tt_lp_1"))
+    assert curves.main(["openloop", "--runs", str(runs[0]), "--out", str(tmp_path / "png")]) == 0
+    shutil.copytree(runs[1], runs[1].with_name("tt_shared_1"))
+    shutil.rmtree(runs[1])
+    assert curves.main(["openloop", "--runs", str(runs[0]), "--out", str(tmp_path / "png")]) == 1
+    assert "2 runs at tt (tt_lp_1, tt_shared_1)" in capsys.readouterr().err

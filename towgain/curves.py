@@ -46,6 +46,10 @@ def run_folder(runs, bench, corner, out=None):
     top = Path(runs) / (out or bench) / "spec" / bench
     found = sorted(path for path in top.glob(f"{corner}*") if path.is_dir()
                    and (path.name == corner or path.name.startswith(f"{corner}_")))
+    # signoff sim also runs the rows of the low-power mode, in a folder suffixed
+    # with lp; the corner's own folder is the full-power run
+    if any(path.name == corner for path in found):
+        found = [path for path in found if path.name == corner]
     if not found:
         raise CurveError(f"{top}: no run at {corner}; run signoff sim with --out {Path(runs) / (out or bench)}")
     if len(found) > 1:

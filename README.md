@@ -40,13 +40,13 @@ pd and lp set the three states of the following table. pd overrides lp, and a st
 
 | pd | lp | state |
 |---|---|---|
-| low | low | full power: XXSUPPLY uA at tt, unity-gain bandwidth XXUGBW MHz or more |
-| low | high | low power: every branch current halved, XXLPSUPPLY uA at tt, unity-gain bandwidth XXLPUGBW MHz or more, settling within XXLPSETTLE ns |
-| high | either | power-down: the ibias pin open, XXPD nA or less from vdd and through the pin together |
+| low | low | full power: 367.9 uA at tt, unity-gain bandwidth 13.87 MHz or more |
+| low | high | low power: every branch current halved, 190.5 uA at tt, unity-gain bandwidth 7.13 MHz or more, settling within 905 ns |
+| high | either | power-down: the ibias pin open, 330.1 nA or less from vdd and through the pin together |
 
-With lp high a second diode of towgain_bias, equal to the reference diode M1, joins it through a low-Vt switch in its drain, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. The bench's 10 uA is not halved, so the supply at lp is 10 uA + (I - 10 uA) / 2. A res_high_po segment of Rz (R2, 1.06 kOhm), shorted at full power by a low-Vt transmission gate, moves the zero of Rz and Cc with the lower gm6. Every row of the mode is listed in section 2 beside its full-power figure, and doc/curves/openloop_lp.png gives the open-loop curves of both modes at tt. A change of lp moves out from vcm by at most XXEXC mV, and out is back within 1 mV of its final value within XXMS us of either edge (row mode_switch).
+With lp high a second diode of towgain_bias, equal to the reference diode M1, joins it through a low-Vt switch in its drain, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. The bench's 10 uA is not halved, so the supply at lp is 10 uA + (I - 10 uA) / 2. A res_high_po segment of Rz (R2, 1.06 kOhm), shorted at full power by a low-Vt transmission gate, moves the zero of Rz and Cc with the lower gm6. Every row of the mode is listed in section 2 beside its full-power figure, and doc/curves/openloop_lp.png gives the open-loop curves of both modes at tt. A change of lp moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value within 0.41 us of either edge (row mode_switch).
 
-With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes XXPDMIN nA to XXPD nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within XXWAKE us at full power and XXLPWAKE us with lp high, and out moves from vcm by at most XXSWING mV at full power and XXLPSWING mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge current of Cc, about 3 pC, in that time. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
+With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.13 nA to 330.1 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within 0.76 us at full power and 1.21 us with lp high, and out moves from vcm by at most 134.0 mV at full power and 119.8 mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge current of Cc, about 3 pC, in that time. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
 
 ## 2. Results
 
@@ -97,11 +97,11 @@ Each drawn cell also has a configuration of kind analog, whose run simulates its
 | `signoff run signoff/towgain_g4.toml --release` | towgain_g4 | `wiring_excess` | at most 0 fF | 0 fF | tt | extracted macro | met | PASS |
 <!-- results: end -->
 
-In these six configurations only the named cell is extracted. `make crossings` runs the shortest bench of each block, the power-down and wake-up benches among them, with every leaf extracted, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner). Every block works there and every row of the specification holds, as records/crossings.txt shows; the thinnest figure is the boost_p loop margin, 53.9 deg with slow transistors at -40 C and low resistors and capacitors. The project's wake_swing row is missed at four of the five crossings, and at fast and hot transistors on 1.62 V by 816 mV, because the latch sets before the first stage is biased there (note 42 of the design notes).
+In these six configurations only the named cell is extracted. `make crossings` runs the shortest bench of each block, the power-down and wake-up benches among them, with every leaf extracted, at five crossings of the specification's ranges (slow and cold at 1.62 V and 1.98 V, fast and hot at 1.62 V, and each transistor corner with the opposite passive corner). Every block works there and every row holds, the rows of the low-power mode included, as records/crossings.txt shows; the thinnest figure is the boost_p loop margin, 53.7 deg with slow transistors at -40 C and low resistors and capacitors. The wake-up moves out from vcm by at most 122.3 mV there, where it moved out by 816 mV with fast transistors at 85 C on 1.62 V before Cc was precharged (notes 42 and 48 of the design notes).
 
-The open items, with their reasons, are listed in signoff/pending, which CI prints. The limits are an unchanged copy of the locked file in signoff/towgain.limits.toml. The rows pd_current, wakeup and wake_swing, like model_ugbw, are the project's own, beyond the specification.
+The open items, with their reasons, are listed in signoff/pending, which CI prints. The limits are an unchanged copy of the locked file in signoff/towgain.limits.toml. The rows pd_current, wakeup and wake_swing, like model_ugbw, are the project's own, beyond the specification, as are mode_switch and the rows of the low-power mode, which the second table gives beside their full-power rows.
 
-Two figures are missed, each after three recorded attempts. The noise stretch row is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot (21.58 nV/rtHz) and fast_hot (21.31 nV/rtHz) in `signoff run signoff/towgain.toml --release`; it gates nothing, and doc/noise_budget.rst gives its budget by device from records/noise_budget.txt. wake_swing is missed at slow_cold and fast_hot: when the latch joins Cc, out1 moves from out's level, where Cc rests in power-down, to its working level, and Cc carries part of that step to out (note 36 of the design notes). It stands in signoff/pending and in its row's out_of_reach list with records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt, so `signoff run signoff/towgain.toml --release` ends in SIGNOFF OPEN, not SIGNOFF PASS, and that configuration is not signed off. The six cell configurations end in SIGNOFF PASS.
+One figure is missed, after three recorded attempts. The noise stretch row is met at tt with 19.17 nV/rtHz and at both cold corners, and missed at slow_hot (21.58 nV/rtHz) and fast_hot (21.31 nV/rtHz) in `signoff run signoff/towgain.toml --release`; it gates nothing, and doc/noise_budget.rst gives its budget by device from records/noise_budget.txt. wake_swing, missed at slow_cold and fast_hot before Cc was precharged (notes 36 and 48 of the design notes), is met at every corner in both modes. Every configuration, signoff/towgain.toml included, ends in SIGNOFF PASS under `--release`.
 
 ## 3. Drawn cells
 
@@ -109,7 +109,7 @@ Each leaf is drawn by a short Magic script in layout/ that places the kit's devi
 
 | cell | width | height | area | picture |
 |---|---|---|---|---|
-| towgain_bias | 42.9 um | 14.3 um | 613.3 um2 | doc/layout/towgain_bias.png |
+| towgain_bias | 47.5 um | 14.3 um | 678.8 um2 | doc/layout/towgain_bias.png |
 | towgain_fc | 55.0 um | 56.0 um | 3077.3 um2 | doc/layout/towgain_fc.png |
 | towgain_boost_p | 19.4 um | 17.9 um | 348.4 um2 | doc/layout/towgain_boost_p.png |
 | towgain_boost_n | 15.9 um | 19.0 um | 302.2 um2 | doc/layout/towgain_boost_n.png |
@@ -119,7 +119,7 @@ Each leaf is drawn by a short Magic script in layout/ that places the kit's devi
 
 The procedures that every cell script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which draws no device and routes nothing.
 
-The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the seven pins on metal: vdd and vss on the rails, ibias, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 363.6 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 365.9 ns to 394.9 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.54 fF against 6 fF, and gp and gn carry 2.95 fF and 1.76 fF against 8 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner).
+The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the eight pins on metal: vdd and vss on the rails, ibias, lp, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 364.9 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 366.8 ns to 394.7 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.61 fF against 6 fF, gp and gn carry 3.48 fF and 1.79 fF against 8 fF, and the strap from vcm to the cm pin of towgain_out 8.89 fF against 30 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner). make also writes the macro's LEF abstract, build/lef/towgain_g4.lef, with Magic (layout/abstract.tcl): each pin on its own metal, the rest of the layout as obstructions, 182.32 um by 109.5 um. A receiver places the macro from it, and the lef check of signoff/towgain_g4.toml judges it against the layout.
 
 ## 4. Tools
 
@@ -155,17 +155,17 @@ make signoff
 |---|---|
 | records/openloop_return.txt | openloop at tt with the network returned to its own source, then to inp |
 | records/offset_300.txt | the offset row with 300 seeds |
-| records/overload_step.txt | a 300 mV input overload step at slow_cold and tt |
-| records/headroom.txt | vds less vdsat of every first-stage device at the five corners, on the schematic (`make headroom`) |
+| records/overload_step.txt | a 300 mV input overload step at slow_cold and tt, at full power and with lp high; with lp high at slow_cold the 1.2 V output step gives no settling figure within the step deck's 1.5 us window, and the record keeps that miss |
+| records/headroom.txt | vds less vdsat of every first-stage device at the five corners at full power and with lp high, on the schematic, with the least margin of each mode; the target fails under 50 mV (`make headroom`) |
 | records/crossings.txt | the shortest bench of each block at the five crossings of bench/crossings.toml (`make crossings`) |
 | records/pair_dummies.txt | LVS of towgain_fc as drawn and with end dummies that share a drain strip |
 | records/aux_ratio.txt | the auxiliary ratios at slow_cold with every leaf extracted |
 | records/wire_loads.txt | the capacitance of each strap of the macro between two leaves against the sheet's wire load on the same net, from `signoff extract` of the macro and of the leaves |
-| records/two_tone_g4.txt | two tones of 400 kHz and 500 kHz through the gain-of-4 stage at tt, 0.5 V peak-to-peak at out together, on the transistors with every leaf extracted and on the model fitted at tt in the same deck, with a coherent FFT (IM3 -83.0 dBc and -84.9 dBc) |
+| records/two_tone_g4.txt | two tones of 400 kHz and 500 kHz through the gain-of-4 stage at tt, 0.5 V peak-to-peak at out together, on the transistors with every leaf extracted and on the model fitted at tt in the same deck, with a coherent FFT (IM3 -82.9 dBc and -85.0 dBc) |
 | records/noise_budget.txt | the input noise at 100 kHz by device group, thermal and flicker parts apart, at the five corners on the schematic, with the extracted total beside each (`make noise`, which also writes doc/noise_budget.rst) |
 | records/noise_budget_first_plan.txt | the same record for the currents of the first plan, before the first stage was re-split |
-| records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt | the wakeup bench on the schematic for each of the three attempts of note 36 of the design notes (at tt for the first, at tt, slow_cold and fast_hot for the second, at the five corners for the third), the records behind the out_of_reach list of wake_swing |
-| records/powerdown_paths.txt | every supply path of the stage with pd high and the devices held off on it, on the sheets and with the leaves extracted (`python3 -m towgain.paths`) |
+| records/wake_swing_attempt_1.txt to records/wake_swing_attempt_3.txt | the wakeup bench on the schematic for each of the three attempts of note 36 of the design notes (at tt for the first, at tt, slow_cold and fast_hot for the second, at the five corners for the third), kept from before the precharge of Cc (note 48) |
+| records/powerdown_paths.txt | every supply path of the stage with pd high and the devices held off on it, on the sheets and with the leaves extracted, with lp low and with lp high (`python3 -m towgain.paths`) |
 
 `make filter` fits the model at every corner and records the channel filter on the model alone at tt and at the corner with the lowest fitted GBW, in records/filter_*.csv and records/filter_*.png. `make tables` writes the results tables of the datasheet and of this file from the runs that `make signoff` leaves, and `make curves` the typical curves of the datasheet from fresh runs at tt, with the filter curve drawn from the record of `make filter`.
 
