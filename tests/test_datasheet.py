@@ -263,8 +263,8 @@ unit   = "us"
 
 def test_rows_of_the_mode_stand_beside_their_full_power_row(project):
     (project / "signoff" / "amp.toml").write_text(MAIN + CORE_LAYOUT + MODE)
-    values = MAIN_VALUES + [("lp_gain", "tt, lp=1", "97.5", "dB"), ("lp_gain", "slow, lp=1", "93", "dB"),
-                            ("lp_gain", "fast, lp=1", "99", "dB"), ("mode_switch", "tt", "0.4", "us"),
+    values = MAIN_VALUES + [("lp_gain", "tt lp=1", "97.5", "dB"), ("lp_gain", "slow lp=1", "93", "dB"),
+                            ("lp_gain", "fast lp=1", "99", "dB"), ("mode_switch", "tt", "0.4", "us"),
                             ("mode_switch", "slow", "0.5", "us"), ("mode_switch", "fast", "0.3", "us")]
     write_run(project / "build" / "signoff", "amp", values,
               {"gain": "pass", "current": "pass", "offset": "pass", "model_gbw": "fail", "lp_gain": "pass",
@@ -273,5 +273,5 @@ def test_rows_of_the_mode_stand_beside_their_full_power_row(project):
     text = (project / "results.md").read_text()
     main, mode = text.split("with lp high, is listed below")[0], text.split("with lp high, is listed below")[1]
     assert "| `lp_gain` |" not in main and "| `mode_switch` |" not in main
-    assert "| `lp_gain` | at least 90 dB | 100.0 dB | 95.25 dB | 93.00 dB | 97.50 dB | 99.00 dB | slow, lp=1 | met, project row |" in mode
+    assert "| `lp_gain` | at least 90 dB | 100.0 dB | 95.25 dB | 93.00 dB | 97.50 dB | 99.00 dB | slow lp=1 | met, project row |" in mode
     assert "| `mode_switch` | at most 2 us |  |  | 0.3000 us | 0.4000 us | 0.5000 us | slow | met, project row |" in mode

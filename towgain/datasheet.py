@@ -251,7 +251,8 @@ def read_values(path, configuration):
             value = math.nan
         if not math.isfinite(value):
             raise DatasheetError(f"{path}, line {line_number}: {name} at {where} has the value {text!r}, which is no number")
-        corner = where.split(",")[0].strip()
+        # "tt", "tt, sigma of 30 samples" or, for a row with at, "tt lp=1"
+        corner = where.split(",")[0].split()[0]
         if any(earlier.corner == corner for earlier in found.get(name, [])):
             raise DatasheetError(f"{path}, line {line_number}: {name} has two values at {corner}")
         found.setdefault(name, []).append(Value(corner, where, value))
