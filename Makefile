@@ -11,9 +11,8 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc
 .PHONY: all netlists layouts test signoff records clean
 .DELETE_ON_ERROR:
 
-# every script in layout/ but the shared procedures and the abstract writer
-# draws one cell
-SCRIPTS  := $(filter-out layout/helpers.tcl layout/abstract.tcl,$(wildcard layout/*.tcl))
+# every script in layout/ but the shared procedures draws one cell
+SCRIPTS  := $(filter-out layout/helpers.tcl,$(wildcard layout/*.tcl))
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(SCRIPTS))
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := towgain_bias towgain_fc towgain_boost_p towgain_boost_n towgain_out towgain_fbnet
@@ -91,12 +90,12 @@ build/layout/towgain_g4.gds: $(LEAVES:%=build/layout/%.gds)
 .PHONY: lef
 lef: build/lef/towgain_g4.lef
 
-build/lef/%.lef: build/layout/%.gds layout/abstract.tcl
+build/lef/%.lef: build/layout/%.gds lef/abstract.tcl
 	@rm -rf $@ build/lef/$*.run
 	@mkdir -p build/lef/$*.run
-	cd build/lef/$*.run && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/abstract.tcl </dev/null > magic.log 2>&1
+	cd build/lef/$*.run && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../lef/abstract.tcl </dev/null > magic.log 2>&1
 	@test -s build/lef/$*.run/$*.lef || { tail -20 build/lef/$*.run/magic.log; exit 1; }
-	{ echo "# $*.lef, written by Magic with layout/abstract.tcl"; cat build/lef/$*.run/$*.lef; } > $@
+	{ echo "# $*.lef, written by Magic with lef/abstract.tcl"; cat build/lef/$*.run/$*.lef; } > $@
 
 # one small picture of each drawn cell for the documents (make pictures), with
 # KLayout's Python module

@@ -140,7 +140,7 @@ Each leaf is drawn by a short Magic script in layout/ that places the kit's devi
 
 The procedures that every cell script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which draws no device and routes nothing.
 
-The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the eight pins on metal: vdd and vss on the rails, ibias, lp, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 364.9 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 366.8 ns to 394.7 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.61 fF against 6 fF, gp and gn carry 3.48 fF and 1.79 fF against 8 fF, and the strap from vcm to the cm pin of towgain_out 8.89 fF against 30 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner). make also writes the macro's LEF abstract, build/lef/towgain_g4.lef, with Magic (layout/abstract.tcl): each pin on its own metal, the rest of the layout as obstructions, 182.32 um by 109.5 um. A receiver places the macro from it, and the lef check of signoff/towgain_g4.toml judges it against the layout.
+The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the eight pins on metal: vdd and vss on the rails, ibias, lp, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 364.9 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 366.8 ns to 394.7 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.61 fF against 6 fF, gp and gn carry 3.48 fF and 1.79 fF against 8 fF, and the strap from vcm to the cm pin of towgain_out 8.89 fF against 30 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner). make also writes the macro's LEF abstract, build/lef/towgain_g4.lef, with Magic (lef/abstract.tcl): each pin on its own metal, the rest of the layout as obstructions, 182.32 um by 109.5 um. A receiver places the macro from it, and the lef check of signoff/towgain_g4.toml judges it against the layout.
 
 ## 4. Tools
 
@@ -197,7 +197,8 @@ make signoff
 | folder | contents |
 |---|---|
 | xschem/ | one hand-drawn schematic and symbol for each block |
-| layout/ | one Magic script for each leaf, the helper procedures that each sources (helpers.tcl), and the picture script |
+| layout/ | one Magic script for each drawn cell, the helper procedures that each sources (helpers.tcl), and the picture script |
+| lef/ | the Magic script that writes the LEF abstract of a drawn cell from its GDS |
 | bench/ | the ngspice decks, one for each bench of signoff/towgain.toml, and the crossings configuration |
 | model/ | the Verilog-A macromodel of towgain_amp |
 | filter/ | the fourth-order channel filter made of four model instances, with its design equations |
