@@ -9,7 +9,7 @@ towgain is a two-stage, Miller-compensated operational amplifier for the baseban
 
 The first stage is an NMOS-input folded cascode. Each output-side cascode is regulated by an auxiliary amplifier (gain boosting), which multiplies the output resistance at out1 from both the PMOS and the NMOS side. The auxiliary amplifiers compare the source of the regulated cascode with the same node of the diode branch, so they also force equal drain voltages in both halves of the current sources and the mirror. A PMOS common-source second stage with a MIM Miller capacitor and a poly nulling resistor drives the load.
 
-A receiver turns its baseband off between bursts, so the amplifier has a power-down pin pd (active high, CMOS levels). With pd high the ibias pin opens, every bias line and both boosted cascode gates are held at the rail that turns their devices off, and the stage takes at most 0.33 uA, the leakage of its low-Vt Rz switches at fast_hot. It wakes up within 0.77 us of pd falling with out within 135 mV of vcm (slow_cold and fast_cold; ``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing), and a level, not a delay, orders the release of its output stage (section 6.3). A receiver with a narrow channel runs its baseband at a lower bandwidth, so a second pin lp (active high) halves every branch current: the stage then takes 190.5 uA at tt and its unity-gain bandwidth is 7.13 MHz or more (section 6.4).
+A receiver turns its baseband off between bursts, so the amplifier has a power-down pin pd (active high, CMOS levels). With pd high the ibias pin opens, every bias line and both boosted cascode gates are held at the rail that turns their devices off, and the stage takes at most 0.33 uA, the leakage of its low-Vt Rz switches at fast_hot. It wakes up within 0.77 us of pd falling with out within 135 mV of vcm (slow_cold and fast_cold; ``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup and wake_swing), and a level, not a delay, orders the release of its output stage (section 6.3). A receiver with a narrow channel runs its baseband at a lower bandwidth, so a second pin lp (active high) halves every branch current: the stage then takes 190.5 uA at tt and its unity-gain bandwidth is 7.13 MHz or more (the same run, rows lp_supply_current and lp_ugbw; section 6.4).
 
 ::
 
@@ -96,7 +96,7 @@ The amplifier cell towgain_amp has eight pins, in this order. The gain-of-4 stag
      - 10 uA bias current, sourced into the pin from vdd
    * - inp
      - input
-     - non-inverting input, at vcm (1.0 V) in the application; out is held at inp for about 0.5 us after pd falls (section 6.3)
+     - non-inverting input, at vcm (1.0 V) in the application; out is held at inp after pd falls until the output stage is released (section 6.3)
    * - inn
      - input
      - inverting input
@@ -134,7 +134,7 @@ The macro towgain_g4 has the eight pins of the following table, each labelled on
      - low-power mode, active high
      - metal2 on the left edge, y = 88.9 um
    * - vcm
-     - common-mode reference, 1.0 V, to inp of the amplifier, which holds out for about 0.5 us after pd falls
+     - common-mode reference, 1.0 V, to inp of the amplifier, which holds out after pd falls until the output stage is released
      - metal3 on the left edge, y = 35.4 um
    * - in
      - signal input, through Rin to the sum node
@@ -381,7 +381,7 @@ pd high turns the amplifier off, whatever lp is. towgain_bias makes pdb with one
      - pd
      - discharges Cc to out
 
-The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. In towgain_out a skewed inverter (M26, nfet_01v8_lvt 4/0.5, under M27, pfet_01v8 0.42/8) turns x low once vbo passes 0.39 V to 0.53 V, below its working level of 0.6 V to 0.78 V in either mode, and en follows x through one inverter. Until en is high, a NOR of pd and en holds pre high, and pre does three things. M10 keeps M7 off and the Rz switch keeps Cc off out1, while M30 holds out1 at vdd, so M6 stays off. A low-Vt transmission gate (M41, M42) holds out at cm, the amplifier's inp, which is vcm in the gain-of-4 stage. A second gate (M39, M40) joins Cc's plate to rep, the drain of a replica of M6 at its current density (M31, 40/0.25) on 20 uA from vbn at the density of M7 (M32), which runs only while pre is high. So Cc is charged to out1's working level less vcm before it is joined, with the charge drawn from cm and not from the load. When en rises, the gates open, out1 joins a plate already at its working level, M6 takes its current and M7 is released with it. The replica follows M6 in either mode, because both take their current from vbn. The cm pin takes the precharge current for about 0.5 us after pd falls, about 3 pC at most.
+The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. In towgain_out a skewed inverter (M26, nfet_01v8_lvt 4/0.5, under M27, pfet_01v8 0.42/8) turns x low once vbo passes 0.39 V to 0.53 V (a DC sweep of the two devices alone at the five corners and at 1.62 V fast hot and 1.98 V slow cold, run by hand and not committed), below its working level of 0.64 V to 0.78 V in either mode (the end of the wakeup runs of ``signoff run signoff/towgain.toml --release``), and en follows x through one inverter. Until en is high, a NOR of pd and en holds pre high, and pre does three things. M10 keeps M7 off and the Rz switch keeps Cc off out1, while M30 holds out1 at vdd, so M6 stays off. A low-Vt transmission gate (M41, M42) holds out at cm, the amplifier's inp, which is vcm in the gain-of-4 stage. A second gate (M39, M40) joins Cc's plate to rep, the drain of a replica of M6 at its current density (M31, 40/0.25) on 20 uA from vbn at the density of M7 (M32), which runs only while pre is high. So Cc is charged to out1's working level less vcm before it is joined, with the charge drawn from cm and not from the load. When en rises, the gates open, out1 joins a plate already at its working level, M6 takes its current and M7 is released with it. The replica follows M6 in either mode, because both take their current from vbn. The cm pin takes the precharge current until en rises, within the wake-up time below, and the charge is Cc times the distance of out1's working level from vcm, at most 3.2 pC (out1 at 0.56 V at slow_cold in the openloop bench of the same run).
 
 The current into the stage from vdd and through the ibias pin together is 0.13 nA (slow_cold) to 330.1 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switches (note 39 of the design notes). Out stays within 1 mV of a final value within 10 mV of vcm 0.68 us (fast_hot) to 0.76 us (slow_cold) after pd falls, and 1.05 us to 1.21 us with lp high. In that time out moves from vcm by 91.3 mV (slow_cold) to 134.0 mV (fast_cold), and by 70.1 mV to 119.8 mV with lp high, against the 250 mV of the project's wake_swing and lp_wake_swing rows (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup, wake_swing and the same rows with lp high). What is left of the swing is the charge that out1's own capacitance, at vdd until en, shares with Cc. Notes 36, 42 and 48 of the design notes give the earlier forms of the wake-up and their figures. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
 
@@ -418,14 +418,14 @@ The figures come from ``signoff run signoff/towgain.toml --release`` at its five
      - with lp high
    * - towgain_bias
      - M23, nfet_01v8 5/2 in two fingers, equal to M1 and beside it on the same gate line, and M24, nfet_01v8_lvt 4/0.5 in its drain, gate lp
-     - M23 joins M1, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. M24 drops a few mV at 5 uA in the drain, so M23 stays saturated at slow_cold.
+     - M23 joins M1, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. M24 sits in the drain, so its drop lowers M23's drain voltage and not its gate-source voltage, and M23 stays saturated at slow_cold.
    * - towgain_out
-     - R2, res_high_po 1.41/3.5 (1.06 kOhm), in series with R1, shorted by M22, nfet_01v8_lvt 20/0.5 (gate lpb), beside M23, pfet_01v8_lvt 40/0.5 (gate lp); M24 and M25, 1/0.5, make lpb
+     - R2, res_high_po 1.41/3.5 (1.06 kOhm at tt in an operating point of R2 alone with the kit's model, run by hand and not committed), in series with R1, shorted by M22, nfet_01v8_lvt 20/0.5 (gate lpb), beside M23, pfet_01v8_lvt 40/0.5 (gate lp); M24 and M25, 1/0.5, make lpb
      - R2 joins Rz, which moves the zero of Rz and Cc down with the lower gm6. At full power the gate's on-resistance is counted in Rz, and R1 is shorter by it (note 47 of the design notes).
 
-The bench's 10 uA reference enters through the ibias pin and is not halved, so the supply with lp high is 10 uA + (I - 10 uA) / 2, 190.5 uA at tt against 367.9 uA at full power, under the 210 uA of lp_supply_current. gm1 and the auxiliary amplifiers' unity-gain frequencies halve, so the unity-gain bandwidth falls to 8.35 MHz at tt and 7.13 MHz at slow_hot, and the auxiliary ratios rise to 5.71 or more. The phase margin is 59.05 deg or more, the DC gain 135.6 dB or more, and PSRR at 100 kHz 35.03 dB or more, about 6 dB under full power with the lower loop gain. Slew rate and closed-loop bandwidth halve, so a 0.5 V step settles in 905 ns at slow_hot. ``make headroom`` records every first-stage margin with lp high beside full power (records/headroom.txt): the least is 59.4 mV with lp high, at the mirror at fast_cold, and 71.5 mV at full power, over the 50 mV that the record's target requires.
+The bench's 10 uA reference enters through the ibias pin and is not halved, so the supply with lp high is 10 uA + (I - 10 uA) / 2, 190.5 uA at tt against 367.9 uA at full power, under the 210 uA of lp_supply_current. gm1 and the auxiliary amplifiers' unity-gain frequencies halve, so the unity-gain bandwidth falls to 8.35 MHz at tt and 7.13 MHz at slow_hot, and the auxiliary ratios rise to 5.71 or more. The phase margin is 59.05 deg or more, the DC gain 135.6 dB or more, and PSRR at 100 kHz 35.03 dB or more, about 6 dB under full power with the lower loop gain. Slew rate and closed-loop bandwidth halve (the model bench of the same run reads a rising slew of 8.86 V/us and 4.46 V/us at tt, and a falling slew of 5.69 V/us and 2.82 V/us), so a 0.5 V step settles in 905 ns at slow_hot. ``make headroom`` records every first-stage margin with lp high beside full power (records/headroom.txt): the least is 59.4 mV with lp high, at the mirror at fast_cold, and 71.5 mV at full power, over the 50 mV that the record's target requires.
 
-pd overrides lp, so a stage may wake from power-down straight into the mode, where vbp takes about twice as long to settle. The wake-up then takes 1.05 us to 1.21 us with out within 119.8 mV of vcm (section 6.3). A change of lp at rest moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value 0.32 us to 0.41 us after either edge (row mode_switch, the slower edge). Each edge is judged as a start-up, so an auxiliary amplifier that rails on an edge gives no figure. The model follows lp with a second parameter set (section 5).
+pd overrides lp, so a stage may wake from power-down straight into the mode, where vbp settles more slowly at half current. The wake-up then takes 1.05 us to 1.21 us with out within 119.8 mV of vcm (section 6.3). A change of lp at rest moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value 0.32 us to 0.41 us after either edge (the same run, row mode_switch, the slower edge, with the excursion from its post.log at each corner). Each edge is judged as a start-up, so an auxiliary amplifier that rails on an edge gives no figure. The model follows lp with a second parameter set (section 5).
 
 7. Layout
 =========
@@ -547,7 +547,7 @@ Every strap between two leaves is compared with the wire load that the sheets gi
 The macro's LVS reference is a netlist of the same sheets without their ideal wire loads, which carry lvs_ignore and are left out when xschem netlists with its lvs_ignore variable set (build/xschem/lvs/towgain_g4.spice). The simulation netlists keep them.
 Each auxiliary MIM was made smaller by the capacitance extracted on its output net, by the wiring and drain of its power-down switch, and by the gate capacitance that the wider cascodes of the re-split first stage add to gp and gn (5.40 um and 5.14 um squares, note 35 of the design notes). The ratios at slow_cold are 5.16 (boost_p) and 5.32 (boost_n) with every leaf extracted, and 5.87 and 5.71 with lp high (records/aux_ratio.txt).
 
-A receiver places the macro from its LEF abstract, which make writes with Magic from the macro's GDS to build/lef/towgain_g4.lef (lef/abstract.tcl). Each pin is the labelled area on its own metal, and vdd and vss are marked as power and ground. Every other shape, the rest of each pin's net included, lies under an obstruction that covers the extent of its layer. The abstract is 182.32 um by 109.5 um, the size of the layout. The lef check of signoff/towgain_g4.toml compares it with the layout, and tests/test_lef.py compares its size and pins with the GDS and its pins with the ports of the LVS netlist.
+A receiver places the macro from its LEF abstract, which make writes with Magic from the macro's GDS to build/lef/towgain_g4.lef (lef/abstract.tcl). Each pin is the labelled area on its own metal, and vdd and vss are marked as power and ground. Every other shape, the rest of each pin's net included, lies under an obstruction that covers the extent of its layer. The abstract is 182.32 um by 109.5 um, the size of the layout (the lef check of ``signoff run signoff/towgain_g4.toml --release``). The lef check of signoff/towgain_g4.toml compares it with the layout, and tests/test_lef.py compares its size and pins with the GDS and its pins with the ports of the LVS netlist.
 
 8. Verification
 ===============

@@ -348,7 +348,7 @@ DR19 needs a command bench that reads each inter-cell net from the macro's flat 
 47. Phase margin of the low-power mode with the planned Rz segment
 ===========================================================
 
-With lp high every branch runs at half its current and gm6 falls by about 0.65, so the zero of Rz and Cc moves up while the second pole moves down. The planned segment of about 0.55 Rz (res_high_po 1.41/2.3, 794 Ohm) gave a phase margin of 56.2 deg at fast_hot with lp high, 1.2 deg over the limit of lp_phase_margin, and 68.4 deg at tt (``signoff sim signoff/towgain.toml openloop --corner CORNER --schematic --at lp=1``). Rz at full power is R1 (1.20 kOhm) with the on-resistance of two transmission gates, 145 Ohm to 590 Ohm each over the corners and out1's level, so a segment of 0.55 of R1 alone falls short of the 1.55 times that the half-current gm6 asks for. R2 is now 1.41/3.5 (1.06 kOhm): the margin with lp high is 59.3 deg at fast_hot and 71.8 deg at tt, and lp_settling stays under 880 ns at every corner. The second gate across R2 is in series with Rz at full power. With R1 kept at 4.1 um it raised the full-power unity-gain frequency at slow_cold to 24.3 MHz, where the largest over the five corners had been 21.7 MHz, and took the auxiliary ratios there from 5.22 and 5.39 to 4.65 and 4.82 with the six leaves extracted (``signoff run signoff/towgain.toml --release``), because the gate's on-resistance was added to Rz rather than counted in it. R1 is now 3.6 um, shorter by about the gate's resistance: the ratios at slow_cold are 5.16 and 5.32, the full-power margin at fast_hot 60.2 deg and the margin with lp high 59.1 deg there (``signoff sim signoff/towgain.toml openloop boost_p boost_n --corner CORNER``, each at lp low and high, with the six leaves extracted).
+With lp high every branch runs at half its current and gm6 falls by about 0.65, so the zero of Rz and Cc moves up while the second pole moves down. The planned segment of about 0.55 Rz (res_high_po 1.41/2.3, 794 Ohm) gave a phase margin of 56.2 deg at fast_hot with lp high, 1.2 deg over the limit of lp_phase_margin, and 68.4 deg at tt (``signoff sim signoff/towgain.toml openloop --corner CORNER --schematic --at lp=1``). Rz at full power is R1 (1.20 kOhm) with the on-resistance of two transmission gates, 145 Ohm to 590 Ohm each over the corners and out1's level (operating points of the resistors and of one gate alone with the kit's models at tt, ss and ff, run by hand and not committed), so a segment of 0.55 of R1 alone falls short of the 1.55 times that the half-current gm6 asks for. R2 is now 1.41/3.5 (1.06 kOhm at tt in the same kind of operating point): the margin with lp high is 59.3 deg at fast_hot and 71.8 deg at tt, and lp_settling stays under 880 ns at every corner. The second gate across R2 is in series with Rz at full power. With R1 kept at 4.1 um it raised the full-power unity-gain frequency at slow_cold to 24.3 MHz, where the largest over the five corners had been 21.7 MHz, and took the auxiliary ratios there from 5.22 and 5.39 to 4.65 and 4.82 with the six leaves extracted (``signoff run signoff/towgain.toml --release``), because the gate's on-resistance was added to Rz rather than counted in it. R1 is now 3.6 um, shorter by about the gate's resistance: the ratios at slow_cold are 5.16 and 5.32, the full-power margin at fast_hot 60.2 deg and the margin with lp high 59.1 deg there (``signoff sim signoff/towgain.toml openloop boost_p boost_n --corner CORNER``, each at lp low and high, with the six leaves extracted).
 
 48. Wake-up with Cc precharged to out1's working level
 ======================================================
@@ -379,7 +379,7 @@ Note 36 left wake_swing missed at slow_cold (335 mV) and fast_hot (273 mV), and 
      - 117 / 99 at tt, 89 / 84 at slow_cold, 108 / 89 at slow_hot, 128 / 128 at fast_cold, 92 / 66 at fast_hot, 117 / 91 at ff_hot_low
      - stands
 
-Form d stands. When en rises, out1 joins a plate already at its working level, so M6 takes its current at once and the sink is released with it. The rest of the swing is the charge that out1's own capacitance, at vdd until then, shares with Cc. The wake-up takes 0.65 us to 0.72 us at full power and 0.92 us to 1.20 us with lp high, the replica adds nothing to the supply current once en is high (366.9 uA at tt on the schematic), and pd_current is unchanged (323 nA at fast_hot). The release is ordered by vbo's level, which shows that the first stage is biased, and the cm pin takes the precharge current for about 0.5 us after pd falls.
+Form d stands. When en rises, out1 joins a plate already at its working level, so M6 takes its current at once and the sink is released with it. The rest of the swing is the charge that out1's own capacitance, at vdd until then, shares with Cc. The wake-up takes 0.65 us to 0.72 us at full power and 0.92 us to 1.20 us with lp high, the replica adds nothing to the supply current once en is high (366.9 uA at tt, ``signoff sim signoff/towgain.toml supply --corner tt --schematic``), and pd_current is unchanged (323 nA at fast_hot, ``signoff sim signoff/towgain.toml powerdown --corner fast_hot --schematic``). The release is ordered by vbo's level, which shows that the first stage is biased, and the cm pin takes the precharge current for about 0.5 us after pd falls.
 
 49. Overload transient of the model bench with lp tied straight to vdd
 ======================================================================
@@ -400,3 +400,8 @@ The first drawing of the precharge devices failed DRC in both decks (``signoff r
 =====================================================
 
 Once the rows of the low-power mode carried ``at = {lp = 1}``, every ``signoff sim`` of a bench with such a row also ran it with lp high, in a folder of its own (tt_lp_1 beside tt). ``make curves`` then drew no full-power curve (``curves: no openloop plot: build/curves/openloop/spec/openloop: 2 runs at tt (tt, tt_lp_1)``), and the run of openloop with ``--at lp=1`` for the curve of the mode exited 1, because it judged the full-power ugbw row at lp high too (8.35 MHz against 10 MHz). towgain/curves.py now takes the corner's own folder where both are present, and make ignores the exit status of the lp run, whose folder towgain.curves reads and checks. The records of ``make records`` keep the lp runs that their benches now make. In records/overload_step.txt the 300 mV overload with lp high gives no settling figure at slow_cold (``step: no figure: settling after 2.5 us: the trace ends outside its settling band``), because the halved slew does not finish the 1.2 V output step within the step deck's window; no row asks for it.
+
+53. Net names and table inputs lost in the low-power work
+=========================================================
+
+Three slips stopped a build while the mode and the new wake-up went in. When the latch of towgain_out was removed, xschem exited 10 with ``Error: undriven node: en``: the label that named en sat on the wire to the removed M11, so the drains of the new inverter M28 and M29 formed an unnamed net and en kept only gates. A label on the en wire beside M15 and M16 names it again. In the first drawing of the new devices, the extraction of towgain_out gave en in three pieces, because the rewrite of that section dropped the local interconnect that joins the M15 and M16 gates and the contact at their input (``signoff run signoff/towgain_out.toml``); both were restored. ``make tables`` then wrote nothing twice: first because lp_boost_p_ugf_ratio and lp_boost_n_ugf_ratio had no unit, which the locked ratio rows give as x, and then because values.csv names the place of a row with ``at`` as ``tt lp=1``, which towgain/datasheet.py read as a corner of its own (``row lp_supply_current has a value at tt lp=1, which is not one of its corners``). Both rows now carry unit x, and the corner is the first word of the place, with a test in tests/test_datasheet.py.

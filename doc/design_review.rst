@@ -129,7 +129,7 @@ The plan of towgain was reviewed before any circuit existed, by working concrete
    * - DR23
      - With Rz fixed, the zero of Rz and Cc moves up as gm6 falls, so the phase margin falls with lp high instead of rising, and with the re-split stage's Cc it would land near the 55 deg of lp_phase_margin.
      - serious
-     - R2 of towgain_out, res_high_po 1.41/3.5 (1.06 kOhm), is in series with Rz with lp high and shorted at full power by a low-Vt transmission gate (M22, M23). The planned 0.55 Rz left 1.2 deg of margin at fast_hot, so R2 is about 0.75 Rz, and R1 is 3.6 um, shorter by the gate's on-resistance, which is counted in Rz at full power (note 47 of the design notes).
+     - R2 of towgain_out, res_high_po 1.41/3.5 (1.06 kOhm at tt in an operating point of R2 alone, run by hand and not committed), is in series with Rz with lp high and shorted at full power by a low-Vt transmission gate (M22, M23). The planned 0.55 Rz left 1.2 deg of margin at fast_hot, so R2 is about 0.75 Rz, and R1 is 3.6 um, shorter by the gate's on-resistance, which is counted in Rz at full power (note 47 of the design notes).
      - lp_phase_margin at every corner, 59.05 deg (fast_hot) to 85.77 deg, and phase_margin 60.24 deg or more. The model bench closes the gate across R2 at full power and opens it with lp high when it measures Rz (note 50).
    * - DR24
      - The bench's 10 uA reference is counted in the supply row and is not halved, so the supply with lp high is 10 uA + (I - 10 uA) / 2, about 197.5 uA for the 385 uA that the re-split stage might need, against a planned 200 uA. A switch in the source of the second diode would also leave every copy at 51% to 53%.

@@ -30,13 +30,13 @@ The amplifier cell towgain_amp has the eight pins below, in this order. The gain
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | supply | ground |
 | ibias | input | 10 uA bias current, sourced into the pin from vdd, open in power-down |
-| inp | input | non-inverting input, at vcm (1.0 V) in the application; out is held at inp for about 0.5 us after pd falls |
+| inp | input | non-inverting input, at vcm (1.0 V) in the application; out is held at inp after pd falls until the output stage is released |
 | inn | input | inverting input |
 | out | output | 0.75 V to 1.25 V with every device saturated, 10 pF ADC load, high impedance in power-down |
 | pd | input | power-down, active high, CMOS levels between vss and vdd, tied to vss where the amplifier stays on |
 | lp | input | low-power mode, active high, CMOS levels between vss and vdd, tied to vss where the amplifier runs at full power |
 
-pd and lp set the three states of the following table. pd overrides lp, and a stage may wake from power-down straight into either mode.
+pd and lp set the three states of the following table, with the figures of `signoff run signoff/towgain.toml --release` over its five corners (rows supply_current, ugbw, pd_current and their lp rows, and lp_settling). pd overrides lp, and a stage may wake from power-down straight into either mode.
 
 | pd | lp | state |
 |---|---|---|
@@ -44,9 +44,9 @@ pd and lp set the three states of the following table. pd overrides lp, and a st
 | low | high | low power: every branch current halved, 190.5 uA at tt, unity-gain bandwidth 7.13 MHz or more, settling within 905 ns |
 | high | either | power-down: the ibias pin open, 330.1 nA or less from vdd and through the pin together |
 
-With lp high a second diode of towgain_bias, equal to the reference diode M1, joins it through a low-Vt switch in its drain, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. The bench's 10 uA is not halved, so the supply at lp is 10 uA + (I - 10 uA) / 2. A res_high_po segment of Rz (R2, 1.06 kOhm), shorted at full power by a low-Vt transmission gate, moves the zero of Rz and Cc with the lower gm6. Every row of the mode is listed in section 2 beside its full-power figure, and doc/curves/openloop_lp.png gives the open-loop curves of both modes at tt. A change of lp moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value within 0.41 us of either edge (row mode_switch).
+With lp high a second diode of towgain_bias, equal to the reference diode M1, joins it through a low-Vt switch in its drain, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. The bench's 10 uA is not halved, so the supply at lp is 10 uA + (I - 10 uA) / 2. A res_high_po segment of Rz (R2, 1.06 kOhm at tt in an operating point of R2 alone with the kit's model, run by hand and not committed), shorted at full power by a low-Vt transmission gate, moves the zero of Rz and Cc with the lower gm6. Every row of the mode is listed in section 2 beside its full-power figure, and doc/curves/openloop_lp.png gives the open-loop curves of both modes at tt. A change of lp moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value within 0.41 us of either edge (the same run, row mode_switch, and its post.log at each corner for the excursion).
 
-With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.13 nA to 330.1 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within 0.76 us at full power and 1.21 us with lp high, and out moves from vcm by at most 134.0 mV at full power and 119.8 mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge current of Cc, about 3 pC, in that time. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
+With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.13 nA to 330.1 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within 0.76 us at full power and 1.21 us with lp high, and out moves from vcm by at most 134.0 mV at full power and 119.8 mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge charge of Cc in that time, 7.2 pF times the distance of out1's working level from vcm, at most 3.2 pC (out1 at 0.56 V at slow_cold in the openloop bench of the same run). Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
 
 ## 2. Results
 
@@ -140,7 +140,7 @@ Each leaf is drawn by a short Magic script in layout/ that places the kit's devi
 
 The procedures that every cell script uses (a box, a via stack, a port label, a tap strip, a device call) are in layout/helpers.tcl, which draws no device and routes nothing.
 
-The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the eight pins on metal: vdd and vss on the rails, ibias, lp, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 364.9 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 366.8 ns to 394.7 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.61 fF against 6 fF, gp and gn carry 3.48 fF and 1.79 fF against 8 fF, and the strap from vcm to the cm pin of towgain_out 8.89 fF against 30 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner). make also writes the macro's LEF abstract, build/lef/towgain_g4.lef, with Magic (lef/abstract.tcl): each pin on its own metal, the rest of the layout as obstructions, 182.32 um by 109.5 um. A receiver places the macro from it, and the lef check of signoff/towgain_g4.toml judges it against the layout.
+The macro towgain_g4 is the cell that a receiver places. layout/towgain_g4.tcl places the six leaves at fixed coordinates and draws their straps, a vdd rail along the top and a vss rail along the bottom, and the eight pins on metal: vdd and vss on the rails, ibias, lp, pd and vcm on the left edge, in and out on the right edge. towgain_fc sits about 33 um from towgain_out, and the sum node runs 16 um straight up from the network to the pair. signoff/towgain_g4.toml signs off the macro on its flat extraction, every leaf and strap included, against an LVS netlist of the same sheets without their ideal wire loads (build/xschem/lvs/towgain_g4.spice). It settles the 0.5 V step of the gain-of-4 stage in 364.9 ns (fast_cold) to 393.6 ns (slow_cold) over the five corners (`signoff run signoff/towgain_g4.toml --release`), beside 366.8 ns to 394.7 ns at the same corners for the six leaves extracted with the sheet's wire loads between them (`signoff run signoff/towgain.toml --release`). Its wiring row compares the capacitance of each strap between two leaves (the net's total in the macro less its parts in the leaves' own extractions) with the wire load that signoff/towgain.toml simulates on that net: every strap is under its load, the closest being sp_l with 3.61 fF against 6 fF, gp and gn carry 3.48 fF and 1.79 fF against 8 fF, and the strap from vcm to the cm pin of towgain_out 8.89 fF against 30 fF (records/wire_loads.txt, from `make records/wire_loads.txt`, and the wiring bench of `signoff run signoff/towgain_g4.toml --release`, whose capacitances hold at every corner). make also writes the macro's LEF abstract, build/lef/towgain_g4.lef, with Magic (lef/abstract.tcl): each pin on its own metal, the rest of the layout as obstructions, 182.32 um by 109.5 um as the lef check of `signoff run signoff/towgain_g4.toml --release` reads it. A receiver places the macro from it, and the lef check of signoff/towgain_g4.toml judges it against the layout.
 
 ## 4. Tools
 
