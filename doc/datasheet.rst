@@ -547,7 +547,7 @@ Every strap between two leaves is compared with the wire load that the sheets gi
 The macro's LVS reference is a netlist of the same sheets without their ideal wire loads, which carry lvs_ignore and are left out when xschem netlists with its lvs_ignore variable set (build/xschem/lvs/towgain_g4.spice). The simulation netlists keep them.
 Each auxiliary MIM was made smaller by the capacitance extracted on its output net, by the wiring and drain of its power-down switch, and by the gate capacitance that the wider cascodes of the re-split first stage add to gp and gn (5.40 um and 5.14 um squares, note 35 of the design notes). The ratios at slow_cold are 5.16 (boost_p) and 5.32 (boost_n) with every leaf extracted, and 5.87 and 5.71 with lp high (records/aux_ratio.txt).
 
-A receiver places the macro from its LEF abstract, which make writes with Magic from the macro's GDS to build/lef/towgain_g4.lef (lef/abstract.tcl). Each pin is the labelled area on its own metal, and vdd and vss are marked as power and ground. Every other shape, the rest of each pin's net included, lies under an obstruction that covers the extent of its layer. The abstract is 182.32 um by 109.5 um, the size of the layout (the lef check of ``signoff run signoff/towgain_g4.toml --release``). The lef check of signoff/towgain_g4.toml compares it with the layout, and tests/test_lef.py compares its size and pins with the GDS and its pins with the ports of the LVS netlist.
+A receiver places the macro from its LEF abstract, which make writes with Magic from the macro's GDS to build/lef/towgain_g4.lef (lef/abstract.tcl). Each pin is the labelled area on its own metal, and vdd and vss are marked as power and ground. Every other shape, the rest of each pin's net included, lies under an obstruction that covers the extent of its layer. The abstract is 182.32 um by 109.5 um, the size of the layout (the lef check of ``signoff run signoff/towgain_g4.toml --release``). The lef check of signoff/towgain_g4.toml compares it with the layout, and tests/test_lef.py holds its pins to the ports of the LVS netlist and to the metals of the pin table of section 2.
 
 8. Verification
 ===============
