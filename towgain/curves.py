@@ -141,25 +141,44 @@ def figure_of(what, action):
 # Plots
 # ----------------------------------------------------------------------------
 
-def plot_openloop(folder, path):
+def open_loop(folder, what):
+    """(caption, frequency, loop gain, margins, phase reference) of an openloop run."""
     run, caption = open_run(folder)
     frequency, response, _ = post.probe_loop(run, "loop", "v(out)", "i(vprobe)")
-    found = figure_of("open loop", lambda: post.read_margins(frequency, response, "main loop"))
+    found = figure_of(what, lambda: post.read_margins(frequency, response, "main loop"))
+    return caption, frequency, response, found, -180 + 360 * round(found["dc_phase_deg"] / 360)
+
+
+def bode_axes(figure):
+    return figure.subplots(2, 1, sharex=True, height_ratios=(3, 2))
+
+
+def finish_bode(gain_axes, phase_axes, frequency):
+    gain_axes.axhline(0, color="0.4", linewidth=0.8)
+    gain_axes.set_ylabel("gain (dB)")
+    phase_axes.yaxis.set_major_locator(MultipleLocator(90))
+    phase_axes.set_ylabel("phase (deg)")
+    phase_axes.set_xlabel("frequency (Hz)")
+    for axes in (gain_axes, phase_axes):
+        axes.xaxis.set_major_locator(LogLocator(base=10, numticks=20))
+        log_grid(axes)
+    phase_axes.set_xlim(frequency[0], frequency[-1])
+
+
+def plot_openloop(folder, path):
+    caption, frequency, response, found, reference = open_loop(folder, "open loop")
     phase = loop.phase_deg(response)
     unity, margin = found["unity_hz"], found["pm_deg"]
-    reference = -180 + 360 * round(found["dc_phase_deg"] / 360)
 
     # gain, then phase, with the unity-gain crossing
     figure = new_figure()
-    gain_axes, phase_axes = figure.subplots(2, 1, sharex=True, height_ratios=(3, 2))
+    gain_axes, phase_axes = bode_axes(figure)
     gain_axes.semilogx(frequency, 20 * np.log10(np.abs(response)), color="C0")
-    gain_axes.axhline(0, color="0.4", linewidth=0.8)
     gain_axes.plot(unity, 0, "o", color="C3", markersize=4)
     gain_axes.annotate(f"GBW {unity / 1e6:.1f} MHz", (unity, 0), xytext=(6, 8), textcoords="offset points",
                        ha="left", fontsize=9, color="C3")
     gain_axes.annotate(f"{found['gain_db']:.0f} dB at {frequency[0]:g} Hz", (frequency[0], found["gain_db"]),
                        xytext=(6, -14), textcoords="offset points", fontsize=9)
-    gain_axes.set_ylabel("gain (dB)")
 
     phase_axes.semilogx(frequency, phase, color="C0")
     phase_axes.axhline(reference, color="0.4", linewidth=0.8)
@@ -167,17 +186,11 @@ def plot_openloop(folder, path):
                         arrowprops={"arrowstyle": "<->", "color": "C3", "shrinkA": 0, "shrinkB": 0})
     phase_axes.annotate(f"PM {margin:.1f}°", (unity, reference + margin / 2), xytext=(6, 0),
                         textcoords="offset points", va="center", fontsize=9, color="C3")
-    phase_axes.set_ylabel("phase (deg)")
-    phase_axes.set_xlabel("frequency (Hz)")
     lowest = min(np.min(phase), reference)
     phase_axes.set_ylim(45 * np.floor(lowest / 45) - 10, 45 * np.ceil(max(np.max(phase), 0) / 45) + 10)
-    phase_axes.yaxis.set_major_locator(MultipleLocator(90))
-
     for axes in (gain_axes, phase_axes):
         axes.axvline(unity, color="C3", linestyle=":", linewidth=0.8)
-        axes.xaxis.set_major_locator(LogLocator(base=10, numticks=20))
-        log_grid(axes)
-    phase_axes.set_xlim(frequency[0], frequency[-1])
+    finish_bode(gain_axes, phase_axes, frequency)
     titled(figure, "Open-loop gain and phase into 10 pF and the feedback network", caption)
     size = save(figure, path)
     return size, f"GBW {unity / 1e6:.3f} MHz, PM {margin:.2f} deg, DC gain {found['gain_db']:.1f} dB"
@@ -186,14 +199,11 @@ def plot_openloop(folder, path):
 def plot_modes(folders, path):
     """Open-loop gain and phase at full power and with lp high, from two openloop runs."""
     figure = new_figure()
-    gain_axes, phase_axes = figure.subplots(2, 1, sharex=True, height_ratios=(3, 2))
+    gain_axes, phase_axes = bode_axes(figure)
     figures, captions = [], []
     for (mode, folder), color in zip(folders, ("C0", "C1")):
-        run, caption = open_run(folder)
-        frequency, response, _ = post.probe_loop(run, "loop", "v(out)", "i(vprobe)")
-        found = figure_of(f"open loop, {mode}", lambda: post.read_margins(frequency, response, "main loop"))
+        caption, frequency, response, found, reference = open_loop(folder, f"open loop, {mode}")
         unity, margin = found["unity_hz"], found["pm_deg"]
-        reference = -180 + 360 * round(found["dc_phase_deg"] / 360)
         label = f"{mode}: GBW {unity / 1e6:.1f} MHz, PM {margin:.1f}°"
         gain_axes.semilogx(frequency, 20 * np.log10(np.abs(response)), color=color, label=label)
         gain_axes.plot(unity, 0, "o", color=color, markersize=4)
@@ -203,18 +213,10 @@ def plot_modes(folders, path):
         figures.append(f"{mode} GBW {unity / 1e6:.3f} MHz, PM {margin:.2f} deg, DC gain {found['gain_db']:.1f} dB")
         captions.append(caption)
 
-    gain_axes.axhline(0, color="0.4", linewidth=0.8)
-    gain_axes.set_ylabel("gain (dB)")
     gain_axes.legend(fontsize=8, loc="upper right")
     phase_axes.axhline(-180, color="0.4", linewidth=0.8)
     phase_axes.set_ylim(-280, 10)
-    phase_axes.yaxis.set_major_locator(MultipleLocator(90))
-    phase_axes.set_ylabel("phase (deg)")
-    phase_axes.set_xlabel("frequency (Hz)")
-    for axes in (gain_axes, phase_axes):
-        axes.xaxis.set_major_locator(LogLocator(base=10, numticks=20))
-        log_grid(axes)
-    phase_axes.set_xlim(frequency[0], frequency[-1])
+    finish_bode(gain_axes, phase_axes, frequency)
     titled(figure, "Open-loop gain and phase at full power and with lp high", f"{captions[0]}, and --at lp=1 for lp high")
     size = save(figure, path)
     return size, "; ".join(figures)
