@@ -114,7 +114,8 @@ C {lab_pin.sym} -140 -60 0 1 {name=l38 lab=vdd}
 T {M10 4/0.5: releases M7 once en is set} 240 130 0 0 0.15 0.15 {layer=13}
 T {M19 lvt 20/0.5, M20 lvt 40/0.5: Rz switch, open until M6 conducts,
 so out1 leaves vdd without dragging out through Cc; 100 Ohm counted in Rz} -380 -160 0 0 0.15 0.15 {layer=13}
-T {M21 1/0.15: Cc discharged to out in power-down} -380 110 0 0 0.15 0.15 {layer=13}
+T {M21 1/0.15: discharges Cc to out in power-down,
+but not at 1.62 V and 85 C (too little gate drive)} -380 110 0 0 0.15 0.15 {layer=13}
 T {release of M7 and of the Miller path: en once vbo is up, so once the first stage is biased} 440 -320 0 0 0.2 0.2 {}
 T {low-power mode: Rz segment and its short} -880 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -800 -60 0 0 {name=R2 W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}

@@ -46,7 +46,7 @@ pd and lp set the three states of the following table, with the figures of `sign
 
 With lp high a second diode of towgain_bias, equal to the reference diode M1, joins it through a low-Vt switch in its drain, so the 10 uA of the ibias pin sets vbn at 5 uA a finger and every copy of vbn, vbp, vcn, vcp and vbo runs at half its current. The bench's 10 uA is not halved, so the supply at lp is 10 uA + (I - 10 uA) / 2. A res_high_po segment of Rz (R2, 1.06 kOhm at tt in an operating point of R2 alone with the kit's model, run by hand and not committed), shorted at full power by a low-Vt transmission gate, moves the zero of Rz and Cc with the lower gm6. Every row of the mode is listed in section 2 beside its full-power figure, and doc/curves/openloop_lp.png gives the open-loop curves of both modes at tt. A change of lp moves out from vcm by at most 47.2 mV, and out is back within 1 mV of its final value within 0.41 us of either edge (the same run, row mode_switch, and its post.log at each corner for the excursion).
 
-With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.13 nA to 330.1 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within 0.76 us at full power and 1.21 us with lp high, and out moves from vcm by at most 134.0 mV at full power and 119.8 mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge charge of Cc in that time, 7.2 pF times the distance of out1's working level from vcm, at most 3.2 pC (out1 at 0.56 V at slow_cold in the openloop bench of the same run). Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
+With pd high the ibias pin opens, the bias lines and both boosted cascode gates are held at the rails that turn their devices off, and out1 is pulled to vdd. The stage then takes 0.13 nA to 330.1 nA from vdd and through the ibias pin together, the most at fast_hot through the low-Vt switches of Rz (`signoff run signoff/towgain.toml --release`, rows pd_current and lp_pd_current, at its five corners). After pd falls, the output stage is released once vbo, the last bias line to come up, passes the threshold of a skewed inverter, that is once the first stage is biased. Until then out is held at inp, out1 at vdd, and Cc's plate at a replica of M6 at its working current density, so Cc is already charged to out1's working level less vcm when it joins out1. The stage wakes within 0.76 us at full power and 1.21 us with lp high, and out moves from vcm by at most 134.0 mV at full power and 119.8 mV with lp high (the same run, rows wakeup, wake_swing, lp_wakeup and lp_wake_swing). A reference that feeds ibias must saturate against vdd when the pin opens, as a PMOS mirror does, and the source of inp must take the precharge charge of Cc in that time. That charge scales with Cc, which follows the kit's MIM corner, and with the distance of out1's working level from vcm, and the macro's wiring to Cc's plate and the input pair add to it. At slow_cold it exceeds 3.2 pC, the drawn 7.2 pF times that distance (out1 at 0.56 V in the openloop bench of the same run), and at 1.62 V and 85 C with fast transistors it is larger again, because Cc is not discharged in power-down there. Section 6.3 of the datasheet gives the switches and the wake-up order, and doc/curves/wakeup.png the wake-up at tt.
 
 ## 2. Results
 
