@@ -381,7 +381,7 @@ pd high turns the amplifier off, whatever lp is. towgain_bias makes pdb with one
      - pd
      - discharges Cc to out, except at 1.62 V and 85 C, where pd gives it too little gate drive
 
-The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. In towgain_out a skewed inverter (M26, nfet_01v8_lvt 4/0.5, under M27, pfet_01v8 0.42/8) turns x low once vbo passes 0.39 V to 0.53 V (a DC sweep of the two devices alone at the five corners and at 1.62 V fast hot and 1.98 V slow cold, run by hand and not committed), below its working level of 0.64 V to 0.78 V in either mode (the end of the wakeup runs of ``signoff run signoff/towgain.toml --release``), and en follows x through one inverter. Until en is high, a NOR of pd and en holds pre high, and pre does three things. M10 keeps M7 off and the Rz switch keeps Cc off out1, while M30 holds out1 at vdd, so M6 stays off. A low-Vt transmission gate (M41, M42) holds out at cm, the amplifier's inp, which is vcm in the gain-of-4 stage. A second gate (M39, M40) joins Cc's plate to rep, the drain of a replica of M6 at its current density (M31, 40/0.25) on 20 uA from vbn at the density of M7 (M32), which runs only while pre is high. So Cc is charged to out1's working level less vcm before it is joined, with the charge drawn from cm and not from the load. When en rises, the gates open, out1 joins a plate already at its working level, M6 takes its current and M7 is released with it. The replica follows M6 in either mode, because both take their current from vbn. The cm pin takes the precharge current until en rises, within the wake-up time below. The charge scales with Cc, which follows the kit's MIM corner, and with the distance of out1's working level from vcm, and the macro's wiring to Cc's plate and the input pair add to it. At slow_cold, with the MIM capacitors at their high corner, it exceeds 3.2 pC, the drawn 7.2 pF times that distance (out1 at 0.56 V in the openloop bench of the same run). At 1.62 V and 85 C with fast transistors it is larger again, because M21 leaves Cc charged in power-down there (the table above) and the precharge must also remove that charge. No bench of the project integrates the current of the cm pin; these statements rest on transients run by hand on the schematic at the five corners, the five crossings of ``make crossings`` and 1.62 V and 85 C with typical transistors, which integrate the current of the vcm source from pd's falling edge, and are not committed.
+The wake-up is ordered by levels. vbo, the copy of vbn that biases the tail of towgain_fc and the 3 uA hold-down sink M9 of towgain_out, follows only once vbp has settled, because it is the current of a copy of the vbp stack. In towgain_out a skewed inverter (M26, nfet_01v8_lvt 4/0.5, under M27, pfet_01v8 0.42/8) turns x low once vbo passes 0.39 V to 0.53 V (a DC sweep of the two devices alone at the five corners and at 1.62 V fast hot and 1.98 V slow cold, run by hand and not committed), below its working level of 0.64 V to 0.78 V in either mode (the end of the wakeup runs of ``signoff run signoff/towgain.toml --release``), and en follows x through one inverter. Until en is high, a NOR of pd and en holds pre high, and pre does three things. M10 keeps M7 off and the Rz switch keeps Cc off out1, while M30 holds out1 at vdd, so M6 stays off. A low-Vt transmission gate (M41, M42) holds out at cm, the amplifier's inp, which is vcm in the gain-of-4 stage. A second gate (M39, M40) joins Cc's plate to rep, the drain of a replica of M6 at its current density (M31, 40/0.25) on 20 uA from vbn at the density of M7 (M32), which runs only while pre is high. So Cc is charged to out1's working level less vcm before it is joined, with the charge drawn from cm and not from the load. When en rises, the gates open, out1 joins a plate already at its working level, M6 takes its current and M7 is released with it. The replica follows M6 in either mode, because both take their current from vbn. The cm pin takes the precharge current until en rises, within the wake-up time below. The charge scales with Cc, which follows the kit's MIM corner, and with the distance of out1's working level from vcm, and the macro's wiring to Cc's plate and the input pair add to it. At slow_cold, with the MIM capacitors at their high corner, it exceeds 3.2 pC, the drawn 7.2 pF times that distance (out1 at 0.56 V in the openloop bench of the same run). At 1.62 V and 85 C with fast transistors it is larger again, because M21 leaves Cc charged in power-down there (the table above) and the precharge must also remove that charge. No bench of the project integrates the current of the cm pin; note 54 of the design notes gives the runs by hand behind these statements.
 
 The current into the stage from vdd and through the ibias pin together is 0.13 nA (slow_cold) to 330.1 nA (fast_hot) with pd high, most of it at the hot corners the channel leakage of the low-Vt Rz switches (note 39 of the design notes). Out stays within 1 mV of a final value within 10 mV of vcm 0.68 us (fast_hot) to 0.76 us (slow_cold) after pd falls, and 1.05 us to 1.21 us with lp high. In that time out moves from vcm by 91.3 mV (slow_cold) to 134.0 mV (fast_cold), and by 70.1 mV to 119.8 mV with lp high, against the 250 mV of the project's wake_swing and lp_wake_swing rows (``signoff run signoff/towgain.toml --release``, rows pd_current, wakeup, wake_swing and the same rows with lp high). What is left of the swing is the charge that out1's own capacitance, at vdd until en, shares with Cc. Notes 36, 42 and 48 of the design notes give the earlier forms of the wake-up and their figures. The wake-up is timed from two starts in one run, the operating point with pd high and 2 us of power-down entered from the active state, and the slower is given. The power-down benches print no figure unless gp, gn, out1 and the five bias lines sit within 50 mV of the rails that hold them.
 

@@ -407,6 +407,6 @@ Once the rows of the low-power mode carried ``at = {lp = 1}``, every ``signoff s
 Three slips stopped a build while the mode and the new wake-up went in. When the latch of towgain_out was removed, xschem exited 10 with ``Error: undriven node: en``: the label that named en sat on the wire to the removed M11, so the drains of the new inverter M28 and M29 formed an unnamed net and en kept only gates. A label on the en wire beside M15 and M16 names it again. In the first drawing of the new devices, the extraction of towgain_out gave en in three pieces, because the rewrite of that section dropped the local interconnect that joins the M15 and M16 gates and the contact at their input (``signoff run signoff/towgain_out.toml``); both were restored. ``make tables`` then wrote nothing twice: first because lp_boost_p_ugf_ratio and lp_boost_n_ugf_ratio had no unit, which the locked ratio rows give as x, and then because values.csv names the place of a row with ``at`` as ``tt lp=1``, which towgain/datasheet.py read as a corner of its own (``row lp_supply_current has a value at tt lp=1, which is not one of its corners``). Both rows now carry unit x, and the corner is the first word of the place, with a test in tests/test_datasheet.py.
 
 54. Cc not discharged in power-down at 1.62 V and 85 C, and the wake-up charge from vcm
-========================================================================================
+=======================================================================================
 
-The documents bounded the precharge charge that the cm pin takes in a wake-up at 3.2 pC, the drawn 7.2 pF times the distance of out1 from vcm at slow_cold. The bound was computed and never measured. It left out the MIM corner, the wiring to Cc's plate and the input pair. It also left out M21's weak gate drive at 1.62 V and 85 C: pd gives M21 too little drive there to hold the plate against leakage from the low-Vt PMOS of the Rz switch, whose out1 side is held at vdd. A power-down operating point, run by hand on the schematic and not committed (a copy of the powerdown deck that reads the plate, under ``signoff sim --schematic``), leaves the plate 0.50 V above out with fast transistors at 1.62 V and 85 C, 0.20 V with typical ones there, and 27 mV at slow_hot. A copy of that deck that integrates the current of the vcm source from pd's falling edge to 4 us gives 3.26 pC at slow_cold and 4.29 pC with fast transistors at 1.62 V and 85 C. It gives less than the drawn 7.2 pF times that distance at the low MIM corner: 1.73 pC against 1.89 pC at fast_hot. The fix is in the documents: the README and section 6.3 of the datasheet withdraw the bound. The circuit is unchanged, and no bench of the project integrates the current of the cm pin.
+The documents bounded the precharge charge that the cm pin takes in a wake-up at 3.2 pC, the drawn 7.2 pF times the distance of out1 from vcm at slow_cold. The bound was computed and never measured. It left out the MIM corner, the wiring to Cc's plate and the input pair. It also left out M21's weak gate drive at 1.62 V and 85 C: pd gives M21 too little drive there to hold the plate against leakage from the low-Vt PMOS of the Rz switch, whose out1 side is held at vdd. A power-down operating point, run by hand on the schematic and not committed (a copy of the powerdown deck that reads the plate, under ``signoff sim --schematic``), leaves the plate 0.50 V above out with fast transistors at 1.62 V and 85 C, 0.20 V with typical ones there, and 27 mV at slow_hot. A copy of that deck that integrates the current of the vcm source from pd's falling edge to 4 us, run the same way at the five corners, the five crossings of ``make crossings`` and 1.62 V and 85 C with typical transistors, gives 3.26 pC at slow_cold and 4.29 pC with fast transistors at 1.62 V and 85 C. It gives less than the drawn 7.2 pF times that distance at the low MIM corner: 1.73 pC against 1.89 pC at fast_hot. The fix is in the documents: the README and section 6.3 of the datasheet withdraw the bound. The circuit is unchanged, and no bench of the project integrates the current of the cm pin.
